@@ -1,0 +1,23 @@
+# ==============================================================================
+# Makefile  build and test of the column readout
+# ==============================================================================
+BUILD := build
+
+.PHONY: all rtl test frame signoff clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/sequencer
+
+$(BUILD)/rtl/sequencer: rtl/sequencer.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $<
+
+frame: all
+	signoff sim signoff/column.toml frame --corner tt
+
+signoff: all
+	signoff run signoff/column.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,109 @@
+frame: whole column with the sequencer, one cold frame
+* ==============================================================================
+* frame.sp  one frame of the column run by the sequencer
+* ==============================================================================
+* The sequencer runs in Icarus through d_cosim (build/rtl/sequencer, make rtl)
+* and reaches the column through kit buffers on vddl. The photodiode starts
+* discharged, so the reset held from logic reset must bring fd to vdda before
+* the global reset release.
+.include bench/models.sp
+.include ip/column.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.option method=gear
+
+* ------------------------------------------------------------------------------
+* Supplies and bench inputs
+* ------------------------------------------------------------------------------
+vdda    vdda     0        {vdd}
+vddl    vddl     0        {vdd_logic}
+vclk    clk_s    0        pulse(0 {vdd_logic} 50n 1n 1n 49n 100n)
+rclk    clk_s    clk_a    1k
+cclk    clk_a    0        10f
+vrstn   rstn_s   0        pwl(0 0 300n 0 301n {vdd_logic})
+rrstn   rstn_s   rstn_a   1k
+crstn   rstn_a   0        10f
+vstart  start_s  0        pwl(0 0 510n 0 511n {vdd_logic} 610n {vdd_logic} 611n 0)
+rstart  start_s  start_a  1k
+cstart  start_a  0        10f
+
+* ------------------------------------------------------------------------------
+* Sequencer
+* ------------------------------------------------------------------------------
+* din = {start, rst_n, clk}, dout bits 10..0 listed MSB first
+.model abr  adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2}
+.model seq  d_cosim    simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer"]
+.model dbr  dac_bridge out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n
+aadc    [clk_a rstn_a start_a]  [d_clk d_rstn d_start]  abr
+aseq    [d_start d_rstn d_clk]
++       [d_done d_tg d_irst d_isel d_rst d_sel d_shr d_shs d_az d_fast d_pd]  seq
+adac    [d_pd d_fast d_az d_shs d_shr d_sel d_rst d_isel d_irst d_tg d_done]
++       [l_pd l_fast l_az l_shs l_shr l_sel l_rst l_isel l_irst l_tg done]  dbr
+
+* ------------------------------------------------------------------------------
+* Kit buffers on vddl
+* ------------------------------------------------------------------------------
+xbpd    pd         l_pd    vddl  0  sg13g2_buf_1
+xbfast  bias_fast  l_fast  vddl  0  sg13g2_buf_1
+xbaz    az         l_az    vddl  0  sg13g2_buf_1
+xbshs   shs        l_shs   vddl  0  sg13g2_buf_1
+xbshr   shr        l_shr   vddl  0  sg13g2_buf_1
+xbsel   sel        l_sel   vddl  0  sg13g2_buf_1
+xbrst   rst        l_rst   vddl  0  sg13g2_buf_1
+xbisel  inj_sel    l_isel  vddl  0  sg13g2_buf_1
+xbirst  inj_rst    l_irst  vddl  0  sg13g2_buf_1
+xbtg    inj_tg     l_tg    vddl  0  sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Column and its loads
+* ------------------------------------------------------------------------------
+xbias vdda ibias pd 0 biassrc
+xpd   fd 0 photodiode iph=2n
+xtp   tp 0 testerpin level=2.9
+xcol  vdda vddl 0 ibias tp fd pd bias_fast az shs shr sel rst
++ inj_sel inj_rst inj_tg cds_s cds_r column
+xadcs cds_s 0 adcload
+xadcr cds_r 0 adcload
+.ic v(fd) = 0
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+* Cycle 0 is the clock edge at 550 ns. Cold wake 10 us, integration 2 us, pixel
+* read from 12.55 us, injection read from 17.55 us, power-down at 22.55 us.
+.save v(fd) v(cds_s) v(cds_r) v(xcol.aout) v(xcol.col) v(xcol.xinj.gate) v(done) v(vdda)
+.tran 2n 23u 0 10n
+
+.control
+set noaskquit
+run
+meas tran fd_rel   find v(fd)              at=10.5u
+meas tran fd_sig   find v(fd)              at=13.95u
+meas tran fd_rst   find v(fd)              at=15.95u
+meas tran vs_pix   find v(cds_s)          at=17.4u
+meas tran vr_pix   find v(cds_r)          at=17.4u
+meas tran g_sig    find v(xcol.xinj.gate)  at=18.95u
+meas tran g_rst    find v(xcol.xinj.gate)  at=20.95u
+meas tran vs_inj   find v(cds_s)          at=22.4u
+meas tran vr_inj   find v(cds_r)          at=22.4u
+meas tran t_done   when v(done)=0.5 rise=1 td=1u
+let vtop    = v(vdda)[0]
+let fd_low  = 1000*(vtop - fd_rel)
+let cds_pix = vs_pix - vr_pix
+let cds_inj = vs_inj - vr_inj
+let swing   = fd_rst - fd_sig
+let gain    = cds_pix/swing
+let iswing  = g_rst - g_sig
+let igain   = cds_inj/iswing
+let cds_mv  = 1000*cds_pix
+let icds_mv = 1000*cds_inj
+let done_us = 1e6*t_done
+echo "fd_below_vdda_at_release_mv = $&fd_low"
+echo "swing_probed_v = $&swing"
+echo "cds_pixel_mv = $&cds_mv"
+echo "gain = $&gain"
+echo "inj_swing_probed_v = $&iswing"
+echo "cds_inj_mv = $&icds_mv"
+echo "inj_gain = $&igain"
+echo "done_us = $&done_us"
+.endc
+.end

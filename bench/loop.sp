@@ -1,0 +1,95 @@
+loop: column amplifier loop gain, amplify and auto-zero phases
+* ==============================================================================
+* loop.sp  phase margin of the column amplifier, Tian probe
+* ==============================================================================
+.include bench/models.sp
+
+.include bench/fixture.sp
+
+.control
+set noaskquit
+alter @vprobe[acmag] = 1
+
+* ------------------------------------------------------------------------------
+* Auto-zero phase, unity feedback through the switch
+* ------------------------------------------------------------------------------
+op
+let aout_az = v(aout)
+ac dec 20 1k 10g
+let tv = -v(aout)/v(afb)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 1k 10g
+let ti = -i(vprobe)/(1 + i(vprobe))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fu_az when tdb=0
+meas ac ph_az find tph when tdb=0
+let pm_az = 180 + ph_az
+let dc_az = tdb[0]
+let dcph_az = tph[0]
+echo "loop_dc_az_db = $&dc_az"
+echo "loop_dc_az_deg = $&dcph_az"
+echo "unity_az_hz = $&fu_az"
+set pm_az = "$&pm_az"
+
+* ------------------------------------------------------------------------------
+* Amplify phase, capacitive feedback
+* ------------------------------------------------------------------------------
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+alter vaz dc = 0
+op
+let aout_amp = v(aout)
+let az_err_mv = 1000*(aout_amp - op1.aout_az)
+let sat_m1 = abs(@n.xcore.xamp.xm1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xamp.xm1.nsg13_hv_pmos[vdss])
+let sat_m2 = abs(@n.xcore.xamp.xm2.nsg13_hv_pmos[vds]) - abs(@n.xcore.xamp.xm2.nsg13_hv_pmos[vdss])
+let sat_m3 = @n.xcore.xamp.xm3.nsg13_hv_nmos[vds] - @n.xcore.xamp.xm3.nsg13_hv_nmos[vdss]
+let sat_m4 = @n.xcore.xamp.xm4.nsg13_hv_nmos[vds] - @n.xcore.xamp.xm4.nsg13_hv_nmos[vdss]
+let sat_min = min(min(sat_m1, sat_m2), min(sat_m3, sat_m4))
+echo "aout_minus_az_mv = $&az_err_mv"
+echo "sat_margin_m1_v = $&sat_m1"
+echo "sat_margin_m2_v = $&sat_m2"
+echo "sat_margin_m3_v = $&sat_m3"
+echo "sat_margin_m4_v = $&sat_m4"
+set refuse = 0
+if abs(az_err_mv) > 50
+  echo "operating point refused: aout is $&az_err_mv mV from the auto-zero level"
+  set refuse = 1
+end
+if sat_min < 0
+  echo "operating point refused: a device of M1 to M4 is out of saturation"
+  set refuse = 1
+end
+ac dec 20 1k 10g
+let tv = -v(aout)/v(afb)
+let fb = mag(v(x)/v(afb))
+meas ac beta find fb at=1e6
+echo "beta = $&beta"
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 1k 10g
+let ti = -i(vprobe)/(1 + i(vprobe))
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fu_amp when tdb=0
+meas ac ph_amp find tph when tdb=0
+let pm_amp = 180 + ph_amp
+let dc_amp = tdb[0]
+let dcph_amp = tph[0]
+echo "loop_dc_amp_db = $&dc_amp"
+echo "loop_dc_amp_deg = $&dcph_amp"
+echo "unity_amp_hz = $&fu_amp"
+set pm_amp = "$&pm_amp"
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+if $refuse = 0
+  echo "pm_az_deg = $pm_az"
+  echo "pm_amp_deg = $pm_amp"
+end
+.endc
+.end

@@ -1,0 +1,149 @@
+noise: readout-chain noise at the source-follower gate
+* ==============================================================================
+* noise.sp  read noise referred to the SF gate, CDS applied
+* ==============================================================================
+* The .noise spectrum at aout is weighted by the CDS transfer 4 sin^2(pi f Tcds)
+* with Tcds = 2 us, integrated, added to the sampled kT/C of Cs and Cr, and
+* referred to the SF gate by the gain found here. ngspice has no periodic noise
+* analysis, so this is an estimate from .noise.
+.include bench/models.sp
+.include bench/fixture.sp
+.option sparse
+
+* ------------------------------------------------------------------------------
+* kT/C check circuit
+* ------------------------------------------------------------------------------
+vkc  kc_in 0 dc 0 ac 0
+rkc  kc_in kc  10k
+ckc  kc    0   1p
+
+.control
+set noaskquit
+set tcds = 2e-6
+
+* ------------------------------------------------------------------------------
+* Auto-zero level, then the amplify state
+* ------------------------------------------------------------------------------
+op
+let aout_az = v(aout)
+set aout_az_v = "$&aout_az"
+alter vaz dc = 0
+op
+let az_err = 1000*(v(aout) - $aout_az_v)
+let sat_m1 = abs(@n.xcore.xamp.xm1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xamp.xm1.nsg13_hv_pmos[vdss])
+let sat_m2 = abs(@n.xcore.xamp.xm2.nsg13_hv_pmos[vds]) - abs(@n.xcore.xamp.xm2.nsg13_hv_pmos[vdss])
+let sat_m3 = @n.xcore.xamp.xm3.nsg13_hv_nmos[vds] - @n.xcore.xamp.xm3.nsg13_hv_nmos[vdss]
+let sat_m4 = @n.xcore.xamp.xm4.nsg13_hv_nmos[vds] - @n.xcore.xamp.xm4.nsg13_hv_nmos[vdss]
+let sat_min = min(min(sat_m1, sat_m2), min(sat_m3, sat_m4))
+echo "aout_minus_az_mv = $&az_err"
+echo "sat_margin_min_v = $&sat_min"
+set refuse = 0
+if abs(az_err) > 50
+  echo "operating point refused: aout is $&az_err mV from the auto-zero level"
+  set refuse = 1
+end
+if sat_min < 0
+  echo "operating point refused: a device of M1 to M4 is out of saturation"
+  set refuse = 1
+end
+let tk    = v(tcelsius) + 273.15
+let ktc   = 2*1.380649e-23*tk/1e-12
+let gm1   = @n.xcore.xamp.xm1.nsg13_hv_pmos[gm]
+let gm4   = @n.xcore.xamp.xm4.nsg13_hv_nmos[gm]
+let ratio = gm4/gm1
+let vth_x = sqrt(4*1.380649e-23*tk*(2/3)/gm1*(1 + ratio))*1e9
+let vl    = v(vddl)
+echo "gm1_s = $&gm1"
+echo "gm4_s = $&gm4"
+echo "gm4_over_gm1 = $&ratio"
+echo "thermal_x_formula_nv = $&vth_x"
+set ktc_v2 = "$&ktc"
+set vlogic = "$&vl"
+set kt = "$&tk"
+
+* ------------------------------------------------------------------------------
+* Feedback factor and gain from the SF gate
+* ------------------------------------------------------------------------------
+alter @vprobe[acmag] = 1
+ac lin 1 1e6 1e6
+let beta = mag(v(x)/v(afb))
+echo "beta = $&beta"
+set beta_amp = "$&beta"
+alter @vprobe[acmag] = 0
+alter @vfd[acmag] = 1
+ac lin 1 1e5 1e5
+let gain = mag(v(aout)/v(fd))
+echo "gain_fd_aout = $&gain"
+set gain_pix = "$&gain"
+
+* ------------------------------------------------------------------------------
+* Pixel path spectrum, CDS weighted
+* ------------------------------------------------------------------------------
+noise v(aout) vfd dec 50 1 1e6 1
+setplot previous
+let h    = 4*sin(pi*frequency*$tcds)^2
+let part = integ(onoise_spectrum^2*h)
+let plo  = part[length(part)-1]
+set low_v2 = "$&plo"
+let amp_th = onoise_n.xcore.xamp.xm1.nsg13_hv_pmos_idid^2 + onoise_n.xcore.xamp.xm4.nsg13_hv_nmos_idid^2
+let amp_fl = onoise_n.xcore.xamp.xm1.nsg13_hv_pmos_flicker^2 + onoise_n.xcore.xamp.xm4.nsg13_hv_nmos_flicker^2
+let th_x = sqrt(amp_th[length(amp_th)-1])*$beta_amp*1e9
+let fl_x = sqrt(amp_fl[150])*$beta_amp*1e9
+let sf_fl = sqrt(onoise_n.xrow0.xsf.nsg13_hv_nmos_flicker[150]^2)/$gain_pix*1e9
+echo "thermal_x_sim_nv = $&th_x"
+echo "flicker_x_1khz_nv = $&fl_x"
+echo "flicker_sf_1khz_nv = $&sf_fl"
+noise v(aout) vfd lin 6000 1e6 301e6
+setplot previous
+let h    = 4*sin(pi*frequency*$tcds)^2
+let part = integ(onoise_spectrum^2*h)
+let phi  = part[length(part)-1]
+let vn   = sqrt($low_v2 + phi + $ktc_v2)/$gain_pix*1e6
+let vnkt = sqrt($ktc_v2)/$gain_pix*1e6
+let vnlo = sqrt($low_v2)/$gain_pix*1e6
+let vnhi = sqrt(phi)/$gain_pix*1e6
+echo "below_1mhz_sfg_uv = $&vnlo"
+echo "above_1mhz_sfg_uv = $&vnhi"
+echo "ktc_sfg_uv = $&vnkt"
+if $refuse = 0
+  echo "vn_sfg_uv = $&vn"
+end
+
+* ------------------------------------------------------------------------------
+* kT/C check, 10 kohm and 1 pF
+* ------------------------------------------------------------------------------
+noise v(kc) vkc dec 20 1e3 1e12
+setplot previous
+let part = integ(onoise_spectrum^2)
+let ratio = part[length(part)-1]/(1.380649e-23*$kt/1e-12)
+echo "ktc_check_ratio = $&ratio"
+
+* ------------------------------------------------------------------------------
+* Injection path, tester pin driving the injection gate
+* ------------------------------------------------------------------------------
+alter vsel dc = 0
+alter virst dc = 0
+alter visel dc = $vlogic
+alter vitg dc = $vlogic
+alter @vfd[acmag] = 0
+alter @v.xtp.vsrc[acmag] = 1
+op
+ac lin 1 1e5 1e5
+let gain = mag(v(aout)/v(xtp.src))
+echo "gain_tp_aout = $&gain"
+set gain_inj = "$&gain"
+noise v(aout) v.xtp.vsrc dec 50 1 1e6
+setplot previous
+let h    = 4*sin(pi*frequency*$tcds)^2
+let part = integ(onoise_spectrum^2*h)
+let plo  = part[length(part)-1]
+set low_v2 = "$&plo"
+noise v(aout) v.xtp.vsrc lin 6000 1e6 301e6
+setplot previous
+let h    = 4*sin(pi*frequency*$tcds)^2
+let part = integ(onoise_spectrum^2*h)
+let phi  = part[length(part)-1]
+let vn   = sqrt($low_v2 + phi + $ktc_v2)/$gain_inj*1e6
+echo "vn_inj_uv = $&vn"
+.endc
+.end

@@ -1,0 +1,36 @@
+* ==============================================================================
+* colamp.sp  gain-2 capacitive-feedback column amplifier
+* ==============================================================================
+* aout is the amplifier output and afb the feedback side, joined one level up
+.subckt colamp col aout afb x vbn vcn az_hv az_hv_n pd_hv pd_hv_n vdda vss
+
+* input and feedback capacitors, Cu = 1 pF
+xcin1 x col cap_cmim     w=25.8u l=25.8u                 $ Cin = 2 Cu sets gain 2
+xcin2 x col cap_cmim     w=25.8u l=25.8u                 $ second Cin unit
+xcf   x cfo cap_cmim     w=25.8u l=25.8u                 $ Cf = Cu, top plate on x
+
+* auto-zero and output-plate switches
+xaz   x    az_hv_n afb  vdda sg13_hv_pmos w=4u   l=0.45u  $ about 1 kohm at x = vdda - 0.65 V, under 2 kohm
+xcfr  cfo  az_hv_n vref vdda sg13_hv_pmos w=2u   l=0.45u  $ holds the Cf output plate at v_ref in auto-zero
+xcfon cfo  az_hv_n afb  vss  sg13_hv_nmos w=2u   l=0.45u  $ Cf to output, low half of the swing
+xcfop cfo  az_hv   afb  vdda sg13_hv_pmos w=4u   l=0.45u  $ Cf to output, high half of the swing
+
+* cascoded common-source stage, 24 uA
+xm1   p1   x    vdda vdda sg13_hv_pmos w=256u l=0.5u ng=16  $ gm1 near 0.47 mS in weak inversion, Cgg 0.25 pF under 0.7 Cf
+xm2   aout vcp  p1   p1   sg13_hv_pmos w=96u  l=0.5u ng=12  $ cascode in its own well, 24 replica units
+xm3   aout vcn  n1   vss  sg13_hv_nmos w=96u  l=1u   ng=12  $ cascode at the sink's density, shares vcn
+xm4   n1   vbn  vss  vss  sg13_hv_nmos w=24u  l=8u   ng=24  $ 24 diode units, gm4/gm1 near 0.23 at Vov 0.43 V
+xpu   aout pd_hv_n vdda vdda sg13_hv_pmos w=0.5u l=0.45u    $ pd: output and x parked at vdda
+
+* v_ref, 1 uA
+xrref vdda vref vss rhigh w=0.5u l=156u                  $ 500 kohm at 1 uA: v_ref near vdda - 0.5 V
+xcasa vref vcn  nra  vss  sg13_hv_nmos w=4u l=1u         $ branch cascode, off in pd with vcn
+xmra  nra  vbn  vss  vss  sg13_hv_nmos w=1u l=8u         $ one diode unit, 1 uA
+
+* PMOS cascode bias, 1 uA through a replica of M2
+xrcp  vdda ncp  vss rhigh w=0.5u l=84u                   $ 270 kohm: M1 keeps over 0.2 V Vsd at every corner
+xdcp  vcp  vcp  ncp  ncp  sg13_hv_pmos w=4u l=0.5u       $ M2 at 1/24 scale in its own well, so Vsg tracks M2
+xcasb vcp  vcn  nrb  vss  sg13_hv_nmos w=4u l=1u         $ branch cascode, off in pd with vcn
+xmrb  nrb  vbn  vss  vss  sg13_hv_nmos w=1u l=8u         $ one diode unit, 1 uA
+
+.ends colamp

@@ -1,0 +1,263 @@
+// ==============================================================================
+// sequencer.sv  column readout frame sequencer, 1.2 V logic
+// ==============================================================================
+//
+// One frame on start: wake, global reset release, integration, row 0 read,
+// injection read, power-down. Times are counted in cycles of the 10 MHz
+// bench clock. Every output is a flip-flop, so no output glitches.
+//
+// start is a level sampled on the rising clock edge, synchronous to clk;
+// held high it starts the next frame on the edge after power-down.
+// Cycle 0 of a frame is the first rising edge that sees start in idle.
+// INTEG stays a parameter: d_cosim can't override it, so 20 is used.
+// rst_n is an asynchronous active-low logic reset.
+//
+// ------------------------------------------------------------------------------
+// d_cosim vector interface (module sequencer)
+// ------------------------------------------------------------------------------
+//   din[0]   clk          dout[0]   pd
+//   din[1]   rst_n        dout[1]   bias_fast
+//   din[2]   start        dout[2]   az
+//                         dout[3]   shs
+//                         dout[4]   shr
+//                         dout[5]   sel
+//                         dout[6]   rst
+//                         dout[7]   inj_sel
+//                         dout[8]   inj_rst
+//                         dout[9]   inj_tg
+//                         dout[10]  done
+//
+// In a d_cosim instance the bits are listed MSB first:
+//   aseq [start rst_n clk] [done inj_tg ... bias_fast pd] seq
+
+`timescale 1ns / 1ps
+
+// ==============================================================================
+// Core
+// ==============================================================================
+module sequencer_core #(
+    parameter int WAKE_COLD = 100,  // first frame after reset, 10 us
+    parameter int WAKE_WARM = 10,   // later frames, 1 us
+    parameter int INTEG     = 20    // integration, 2 us
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic start,
+    output logic pd,
+    output logic bias_fast,
+    output logic az,
+    output logic shs,
+    output logic shr,
+    output logic sel,
+    output logic rst,
+    output logic inj_sel,
+    output logic inj_rst,
+    output logic inj_tg,
+    output logic done
+);
+
+  // ----------------------------------------------------------------------------
+  // Read timing, cycles from the start of a read
+  // ----------------------------------------------------------------------------
+  // Dependent edges are derived from each other, one clock apart or more.
+  localparam int READ       = 50;           // row time, 5 us
+  localparam int AZ_OFF     = 10;           // az opens
+  localparam int SHS_ON     = AZ_OFF + 1;   // signal sample closes
+  localparam int SHS_OFF    = SHS_ON + 3;   // signal sample taken
+  localparam int TG_OFF     = SHS_OFF + 1;  // inj_tg opens after shs
+  localparam int RST_ON     = TG_OFF + 1;   // rst, inj_rst close after inj_tg
+  localparam int SHR_ON     = 30;           // reset sample closes
+  localparam int SHR_OFF    = SHR_ON + 4;   // reset sample taken
+  localparam int SEL_OFF    = SHR_OFF + 1;  // row deselected
+  localparam int INJRST_OFF = READ - 1;     // inj_rst opens, cycle j-1
+
+  localparam int CMAX1 = (WAKE_COLD > WAKE_WARM) ? WAKE_COLD : WAKE_WARM;
+  localparam int CMAX2 = (INTEG > READ) ? INTEG : READ;
+  localparam int CMAX  = (CMAX1 > CMAX2) ? CMAX1 : CMAX2;  // longest phase
+  localparam int CW    = $clog2(CMAX + 1);                // counter width
+
+  // ----------------------------------------------------------------------------
+  // State
+  // ----------------------------------------------------------------------------
+  typedef enum logic [2:0] {
+    S_IDLE  = 3'd0,
+    S_WAKE  = 3'd1,
+    S_INTEG = 3'd2,
+    S_ROW   = 3'd3,
+    S_INJ   = 3'd4
+  } state_t;
+
+  state_t          state, state_d;
+  logic   [CW-1:0] cnt, cnt_d;
+  logic            cold, cold_d;
+  logic            done_d;
+  logic   [CW-1:0] wake_last;
+
+  assign wake_last = cold ? CW'(WAKE_COLD - 1) : CW'(WAKE_WARM - 1);
+
+  // ----------------------------------------------------------------------------
+  // Next state
+  // ----------------------------------------------------------------------------
+  always_comb begin
+    state_d = state;
+    cnt_d   = cnt + CW'(1);
+    cold_d  = cold;
+    done_d  = done;
+    case (state)
+      S_IDLE: begin
+        cnt_d = '0;
+        if (start) begin
+          state_d = S_WAKE;
+          done_d  = 1'b0;
+        end
+      end
+      S_WAKE: begin
+        if (cnt == wake_last) begin
+          state_d = S_INTEG;
+          cnt_d   = '0;
+          cold_d  = 1'b0;
+        end
+      end
+      S_INTEG: begin
+        if (cnt == CW'(INTEG - 1)) begin
+          state_d = S_ROW;
+          cnt_d   = '0;
+        end
+      end
+      S_ROW: begin
+        if (cnt == CW'(READ - 1)) begin
+          state_d = S_INJ;
+          cnt_d   = '0;
+        end
+      end
+      S_INJ: begin
+        if (cnt == CW'(READ - 1)) begin
+          state_d = S_IDLE;
+          cnt_d   = '0;
+          done_d  = 1'b1;
+        end
+      end
+      default: begin
+        state_d = S_IDLE;
+        cnt_d   = '0;
+      end
+    endcase
+  end
+
+  // ----------------------------------------------------------------------------
+  // Output decode of the next state
+  // ----------------------------------------------------------------------------
+  // Registered below, so each output changes on the edge that enters its
+  // cycle.
+  logic pd_d, fast_d, az_d, shs_d, shr_d, sel_d, rst_d, isel_d, irst_d, tg_d;
+
+  always_comb begin
+    pd_d    = 1'b1;
+    fast_d  = 1'b0;
+    az_d    = 1'b1;
+    shs_d   = 1'b0;
+    shr_d   = 1'b0;
+    sel_d   = 1'b0;
+    rst_d   = 1'b1;
+    isel_d  = 1'b0;
+    irst_d  = 1'b0;
+    tg_d    = 1'b0;
+    case (state_d)
+      S_IDLE: ;  // power-down values above
+      S_WAKE: begin
+        pd_d   = 1'b0;
+        fast_d = 1'b1;
+        irst_d = 1'b1;
+      end
+      S_INTEG: begin
+        pd_d    = 1'b0;
+        rst_d   = 1'b0;
+        irst_d  = 1'b1;
+      end
+      S_ROW: begin
+        pd_d    = 1'b0;
+        sel_d   = (cnt_d < CW'(SEL_OFF));
+        az_d    = (cnt_d < CW'(AZ_OFF));
+        shs_d   = (cnt_d >= CW'(SHS_ON)) && (cnt_d < CW'(SHS_OFF));
+        rst_d   = (cnt_d >= CW'(RST_ON));
+        shr_d   = (cnt_d >= CW'(SHR_ON)) && (cnt_d < CW'(SHR_OFF));
+        irst_d  = (cnt_d < CW'(INJRST_OFF));
+      end
+      S_INJ: begin
+        pd_d   = 1'b0;
+        isel_d = (cnt_d < CW'(SEL_OFF));
+        tg_d   = (cnt_d < CW'(TG_OFF));
+        az_d   = (cnt_d < CW'(AZ_OFF));
+        shs_d  = (cnt_d >= CW'(SHS_ON)) && (cnt_d < CW'(SHS_OFF));
+        irst_d = (cnt_d >= CW'(RST_ON));
+        shr_d  = (cnt_d >= CW'(SHR_ON)) && (cnt_d < CW'(SHR_OFF));
+      end
+      default: ;
+    endcase
+  end
+
+  // ----------------------------------------------------------------------------
+  // Registers
+  // ----------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= S_IDLE;
+      cnt       <= '0;
+      cold      <= 1'b1;
+      done      <= 1'b0;
+      pd        <= 1'b1;
+      bias_fast <= 1'b0;
+      az        <= 1'b1;
+      shs       <= 1'b0;
+      shr       <= 1'b0;
+      sel       <= 1'b0;
+      rst       <= 1'b1;
+      inj_sel   <= 1'b0;
+      inj_rst   <= 1'b0;
+      inj_tg    <= 1'b0;
+    end else begin
+      state     <= state_d;
+      cnt       <= cnt_d;
+      cold      <= cold_d;
+      done      <= done_d;
+      pd        <= pd_d;
+      bias_fast <= fast_d;
+      az        <= az_d;
+      shs       <= shs_d;
+      shr       <= shr_d;
+      sel       <= sel_d;
+      rst       <= rst_d;
+      inj_sel   <= isel_d;
+      inj_rst   <= irst_d;
+      inj_tg    <= tg_d;
+    end
+  end
+
+endmodule
+
+// ==============================================================================
+// d_cosim wrapper
+// ==============================================================================
+module sequencer (
+    input  logic [2:0]  din,   // {start, rst_n, clk}
+    output logic [10:0] dout   // bit order in the file header
+);
+
+  sequencer_core u_core (
+      .clk      (din[0]),
+      .rst_n    (din[1]),
+      .start    (din[2]),
+      .pd       (dout[0]),
+      .bias_fast(dout[1]),
+      .az       (dout[2]),
+      .shs      (dout[3]),
+      .shr      (dout[4]),
+      .sel      (dout[5]),
+      .rst      (dout[6]),
+      .inj_sel  (dout[7]),
+      .inj_rst  (dout[8]),
+      .inj_tg   (dout[9]),
+      .done     (dout[10])
+  );
+
+endmodule
