@@ -5,6 +5,7 @@ loop: column amplifier loop gain, amplify and auto-zero phases
 .include bench/models.sp
 
 .include bench/fixture.sp
+.include bench/measure.sp
 
 .control
 set noaskquit
@@ -20,8 +21,8 @@ let tv = -v(aout)/v(afb)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 20 1k 10g
-let ti = -i(vprobe)/(1 + i(vprobe))
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let ti = tian_current(i(vprobe))
+let t = tian_loop(ac1.tv, ti)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fu_az when tdb=0
@@ -70,8 +71,8 @@ echo "beta = $&beta"
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 20 1k 10g
-let ti = -i(vprobe)/(1 + i(vprobe))
-let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let ti = tian_current(i(vprobe))
+let t = tian_loop(ac3.tv, ti)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fu_amp when tdb=0

@@ -2,12 +2,17 @@ noise: readout-chain noise at the source-follower gate
 * ==============================================================================
 * noise.sp  read noise referred to the SF gate, CDS applied
 * ==============================================================================
-* The .noise spectrum at aout is weighted by the CDS transfer 4 sin^2(pi f Tcds)
-* with Tcds = 2 us, integrated, added to the sampled kT/C of Cs and Cr, and
-* referred to the SF gate by the gain found here. ngspice has no periodic noise
-* analysis, so this is an estimate from .noise.
+* The .noise spectrum at cds_s, less the share of the closed sampling gate, is
+* the aout spectrum as the sampling network passes it. It is weighted by the
+* CDS transfer 4 sin^2(pi f Tcds) with Tcds = 2 us, integrated, added to the
+* sampled kT/C of Cs and Cr, and referred to the SF gate by the gain found here. ngspice has no periodic noise
+* analysis, so this is an estimate from .noise. The weight is sampled at ten
+* points a period up to 101 MHz and taken at its mean of 2 above. Without the
+* sampling network, the gate's own noise at aout (9 nV/rtHz up to about
+* 600 MHz) would be counted a second time beside kT/C.
 .include bench/models.sp
 .include bench/fixture.sp
+.include bench/measure.sp
 .option sparse
 
 * ------------------------------------------------------------------------------
@@ -19,6 +24,7 @@ ckc  kc    0   1p
 
 .control
 set noaskquit
+define sampled(total, gaten, gatep) total^2 - gaten^2 - gatep^2
 set tcds = 2e-6
 
 * ------------------------------------------------------------------------------
@@ -72,17 +78,16 @@ set beta_amp = "$&beta"
 alter @vprobe[acmag] = 0
 alter @vfd[acmag] = 1
 ac lin 1 1e5 1e5
-let gain = mag(v(aout)/v(fd))
-echo "gain_fd_aout = $&gain"
+let gain = mag(v(cds_s)/v(fd))
+echo "gain_fd_cds_s = $&gain"
 set gain_pix = "$&gain"
 
 * ------------------------------------------------------------------------------
 * Pixel path spectrum, CDS weighted
 * ------------------------------------------------------------------------------
-noise v(aout) vfd dec 50 1 1e6 1
+noise v(cds_s) vfd dec 50 1 1e6 1
 setplot previous
-let h    = 4*sin(pi*frequency*$tcds)^2
-let part = integ(onoise_spectrum^2*h)
+let part = integ(sampled(onoise_spectrum, onoise_n.xcore.xcds.xsn.nsg13_hv_nmos, onoise_n.xcore.xcds.xsp.nsg13_hv_pmos)*cds_weight(frequency, $tcds))
 let plo  = part[length(part)-1]
 set low_v2 = "$&plo"
 let amp_th = onoise_n.xcore.xamp.xm1.nsg13_hv_pmos_idid^2 + onoise_n.xcore.xamp.xm4.nsg13_hv_nmos_idid^2
@@ -93,11 +98,15 @@ let sf_fl = sqrt(onoise_n.xrow0.xsf.nsg13_hv_nmos_flicker[150]^2)/$gain_pix*1e9
 echo "thermal_x_sim_nv = $&th_x"
 echo "flicker_x_1khz_nv = $&fl_x"
 echo "flicker_sf_1khz_nv = $&sf_fl"
-noise v(aout) vfd lin 6000 1e6 301e6
+noise v(cds_s) vfd lin 2000 1e6 101e6 1
 setplot previous
-let h    = 4*sin(pi*frequency*$tcds)^2
-let part = integ(onoise_spectrum^2*h)
-let phi  = part[length(part)-1]
+let part = integ(sampled(onoise_spectrum, onoise_n.xcore.xcds.xsn.nsg13_hv_nmos, onoise_n.xcore.xcds.xsp.nsg13_hv_pmos)*cds_weight(frequency, $tcds))
+let pmid = part[length(part)-1]
+set mid_v2 = "$&pmid"
+noise v(cds_s) vfd dec 50 101e6 100e9 1
+setplot previous
+let part = integ(2*sampled(onoise_spectrum, onoise_n.xcore.xcds.xsn.nsg13_hv_nmos, onoise_n.xcore.xcds.xsp.nsg13_hv_pmos))
+let phi  = $mid_v2 + part[length(part)-1]
 let vn   = sqrt($low_v2 + phi + $ktc_v2)/$gain_pix*1e6
 let vnkt = sqrt($ktc_v2)/$gain_pix*1e6
 let vnlo = sqrt($low_v2)/$gain_pix*1e6
@@ -129,20 +138,23 @@ alter @vfd[acmag] = 0
 alter @v.xtp.vsrc[acmag] = 1
 op
 ac lin 1 1e5 1e5
-let gain = mag(v(aout)/v(xtp.src))
-echo "gain_tp_aout = $&gain"
+let gain = mag(v(cds_s)/v(xtp.src))
+echo "gain_tp_cds_s = $&gain"
 set gain_inj = "$&gain"
-noise v(aout) v.xtp.vsrc dec 50 1 1e6
+noise v(cds_s) v.xtp.vsrc dec 50 1 1e6 1
 setplot previous
-let h    = 4*sin(pi*frequency*$tcds)^2
-let part = integ(onoise_spectrum^2*h)
+let part = integ(sampled(onoise_spectrum, onoise_n.xcore.xcds.xsn.nsg13_hv_nmos, onoise_n.xcore.xcds.xsp.nsg13_hv_pmos)*cds_weight(frequency, $tcds))
 let plo  = part[length(part)-1]
 set low_v2 = "$&plo"
-noise v(aout) v.xtp.vsrc lin 6000 1e6 301e6
+noise v(cds_s) v.xtp.vsrc lin 2000 1e6 101e6 1
 setplot previous
-let h    = 4*sin(pi*frequency*$tcds)^2
-let part = integ(onoise_spectrum^2*h)
-let phi  = part[length(part)-1]
+let part = integ(sampled(onoise_spectrum, onoise_n.xcore.xcds.xsn.nsg13_hv_nmos, onoise_n.xcore.xcds.xsp.nsg13_hv_pmos)*cds_weight(frequency, $tcds))
+let pmid = part[length(part)-1]
+set mid_v2 = "$&pmid"
+noise v(cds_s) v.xtp.vsrc dec 50 101e6 100e9 1
+setplot previous
+let part = integ(2*sampled(onoise_spectrum, onoise_n.xcore.xcds.xsn.nsg13_hv_nmos, onoise_n.xcore.xcds.xsp.nsg13_hv_pmos))
+let phi  = $mid_v2 + part[length(part)-1]
 let vn   = sqrt($low_v2 + phi + $ktc_v2)/$gain_inj*1e6
 echo "vn_inj_uv = $&vn"
 .endc

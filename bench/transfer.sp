@@ -5,6 +5,7 @@ transfer: column gain and linearity over the SF gate swing
 .include bench/models.sp
 .include ip/column.sp
 .include bench/reads.sp
+.include bench/measure.sp
 .param tpix = 0.3u
 .param fd0 = {vdd}
 .option method=gear
@@ -61,22 +62,13 @@ setplot const
 * ------------------------------------------------------------------------------
 * Slope, INL, follower gain
 * ------------------------------------------------------------------------------
-let n    = 9
-let sx   = n*mean(swing)
-let sy   = n*mean(cdsout)
-let sxx  = n*mean(swing*swing)
-let sxy  = n*mean(swing*cdsout)
-let gain = (n*sxy - sx*sy)/(n*sxx - sx*sx)
-let off  = (sy - gain*sx)/n
-let res  = cdsout - (gain*swing + off)
-let fs   = gain*0.8
-let inl  = 100*vecmax(abs(res))/fs
+let gain = lsq_slope(swing, cdsout)
+let inl  = inl_pct(swing, cdsout, 0.8)
 let asf  = (colsw[8] - colsw[1])/(swing[8] - swing[1])
 let last = (cdsout[8] - cdsout[7])/(swing[8] - swing[7])
 let lastr = last/gain
 let alo  = aoutlo[8]
 let sw8  = swing[8]
-print swing cdsout colsw aoutlo res
 echo "gain = $&gain"
 echo "inl_pct = $&inl"
 echo "a_sf = $&asf"

@@ -26,8 +26,8 @@ xrow15 fd15  col vss   vss     vdda vss pixel3t
 
 * injection row, sink, core
 xinj  tp col inj_sel_hv inj_rst_n_hv inj_tg_hv inj_tg_hv_n vdda vss injrow
-xsink col ibias vbn pd_hv pd_hv_n fast_hv fast_hv_n vdda vss csink
-xcore col vbn ibias aout aout x cds_s cds_r
+xsink col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda vss csink
+xcore col vbn vcn aout aout x cds_s cds_r
 + sel_hv rst_n_hv inj_sel_hv inj_rst_n_hv inj_tg_hv inj_tg_hv_n
 + pd_hv pd_hv_n fast_hv fast_hv_n
 + pd bias_fast az shs shr sel rst inj_sel inj_rst inj_tg

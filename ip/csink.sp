@@ -1,21 +1,30 @@
 * ==============================================================================
 * csink.sp  column current sink and held bias line
 * ==============================================================================
-.subckt csink col ibias vbn pd_hv pd_hv_n fast_hv fast_hv_n vdda vss
+.subckt csink col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda vss
+
+* input diode and x10 current gain
+xdin  ibias ibias vss  vss  sg13_hv_nmos w=0.5u l=2u            $ takes the 1 uA bench current, small gate
+xmul  nmul  ibias vss  vss  sg13_hv_nmos w=0.5u l=2u            $ 1 uA copy of the input
+xmoff npl   pd_hv_n nmul vss sg13_hv_nmos w=2u  l=0.45u         $ pd: opens the gain branch
+xpdio npl   npl   vdda vdda sg13_hv_pmos w=2u   l=1u            $ PMOS diode, one unit
+xpmir vcn   npl   vdda vdda sg13_hv_pmos w=20u  l=1u ng=10      $ ten units, 10 uA into the reference diode
+xpoff npl   pd_hv_n vdda vdda sg13_hv_pmos w=1u l=0.45u         $ pd: parks the PMOS gates at vdda
 
 * reference diode and cascode bias
-xrcas ibias vbd vss rhigh w=0.5u l=75u                    $ 200 kohm at 1 uA: ibias is the cascode gate, 0.2 V above vbd
-xdio  vbd   vbd vss vss sg13_hv_nmos w=1u l=8u            $ 1 uA at gm/Id 4.6, sets gm4/gm1 below 0.25
-xvcnoff ibias pd_hv vss vss sg13_hv_nmos w=1u l=0.45u       $ pd: cascode gates to vss cut every branch
+xrcas vcn   vbd   vss rhigh w=0.5u l=7u                         $ 20 kohm at 10 uA lifts vcn 0.2 V above vbd
+xdio  vbd   vbd   vss vss  sg13_hv_nmos w=10u l=8u ng=10        $ ten 1u/8u units at 1 uA each, gm 47 uS, C/gm 47 ns
+xvcnoff vcn pd_hv vss vss  sg13_hv_nmos w=1u  l=0.45u           $ pd: cascode gates to vss cut every branch
+xinoff ibias pd_hv vss vss sg13_hv_nmos w=1u  l=0.45u           $ pd: input diode to vss
 
 * filter, hold and bypass
-xfilt vbd pd_hv_n vbn vss sg13_hv_nmos w=0.45u l=20u      $ about 150 kohm in triode, off in pd so vbn holds
-xfast vbd fast_hv vbn vss sg13_hv_nmos w=4u l=0.45u       $ bypass at release, C/gm refresh
-xdum  vbn fast_hv_n vbn vss sg13_hv_nmos w=2u l=0.45u     $ half-size dummy takes back the bypass charge
-xcf   vbn vss cap_cmim w=25.8u l=25.8u                    $ 1 pF hold and filter capacitor
+xfilt vbd pd_hv_n vbn vss sg13_hv_nmos w=0.45u l=20u            $ about 275 kohm in triode, off in pd so vbn holds
+xfast vbd fast_hv vbn vss sg13_hv_nmos w=1u l=0.45u             $ bypass at release, 2 kohm against 1/gm of 21 kohm
+xdum  vbn fast_hv_n vbn vss sg13_hv_nmos w=0.5u l=0.45u         $ half-size dummy takes back the bypass charge
+xcf   vbn vss cap_cmim w=25.8u l=25.8u                          $ 1 pF hold and filter capacitor
 
 * cascoded sink
-xsink ncas vbn vss vss sg13_hv_nmos w=8u l=8u ng=8        $ 8 uA, eight diode units
-xcas  col  ibias ncas vss sg13_hv_nmos w=32u l=1u ng=4      $ low density, small Vgs leaves headroom on col
+xsink ncas vbn vss vss sg13_hv_nmos w=8u l=8u ng=8              $ 8 uA, eight diode units
+xcas  col  vcn ncas vss sg13_hv_nmos w=32u l=1u ng=4            $ low density, small Vgs leaves headroom on col
 
 .ends csink

@@ -71,6 +71,10 @@ module sequencer_core #(
   localparam int SEL_OFF    = SHR_OFF + 1;  // row deselected
   localparam int INJRST_OFF = READ - 1;     // inj_rst opens, cycle j-1
 
+  // bias_fast opens 5 cycles before the wake ends, so the kick of the bypass
+  // switch on vbn has settled before the first read
+  localparam int FAST_TAIL  = 5;
+
   localparam int CMAX1 = (WAKE_COLD > WAKE_WARM) ? WAKE_COLD : WAKE_WARM;
   localparam int CMAX2 = (INTEG > READ) ? INTEG : READ;
   localparam int CMAX  = (CMAX1 > CMAX2) ? CMAX1 : CMAX2;  // longest phase
@@ -166,7 +170,7 @@ module sequencer_core #(
       S_IDLE: ;  // power-down values above
       S_WAKE: begin
         pd_d   = 1'b0;
-        fast_d = 1'b1;
+        fast_d = (cnt_d < wake_last - CW'(FAST_TAIL - 1));
         irst_d = 1'b1;
       end
       S_INTEG: begin

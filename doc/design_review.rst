@@ -1,0 +1,157 @@
+.. ==============================================================================
+.. design_review.rst  review findings of the column plan and their coverage
+.. ==============================================================================
+
+Design review of the column readout
+===================================
+
+1 Findings
+----------
+
+The plan was reviewed before design by reviewers who had no part in it, working
+concrete cases by hand. The table gives each finding, its failing case, its
+severity, the fix carried by the circuits and logic, and the bench or run that
+covers it. A bench named here prints its figure at every corner of
+``signoff run signoff/column.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Wake is set by the vbn filter: aout moves by (gm4/gm1) times the vbn
+       error, and a filter with a time constant above 2 us leaves most of a
+       held-charge error at 1 us.
+     - blocking
+     - vbn is isolated from the diode in power-down (the filter device is
+       off), and bias_fast bypasses the filter after every release. The
+       sequencer holds bias_fast for the whole wake window.
+     - wake bench: settle_ns after 10 ms of power-down, startup_ns from 0 V
+       bias nets, vbn_err_1us_mv
+   * - R2
+     - With az open, x has no DC path, so the amplify-state operating point
+       of a .noise or .ac deck is set by leakage.
+     - blocking
+     - The noise and loop decks hold x with a DC-only inductor from the
+       feedback side, print aout minus the auto-zero level and the
+       saturation margins of M1 to M4, and print no row figure beyond 50 mV
+       or with a device out of saturation.
+     - noise and loop benches
+   * - R3
+     - A select device that saturates at the reset level makes the column
+       follow sel at the top of the swing.
+     - blocking
+     - The SF runs at 0.25 V overdrive and the select is 6 um wide, so it
+       stays in triode.
+     - pixelsweep bench (slope ratio of col against fd, top to bottom);
+       transfer bench, inl_pct
+   * - R4
+     - An injection read whose reset sample freezes the gate's kT/C would
+       read about 1 mV of noise.
+     - major
+     - Both samples are taken with the gate driven: through the closed
+       injection gate, then with inj_rst closed.
+     - noise bench, vn_inj_uv beside vn_sfg_uv
+   * - R5
+     - At ss_cold the output would start at vdda - Vsg1 and reach its floor.
+     - major
+     - The Cf output plate is held at v_ref (vdda - 0.5 V) during auto-zero,
+       so the read starts near the top of the output range.
+     - transfer bench, aout_lowest_v and last_step_slope_ratio
+   * - R6
+     - The SF body effect alone nearly fills the 3 % gain spread.
+     - major
+     - Loop gain above 3000, small sampling gates, matched Cs and Cr.
+     - transfer bench, a_sf beside gain
+   * - R7
+     - The level shifter's hardest case (1.08 V logic against a 3.6 V latch,
+       cold) is in no CI corner.
+     - major
+     - Pull-downs sized for a ratio of about 5 at that point.
+     - lvlshift bench at ss_cold with vdd 3.6 V (run outside CI); its own CI
+       row comes with the corner closure
+   * - R8
+     - The injection read had no clock for break-before-make.
+     - major
+     - The sequencer opens inj_tg one clock after shs and closes inj_rst one
+       clock later; inj_rst opens one clock before inj_tg closes.
+     - sequence bench (edge gaps at the hv outputs); inject bench
+   * - R9
+     - A 10 ms power-down stepped at tstep would take hours.
+     - major
+     - The wake bench sets a maximum step with a breakpoint at release.
+     - wake bench CPU time in the README
+   * - R10
+     - Sub-mV figures fall inside signoff's guard against a missing unit
+       prefix.
+     - major
+     - cds_offset_mv is listed under as_printed.
+     - offset bench, 30 samples
+   * - R11
+     - No planted circuit fault could move a figure of the model.
+     - minor
+     - The SF drawn at a tenth of its area raises the 1/f coefficient.
+     - comes with the model (pending: model_fault)
+   * - R12
+     - Without vddl the hv switches power up in arbitrary states.
+     - minor
+     - Supply order vddl, vdda, tester pin. The present shifter has no
+       defined state without vddl.
+     - still open (pending: no_vddl_safe_state)
+   * - R13
+     - The noise-gain rule was stated wrongly.
+     - minor
+     - Restated as beta = Cf/(Cin + Cf + Cx) of at least 0.27.
+     - loop bench, beta
+
+2 Second reading of the plan
+----------------------------
+
+A second reading of the plan and the specification raised five more cases.
+Each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Status
+     - Covered by
+   * - S1
+     - vbn held through a long power-down (200 ms between frames) droops
+       further than in the 10 ms wake run, and the 1 uA diode refreshes the
+       held line slowly.
+     - still open, listed. The droop over 10 ms and the vbn error at 1 us
+       are printed; a refresh of vbn during long power-down is not built.
+     - wake bench, vbn_droop_mv and vbn_err_1us_mv; pending row
+       long_powerdown_refresh
+   * - S2
+     - Test mode changes level without waiting for the tester.
+     - not built yet. Test mode must wait for a tester-ready input after each
+       level change before its first counted read.
+     - pending row test_mode
+   * - S3
+     - The first frame after a logic reset could integrate on a photodiode
+       that was never reset.
+     - fixed. rst is closed in the reset state and stays closed until the
+       global reset release.
+     - frame bench: the photodiode starts at 0 V and
+       fd_below_vdda_at_release_mv is printed
+   * - S4
+     - A cold start is allowed 10 us, but the first read could start after
+       1 us.
+     - fixed. After a logic reset the first wake holds az and bias_fast for
+       100 clocks (10 us).
+     - frame and sequence benches; wake bench startup case uses 10 us of
+       bias_fast
+   * - S5
+     - With one aout pin the loop cannot be broken in the drawn core.
+     - fixed. colamp and core bring out aout (amplifier output), afb
+       (feedback side) and x. column.sp joins aout and afb.
+     - loop bench breaks the loop between aout and afb on the core's pins
