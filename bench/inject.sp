@@ -52,11 +52,12 @@ let target[0] = 0.25
 let target[1] = 0.65
 
 * ------------------------------------------------------------------------------
-* Row select drop of fd, read from vdda
+* Dark drop of fd, read from vdda
 * ------------------------------------------------------------------------------
-* Selecting the row pulls fd down by 0.15 to 0.35 V over the corners, so the
-* pixel levels are set from this drop, and the probed fd signal level of each
-* becomes the tester level. Both slopes then span the same gate range.
+* Row select and photodiode leakage take fd down by 0.15 to 0.35 V before the
+* signal sample, depending on the corner. The pixel levels are set from this
+* drop, and the probed fd signal level of each becomes the tester level, so
+* both slopes span the same gate range.
 tran 2n 1.75u
 meas tran fdsel find v(fd) at=1.7u
 let const.vtop = v(vdda)[0]
@@ -65,6 +66,7 @@ let const.drop = const.vtop - fdsel
 * ------------------------------------------------------------------------------
 * Pixel signal level at each target swing
 * ------------------------------------------------------------------------------
+* The drop shrinks by about 5 % of the level step below vdda, hence 0.95.
 let const.k = 0
 while const.k < 2
   let const.fdlev = vtop - max(0, target[k] - drop)/0.95

@@ -4,8 +4,8 @@
 .subckt csink col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda vss
 
 * input diode and x10 current gain
-xdin  ibias ibias vss  vss  sg13_hv_nmos w=0.5u l=2u            $ takes the 1 uA bench current, small gate
-xmul  nmul  ibias vss  vss  sg13_hv_nmos w=0.5u l=2u            $ 1 uA copy of the input
+xdin  ibias ibias vss  vss  sg13_hv_nmos w=1u   l=8u            $ takes the 1 uA bench current, 8 um2 against 1/f
+xmul  nmul  ibias vss  vss  sg13_hv_nmos w=1u   l=8u            $ 1 uA copy of the input
 xmoff npl   pd_hv_n nmul vss sg13_hv_nmos w=2u  l=0.45u         $ pd: opens the gain branch
 xpdio npl   npl   vdda vdda sg13_hv_pmos w=2u   l=1u            $ PMOS diode, one unit
 xpmir vcn   npl   vdda vdda sg13_hv_pmos w=20u  l=1u ng=10      $ ten units, 10 uA into the reference diode

@@ -1,34 +1,12 @@
 // ==============================================================================
 // sequencer.sv  column readout frame sequencer, 1.2 V logic
 // ==============================================================================
+// start is sampled on the rising clock edge and must be synchronous to clk.
+// INTEG stays a parameter because d_cosim cannot override it.
 //
-// One frame on start: wake, global reset release, integration, row 0 read,
-// injection read, power-down. Times are counted in cycles of the 10 MHz
-// bench clock. Every output is a flip-flop, so no output glitches.
-//
-// start is a level sampled on the rising clock edge, synchronous to clk;
-// held high it starts the next frame on the edge after power-down.
-// Cycle 0 of a frame is the first rising edge that sees start in idle.
-// INTEG stays a parameter: d_cosim can't override it, so 20 is used.
-// rst_n is an asynchronous active-low logic reset.
-//
-// ------------------------------------------------------------------------------
-// d_cosim vector interface (module sequencer)
-// ------------------------------------------------------------------------------
-//   din[0]   clk          dout[0]   pd
-//   din[1]   rst_n        dout[1]   bias_fast
-//   din[2]   start        dout[2]   az
-//                         dout[3]   shs
-//                         dout[4]   shr
-//                         dout[5]   sel
-//                         dout[6]   rst
-//                         dout[7]   inj_sel
-//                         dout[8]   inj_rst
-//                         dout[9]   inj_tg
-//                         dout[10]  done
-//
-// In a d_cosim instance the bits are listed MSB first:
-//   aseq [start rst_n clk] [done inj_tg ... bias_fast pd] seq
+// d_cosim sees one input vector din = {start, rst_n, clk} and one output vector
+// dout = {done, inj_tg, inj_rst, inj_sel, rst, sel, shr, shs, az, bias_fast, pd}.
+// A d_cosim instance lists the bits MSB first.
 
 `timescale 1ns / 1ps
 
