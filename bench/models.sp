@@ -3,10 +3,10 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Photodiode: kit n+/p-substrate diode with its photocurrent
+* Photodiode: kit n-well/p-substrate diode with its photocurrent
 * ------------------------------------------------------------------------------
 .subckt photodiode fd vss iph=1n
-xd   vss fd dantenna w=4u l=4u                            $ 16 um2 junction, about 15 fF
+xd   fd  vss ddnwpsub w=5u l=5u                           $ 25 um2 n-well, the usual 3T photodiode
 iph  fd  vss {iph}
 .ends photodiode
 

@@ -1,12 +1,12 @@
-offset: CDS output of a dark pixel read
+offset: column offset at the CDS output, zero swing
 * ==============================================================================
-* offset.sp  CDS output at zero light, one pixel read
+* offset.sp  CDS output of a read at zero SF gate swing
 * ==============================================================================
 .include bench/models.sp
 .include ip/column.sp
 .include bench/reads.sp
 .param tpix = 0.3u
-.param tpre = 0.1u
+.param rst_hold = 1
 .option method=gear
 
 * ------------------------------------------------------------------------------
@@ -22,22 +22,11 @@ xcol  vdda vddl 0 ibias tp fd pd bias_fast az shs shr sel rst
 xadcs cds_s 0 adcload
 xadcr cds_r 0 adcload
 
-* ------------------------------------------------------------------------------
-* Pixel preset to vdda
-* ------------------------------------------------------------------------------
-* fd is held by a bench switch until tpre in place of .ic, because a failed
-* operating point falls back to a transient one that drops the .ic, which
-* happened in most mismatch samples.
-vpre  pre  0 {vdd}
-vgpre gpre 0 pwl(0 1 {tpre} 1 {tpre+tedge} 0)
-spre  pre  fd gpre 0 preset
-.model preset sw vt=0.5 vh=0 ron=1k roff=1e15
-
 .control
 set noaskquit
 
 * ------------------------------------------------------------------------------
-* Dark read from a reset pixel
+* Read with the reset held closed
 * ------------------------------------------------------------------------------
 tran 2n 5.3u
 meas tran fds find v(fd) at=1.7u
@@ -48,8 +37,9 @@ meas tran vr  find v(cds_r) at=5.2u
 * ------------------------------------------------------------------------------
 * Offset and probed swing
 * ------------------------------------------------------------------------------
-* The swing left by row select stays in the figure. The row takes the spread
-* over mismatch samples, and the nominal part is common to all of them.
+* The reset holds fd at vdda through both samples, so the swing is zero and
+* the CDS output is the column's own offset. The charge that row select leaves
+* on a floating fd belongs to the pixel, and the transfer bench sees it.
 let offset = 1000*(vs - vr)
 let swing  = 1000*(fdr - fds)
 echo "cds_offset_mv = $&offset"

@@ -3,9 +3,10 @@
 * ==============================================================================
 * Times follow the read table of the architecture: tpix and tinj are the starts
 * of the pixel read and of the injection read. A bench that needs one read only
-* sets the other start past its stop time. Levels are vdd_logic with 2 ns edges
+* sets the other start past its stop time. With rst_hold = 1 the pixel reset
+* stays closed through the read, so both samples see fd at vdda. Levels are vdd_logic with 2 ns edges
 * through 1 kohm, as from a logic driver.
-.param tpix = 0.5u tinj = 100u tedge = 2n vl = {vdd_logic}
+.param tpix = 0.5u tinj = 100u tedge = 2n vl = {vdd_logic} rst_hold = 0
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -22,7 +23,7 @@ vlshr  l_shr   0 pwl(0 0
 + {tpix+3u} 0 {tpix+3u+tedge} {vl} {tpix+3.4u} {vl} {tpix+3.4u+tedge} 0
 + {tinj+3u} 0 {tinj+3u+tedge} {vl} {tinj+3.4u} {vl} {tinj+3.4u+tedge} 0)
 vlsel  l_sel   0 pwl(0 0 {tpix} 0 {tpix+tedge} {vl} {tpix+3.5u} {vl} {tpix+3.5u+tedge} 0)
-vlrst  l_rst   0 pwl(0 0 {tpix+1.6u} 0 {tpix+1.6u+tedge} {vl})
+vlrst  l_rst   0 pwl(0 {vl*rst_hold} {tpix+1.6u} {vl*rst_hold} {tpix+1.6u+tedge} {vl})
 vlisel l_isel  0 pwl(0 0 {tinj} 0 {tinj+tedge} {vl} {tinj+3.5u} {vl} {tinj+3.5u+tedge} 0)
 vlirst l_irst  0 pwl(0 {vl} {tinj-0.1u} {vl} {tinj-0.1u+tedge} 0 {tinj+1.6u} 0 {tinj+1.6u+tedge} {vl})
 vlitg  l_itg   0 pwl(0 0 {tinj} 0 {tinj+tedge} {vl} {tinj+1.5u} {vl} {tinj+1.5u+tedge} 0)

@@ -8,6 +8,7 @@ transfer: column gain and linearity over the SF gate swing
 .include bench/measure.sp
 .param tpix = 0.3u
 .param fd0 = {vdd}
+.param tpre = 0.1u
 .option method=gear
 
 * ------------------------------------------------------------------------------
@@ -22,7 +23,16 @@ xcol  vdda vddl 0 ibias tp fd pd bias_fast az shs shr sel rst
 + inj_sel inj_rst inj_tg cds_s cds_r column
 xadcs cds_s 0 adcload
 xadcr cds_r 0 adcload
-.ic v(fd) = {fd0}
+
+* ------------------------------------------------------------------------------
+* Pixel preset to fd0
+* ------------------------------------------------------------------------------
+* A bench switch holds fd until tpre in place of .ic, because a failed
+* operating point falls back to a transient one that drops the .ic.
+vpre  pre  0 {fd0}
+vgpre gpre 0 pwl(0 1 {tpre} 1 {tpre+tedge} 0)
+spre  pre  fd gpre 0 preset
+.model preset sw vt=0.5 vh=0 ron=1k roff=1e15
 
 .control
 set noaskquit

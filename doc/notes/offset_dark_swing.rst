@@ -6,20 +6,23 @@ Offset row dominated by the pixel dark swing
 ============================================
 
 :Met in:  bench/offset.sp, 30 mismatch samples at tt
-:Symptom: offset_sigma reads 5.03 mV against 1 mV. The probed swing of the
+:Symptom: offset_sigma reads 5.21 mV against 1 mV. The probed swing of the
           dark read (fd at the reset sample minus fd at the signal sample)
-          has a sigma of 2.82 mV across the same samples.
+          has a sigma of 2.90 mV across the same samples.
 :Cause:   in delta double sampling fd floats at the signal sample and is
-          driven at the reset sample, so the charge that the SF and select
-          couple onto fd at row select stays in the CDS output. That charge
-          depends on their threshold mismatch. After the typical gain
-          (1.6665) times the probed swing is taken off each sample, the
-          rest has a sigma of 0.47 mV. With a leak-free capacitor in place
-          of the photodiode the figure is 3.61 mV and the swing sigma
-          2.02 mV, so the photodiode leakage adds to it but does not cause it.
-:Fix:     not decided. The spread is pixel fixed-pattern noise at the SF
-          gate, not column offset. Either the row judges the column alone
-          (CDS output less gain times probed swing, which needs the gain in
-          the same run), or the pixel reduces the select kick, for example
-          with a larger fd capacitance against the SF gate-source
-          capacitance.
+          driven at the reset sample, so the charge that the SF couples
+          onto fd at row select stays in the CDS output. That charge
+          follows the level the SF source settles to, and so the sink
+          current. Across the samples the dark swing tracks vbn with a
+          correlation of 0.98, and vbn has a sigma of 8.6 mV. With the
+          0.5 x 2 um input mirror that csink had for a while, the figure
+          was 8.70 mV. After the typical gain (1.667) times the probed
+          swing is taken off each sample, the rest has a sigma of 0.52 mV.
+          With a leak-free 15 fF capacitor in place of the photodiode the
+          figure is 3.76 mV and the swing sigma 2.07 mV, so the photodiode
+          leakage adds to it but does not cause it.
+:Fix:     not decided. A tighter sink current (less mismatch in the csink
+          bias chain) narrows the spread. What remains is pixel
+          fixed-pattern noise at the SF gate, not column offset, so the row
+          could also judge the column alone (CDS output less gain times
+          probed swing, which needs the gain in the same run).

@@ -6,8 +6,8 @@ v_ref does not settle within auto-zero
 ======================================
 
 :Met in:  bench/inject.sp at ss_cold, pixel read followed by injection read
-:Symptom: aout after auto-zero starts at 2.24 V in the first read and at
-          2.45 V in the second, on the same circuit. v_ref reads 2.29 V at
+:Symptom: aout after auto-zero starts at 2.25 V in the first read and at
+          2.45 V in the second, on the same circuit. v_ref reads 2.28 V at
           the start, 2.24 V when az falls in the first read and 2.51 V when
           it falls in the second.
 :Cause:   v_ref is the 500 kohm resistor of the 1 uA branch, with no
