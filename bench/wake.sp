@@ -127,10 +127,34 @@ echo "vbn_droop_mv = $&droop"
 echo "vbn_pd_step_mv = $&step"
 
 * ------------------------------------------------------------------------------
+* Warm wake after 200 ms
+* ------------------------------------------------------------------------------
+* Five frames a second leave the column down for about 200 ms. The hold is
+* stepped at 20 us at most.
+
+alterparam trel = 200.001m
+reset
+tran 10n 200.021m 0 20u
+let a     = v(xcol.aout)
+let last  = length(a) - 1
+let afin  = a[last]
+meas tran vbpdl  find v(xcol.vbn) at=2u
+meas tran vbrell find v(xcol.vbn) at=200.001m
+let out    = (abs(a - afin) gt band) and (time gt 200.001e-3)
+let i      = vecmax(out*vector(length(a)))
+let e0     = abs(a[i] - afin)
+let e1     = abs(a[i+1] - afin)
+let tout   = time[i] + (time[i+1] - time[i])*(e0 - band)/(e0 - e1)
+let settle = 1e9*(tout - 200.001e-3)
+let droop  = 1000*(vbpdl - vbrell)
+echo "settle_200ms_ns = $&settle"
+echo "vbn_droop_200ms_mv = $&droop"
+
+* ------------------------------------------------------------------------------
 * Cold start
 * ------------------------------------------------------------------------------
 * vddl ramps at 0.5 us and vdda at 2 us with pd asserted. The release comes
-* at 10 us, with bias_fast held 10 us as the sequencer does after a reset.
+* at 10 us, with bias_fast held 9.5 us as the sequencer does after a reset.
 alterparam cold = 1
 alterparam tpd = 0.5u
 alterparam tpdr = 1u
@@ -150,7 +174,7 @@ let tcout   = time[j] + (time[j+1] - time[j])*(f0 - band)/(f0 - f1)
 let startup = 1e9*(tcout - tcrel)
 
 * bypass opening
-let topen   = tcrel + 10u
+let topen   = tcrel + 9.5u
 let kick    = (time gt topen) and (time lt topen + 0.1u)
 let glitch  = 1000*vecmax(abs(c - cfin)*kick)
 let early   = cout and (time lt topen)

@@ -30,7 +30,9 @@ covers it. A bench named here prints its figure at every corner of
      - blocking
      - vbn is isolated from the diode in power-down (the filter device is
        off), and bias_fast bypasses the filter after every release. The
-       sequencer holds bias_fast for the whole wake window.
+       reference diode runs at 10 uA through a x10 current gain, so the
+       refresh time constant C/gm is about 47 ns. bias_fast opens five
+       clocks before the wake window ends.
      - wake bench: settle_ns after 10 ms of power-down, startup_ns from 0 V
        bias nets, vbn_err_1us_mv
    * - R2
@@ -48,8 +50,8 @@ covers it. A bench named here prints its figure at every corner of
      - blocking
      - The SF runs at 0.25 V overdrive and the select is 6 um wide, so it
        stays in triode.
-     - pixelsweep bench (slope ratio of col against fd, top to bottom);
-       transfer bench, inl_pct
+     - own row select_triode (pixelsweep bench, slope ratio of col against
+       fd, top to bottom); transfer bench, inl_pct
    * - R4
      - An injection read whose reset sample freezes the gate's kT/C would
        read about 1 mV of noise.
@@ -72,15 +74,16 @@ covers it. A bench named here prints its figure at every corner of
      - The level shifter's hardest case (1.08 V logic against a 3.6 V latch,
        cold) is in no CI corner.
      - major
-     - Pull-downs sized for a ratio of about 5 at that point.
-     - lvlshift bench at ss_cold with vdd 3.6 V (run outside CI); its own CI
-       row comes with the corner closure
+     - Pull-downs sized for a current ratio of about 5 at that point.
+     - own row level_shift_hard (lvlshift bench, pull_ratio at ss_cold with
+       vdd at 3.6 V); sf and fs crossings come with the corner closure
    * - R8
      - The injection read had no clock for break-before-make.
      - major
      - The sequencer opens inj_tg one clock after shs and closes inj_rst one
        clock later; inj_rst opens one clock before inj_tg closes.
-     - sequence bench (edge gaps at the hv outputs); inject bench
+     - own rows sequence_states and break_before_make (sequence bench, states
+       and edge gaps at the hv outputs); inject bench
    * - R9
      - A 10 ms power-down stepped at tstep would take hours.
      - major
@@ -127,8 +130,9 @@ Each was checked with the shortest run that shows it.
      - vbn held through a long power-down (200 ms between frames) droops
        further than in the 10 ms wake run, and the 1 uA diode refreshes the
        held line slowly.
-     - still open, listed. The droop over 10 ms and the vbn error at 1 us
-       are printed; a refresh of vbn during long power-down is not built.
+     - still open, listed. The faster refresh (C/gm near 47 ns) recovers a
+       droop of 100 mV in well under the 0.5 us of bias_fast, but no run
+       with a power-down longer than 10 ms has been made.
      - wake bench, vbn_droop_mv and vbn_err_1us_mv; pending row
        long_powerdown_refresh
    * - S2

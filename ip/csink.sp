@@ -19,8 +19,8 @@ xinoff ibias pd_hv vss vss sg13_hv_nmos w=1u  l=0.45u           $ pd: input diod
 
 * filter, hold and bypass
 xfilt vbd pd_hv_n vbn vss sg13_hv_nmos w=0.45u l=20u            $ about 275 kohm in triode, off in pd so vbn holds
-xfast vbd fast_hv vbn vss sg13_hv_nmos w=1u l=0.45u             $ bypass at release, 2 kohm against 1/gm of 21 kohm
-xdum  vbn fast_hv_n vbn vss sg13_hv_nmos w=0.5u l=0.45u         $ half-size dummy takes back the bypass charge
+xfast vbd fast_hv vbn vss sg13_hv_nmos w=0.5u l=1u              $ bypass, 8 kohm against 1/gm of 21 kohm, long against leakage in pd
+xdum  vbn fast_hv_n vbn vss sg13_hv_nmos w=0.5u l=0.5u            $ half the gate area takes back the bypass charge
 xcf   vbn vss cap_cmim w=25.8u l=25.8u                          $ 1 pF hold and filter capacitor
 
 * cascoded sink

@@ -15,7 +15,7 @@
           that does not keep the .ic on a floating node. The log only
           shows the stepping warnings.
 :Fix:     hold fd at its level with a bench switch (``sw``, 1 kohm on,
-          1e15 ohm off) that opens at 0.1 us, before the read, as
-          bench/offset.sp and bench/inject.sp do. With fd driven the
-          operating point converged in every sample. bench/transfer.sp
-          still uses .ic and is exposed in the same way.
+          1e15 ohm off) that opens at 0.1 us, before the read. The transfer
+          and inject benches do so, and the offset bench holds fd through
+          the pixel reset. With fd driven the operating point converged in
+          every sample.

@@ -21,8 +21,10 @@ Offset row dominated by the pixel dark swing
           With a leak-free 15 fF capacitor in place of the photodiode the
           figure is 3.76 mV and the swing sigma 2.07 mV, so the photodiode
           leakage adds to it but does not cause it.
-:Fix:     not decided. A tighter sink current (less mismatch in the csink
-          bias chain) narrows the spread. What remains is pixel
-          fixed-pattern noise at the SF gate, not column offset, so the row
-          could also judge the column alone (CDS output less gain times
-          probed swing, which needs the gain in the same run).
+:Fix:     the offset read now holds the pixel reset closed through both
+          samples, so fd sits at vdda for both and the swing is exactly
+          zero. The CDS output is then the column's own offset, and the 30
+          samples give a sigma of 0.26 mV at tt. The charge that row select
+          leaves on a floating fd is pixel fixed-pattern noise; it shows in
+          the probed swing of the transfer and frame benches, which take
+          their gains as slopes.

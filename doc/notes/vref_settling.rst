@@ -17,7 +17,10 @@ v_ref does not settle within auto-zero
           0.5 us against a 1 us auto-zero.
           Its steady level at ss_cold is also about vdda - 0.7 V, not the
           vdda - 0.45 V of the plan.
-:Fix:     a capacitor on v_ref much larger than Cf, or a lower-impedance
-          source. CDS removes the step from the figures judged so far, but
-          the start level of aout, and with it the lowest aout, depends on
-          the previous read.
+:Fix:     the v_ref string now carries 3 uA through 167 kohm, so the node
+          settles with about 170 ns against the Cf plate charge. At ss_cold
+          v_ref then reads 2.25 V and 2.28 V at the ends of two successive
+          auto-zero phases, 30 mV apart where it was 270 mV. Its level at
+          ss_cold is still about vdda - 0.75 V, because the rhigh sheet
+          resistance is highest there; the transfer bench shows the chain
+          linear to its lowest aout of about 0.7 V at that corner.

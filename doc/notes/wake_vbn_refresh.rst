@@ -11,10 +11,16 @@ Wake-up limited by the vbn refresh
           aout moves by gm4/gm1 (about 0.23) of that.
 :Cause:   vbn is not held at its active level, and the bypass cannot restore
           it in 1 us. Four effects add up, as listed below.
-:Fix:     not made, because the circuit belongs to the csink and colamp
-          owners. The options are listed at the end.
+:Fix:     the bias reference now has a x10 current gain. The 1 uA bench
+          current is copied once and returned by a PMOS mirror as 10 uA into
+          a diode of ten 1u/8u units, whose gm of 47 uS refreshes the 2 pF
+          of vbn with C/gm near 47 ns. The bypass switch is 1 um wide with a
+          half-size dummy, and the sequencer opens bias_fast five clocks
+          before the wake window ends, so its kick settles before the first
+          read.
 
-The figures below were printed by bench/wake.sp.
+The figures below were printed by bench/wake.sp on the first cut, before the
+fix.
 
 ========  =========  ==============  ============  ==============  ==========  ===================  ================
 Corner    settle_ns  vbn_pd_step_mv  vbn_droop_mv  vbn_err_1us_mv  startup_ns  startup_in_band_ns   bypass_glitch_mv
@@ -54,8 +60,8 @@ corner. The bypass then opens at 10 us, exactly when the window ends, and
 its charge injection moves aout by 4 to 8 mV for a few ns, so the figure
 reads 5 to 7 ns over the 10 us limit.
 
-Possible fixes
---------------
+Fixes considered
+----------------
 
 - Keep the drains of M4 and the bias diode units near their active levels in
   power-down (cut the current elsewhere), so the gate charge is kept.
