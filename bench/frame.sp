@@ -5,7 +5,9 @@ frame: whole column with the sequencer, one cold frame
 * The sequencer runs in Icarus through d_cosim (build/rtl/sequencer, make rtl)
 * and reaches the column through kit buffers on vddl. The photodiode starts
 * discharged, so the reset held from logic reset must bring fd to vdda before
-* the global reset release.
+* the global reset release. The run starts from 0 V on every node and ramps
+* vddl, then vdda, as at power-up, because the operating point of the latches
+* and the co-simulated logic is not reliably found.
 .include bench/models.sp
 .include ip/column.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -14,8 +16,8 @@ frame: whole column with the sequencer, one cold frame
 * ------------------------------------------------------------------------------
 * Supplies and bench inputs
 * ------------------------------------------------------------------------------
-vdda    vdda     0        {vdd}
-vddl    vddl     0        {vdd_logic}
+vdda    vdda     0        pwl(0 0 100n 0 250n {vdd})
+vddl    vddl     0        pwl(0 0 50n {vdd_logic})
 vclk    clk_s    0        pulse(0 {vdd_logic} 50n 1n 1n 49n 100n)
 rclk    clk_s    clk_a    1k
 cclk    clk_a    0        10f
@@ -71,7 +73,7 @@ xadcr cds_r 0 adcload
 * Cycle 0 is the clock edge at 550 ns. Cold wake 10 us, integration 2 us, pixel
 * read from 12.55 us, injection read from 17.55 us, power-down at 22.55 us.
 .save v(fd) v(cds_s) v(cds_r) v(xcol.aout) v(xcol.col) v(xcol.xinj.gate) v(done) v(vdda)
-.tran 2n 23u 0 10n
+.tran 2n 23u 0 10n uic
 
 .control
 set noaskquit
@@ -86,7 +88,7 @@ meas tran g_rst    find v(xcol.xinj.gate)  at=20.95u
 meas tran vs_inj   find v(cds_s)          at=22.4u
 meas tran vr_inj   find v(cds_r)          at=22.4u
 meas tran t_done   when v(done)=0.5 rise=1 td=1u
-let vtop    = v(vdda)[0]
+let vtop    = v(vdda)[length(v(vdda))-1]
 let fd_low  = 1000*(vtop - fd_rel)
 let cds_pix = vs_pix - vr_pix
 let cds_inj = vs_inj - vr_inj

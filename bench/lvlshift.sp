@@ -2,12 +2,8 @@ lvlshift bench: flip delays, idle current, pull-down ratio
 * ==============================================================================
 * lvlshift.sp  level shifter delays, idle current, contention
 * ==============================================================================
-* Figures, as name = number:
-*   flip_rise_ns  in rising to the later of out rising, out_n falling
-*   flip_fall_ns  in falling to the later of out falling, out_n rising
-*   idle_na       vdda current, worst static state, from the transient
-*   pull_ratio    pull-down over latch current at vdda/2, contention
-* Edges are taken at half swing: vdd_logic/2 on in, vdd/2 on the outputs.
+* Edges are taken at half swing, vdd_logic/2 on in and vdd/2 on the outputs.
+* pull_ratio is taken on a held copy of the shifter in contention.
 
 .include ip/lvlshift.sp
 

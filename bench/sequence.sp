@@ -2,18 +2,8 @@ sequence bench: sequencer in d_cosim through kit buffers and level shifters
 * ==============================================================================
 * sequence.sp  one cold frame, buffers and level shifters
 * ==============================================================================
-* The sequencer (build/rtl/sequencer, make rtl) runs in Icarus through
-* d_cosim. Each output: dac_bridge, sg13g2_buf_1 on vddl, lvlshift to vdda.
-* Figures, as name = number:
-*   t_pd_fall_ns      pd_hv falls, frame start
-*   t_az_fall_ns      az_hv falls in the row read
-*   gap_rst_shr_ns    rst_hv rises to shr_hv rises, row read
-*   gap_shs_tg_ns     shs_hv falls to inj_tg_hv falls, injection read
-*   gap_tg_injrst_ns  inj_tg_hv falls to inj_rst_hv rises
-*   t_done_ns         done rises, frame end
-*   bad_levels        samples off a rail (10 % of vdda)
-*   bad_values        samples off the expected state
-* Edges are taken at vdd/2 on the hv outputs.
+* The sequencer image comes from make rtl. Edges are taken at vdd/2 on the hv
+* outputs.
 
 .include ip/lvlshift.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

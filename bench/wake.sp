@@ -127,28 +127,28 @@ echo "vbn_droop_mv = $&droop"
 echo "vbn_pd_step_mv = $&step"
 
 * ------------------------------------------------------------------------------
-* Warm wake after 200 ms
+* Warm wake after 1 s
 * ------------------------------------------------------------------------------
-* Five frames a second leave the column down for about 200 ms. The hold is
-* stepped at 20 us at most.
+* The time between frames is not bounded, so vbn is also held for 1 s. The
+* hold is stepped at 100 us at most.
 
-alterparam trel = 200.001m
+alterparam trel = 1.000001
 reset
-tran 10n 200.021m 0 20u
+tran 10n 1.000021 0 100u
 let a     = v(xcol.aout)
 let last  = length(a) - 1
 let afin  = a[last]
 meas tran vbpdl  find v(xcol.vbn) at=2u
-meas tran vbrell find v(xcol.vbn) at=200.001m
-let out    = (abs(a - afin) gt band) and (time gt 200.001e-3)
+meas tran vbrell find v(xcol.vbn) at=1.000001
+let out    = (abs(a - afin) gt band) and (time gt 1.000001)
 let i      = vecmax(out*vector(length(a)))
 let e0     = abs(a[i] - afin)
 let e1     = abs(a[i+1] - afin)
 let tout   = time[i] + (time[i+1] - time[i])*(e0 - band)/(e0 - e1)
-let settle = 1e9*(tout - 200.001e-3)
+let settle = 1e9*(tout - 1.000001)
 let droop  = 1000*(vbpdl - vbrell)
-echo "settle_200ms_ns = $&settle"
-echo "vbn_droop_200ms_mv = $&droop"
+echo "settle_1s_ns = $&settle"
+echo "vbn_droop_1s_mv = $&droop"
 
 * ------------------------------------------------------------------------------
 * Cold start

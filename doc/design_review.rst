@@ -130,11 +130,11 @@ Each was checked with the shortest run that shows it.
      - vbn held through a long power-down (200 ms between frames) droops
        further than in the 10 ms wake run, and the 1 uA diode refreshes the
        held line slowly.
-     - still open, listed. The faster refresh (C/gm near 47 ns) recovers a
-       droop of 100 mV in well under the 0.5 us of bias_fast, but no run
-       with a power-down longer than 10 ms has been made.
-     - wake bench, vbn_droop_mv and vbn_err_1us_mv; pending row
-       long_powerdown_refresh
+     - fixed. The reference diode runs at 10 uA, so vbn refreshes with C/gm
+       near 47 ns, and the bypass switch is long to cut its leakage in
+       power-down. After 1 s of power-down at ff_hot vbn has drooped about
+       0.4 V and aout still settles within 1 us.
+     - own row wake_after_1s (wake bench, settle_1s_ns)
    * - S2
      - Test mode changes level without waiting for the tester.
      - not built yet. Test mode must wait for a tester-ready input after each

@@ -1,8 +1,8 @@
 * ==============================================================================
 * lvlshift.sp  1.2 V to 3.3 V level shifter
 * ==============================================================================
-* in at vddl logic; out follows in, out_n is its complement, both at vdda.
-* No static current: one pull-down is always off, the latch holds the rail.
+* out follows in and out_n is its complement, both at vdda. One pull-down is
+* always off, so the latch draws no static current.
 
 .subckt lvlshift in out out_n vddl vdda vss
 
