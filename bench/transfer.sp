@@ -41,6 +41,7 @@ let swing  = vector(9)
 let cdsout = vector(9)
 let colsw  = vector(9)
 let aoutlo = vector(9)
+let aoutfloor = 0
 let vdda_v = 0
 
 * ------------------------------------------------------------------------------
@@ -67,6 +68,10 @@ while k < 9
   let const.aoutlo[k] = alow
   let k = k + 1
 end
+
+* output floor: the level where the M3 and M4 stack leaves saturation
+op
+let const.aoutfloor = v(xcol.xcore.xamp.n1) + @n.xcol.xcore.xamp.xm3.nsg13_hv_nmos[vdss]
 setplot const
 
 * ------------------------------------------------------------------------------
@@ -83,7 +88,10 @@ echo "gain = $&gain"
 echo "inl_pct = $&inl"
 echo "a_sf = $&asf"
 echo "last_step_slope_ratio = $&lastr"
+let margin = alo - aoutfloor
 echo "aout_lowest_v = $&alo"
+echo "aout_floor_v = $&aoutfloor"
+echo "aout_floor_margin_v = $&margin"
 echo "swing_probed_v = $&sw8"
 .endc
 .end

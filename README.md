@@ -33,8 +33,9 @@ V(cds_s) - V(cds_r) is the SF gate swing times A_sf x 2, about 1.66.
 
 The table below gives each row of the specification with its limit and the
 figure at each corner. All figures come from the schematic netlists (no layout
-is drawn yet), from one run of `signoff run signoff/column.toml` on the commit
-that added this table. A dash marks a corner that the row does not name.
+is drawn yet), from one run of `.ci/run` (`signoff run signoff/column.toml`) on
+a clean clone at the commit that added this table. A dash marks a corner that
+the row does not name.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -56,16 +57,12 @@ that added this table. A dash marks a corner that the row does not name.
 | model_agreement | at most 2 mV | - | - | - | not built |
 | logic_bench, flow_violations, slack_setup, slack_hold | | - | - | - | not built |
 
-The function figures at ss_cold and ff_hot are from
-`signoff sim signoff/column.toml frame` on the same netlists, after the frame
-bench was changed to start from a supply ramp; the whole-run figures of the
-other rows are unchanged by that change.
-
 The project adds rows of its own for findings of the design review.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | select_triode (col slope at reset level over slope at lowest signal) | at least 0.9 | 0.985 | 0.983 | 0.985 |
+| wake_after_1s (ns, release after 1 s of power-down) | at most 1000 | 504 | 813 | 757 |
 | sequence_states (hv outputs off their expected state) | 0 | 0 | 0 | 0 |
 | break_before_make (ns, shs to inj_tg) | at least 99 | 100.1 | 100.1 | 100.0 |
 | level_shift_hard (pull-down over latch current, vdd 3.6 V) | at least 2 | - | 4.96 | - |
@@ -165,8 +162,8 @@ one thread.
 | sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 37 |
 
 The wake bench steps the power-down hold at 1 us (100 us for the 1 s hold)
-with a breakpoint at the release. A whole `signoff run` took 2 min 43 s of wall
-time and 17 min of CPU on 8 cores.
+with a breakpoint at the release. The whole `.ci/run` on a clean clone took
+176 s of wall time and 18 min of CPU on 8 cores.
 
 ## 6 Open items
 
