@@ -163,7 +163,7 @@ one thread.
 
 The wake bench steps the power-down hold at 1 us (100 us for the 1 s hold)
 with a breakpoint at the release. The whole `.ci/run` on a clean clone took
-176 s of wall time and 18 min of CPU on 8 cores.
+176 s of wall time and 18 to 20 min of CPU on 8 cores, in each of two runs.
 
 ## 6 Open items
 
