@@ -68,10 +68,13 @@ xwcol col 0 cparasitic c=250f
 * ------------------------------------------------------------------------------
 * The inductor is a DC-only path from the feedback side to x. It sets the
 * amplify-phase operating point, since the open AZ switch leaves x without one,
-* and it is open at every frequency that the margin depends on.
+* and it is open at every frequency that the margin depends on. vamp holds
+* aout at the amplify level (x plus vamp) once the deck sets it, and stays at
+* 0 V while the AZ switch is closed.
 vprobe aout afb dc 0 ac 0
 iprobe 0    afb dc 0 ac 0
-ldc    afb  x   1e9
+ldc    afb  xamp 1e9
+vamp   xamp x    dc 0
 
 
 * ------------------------------------------------------------------------------

@@ -8,9 +8,6 @@ frame: whole column with the sequencer, one cold frame
 * the global reset release. The run starts from 0 V on every node and ramps
 * vddl, then vdda, as at power-up, because the operating point of the latches
 * and the co-simulated logic is not reliably found.
-.include bench/models.sp
-.include ip/column.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear
 
 * ------------------------------------------------------------------------------
@@ -58,13 +55,8 @@ xbtg    inj_tg     l_tg    vddl  0  sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Column and its loads
 * ------------------------------------------------------------------------------
-xbias vdda ibias pd 0 biassrc
-xpd   fd 0 photodiode iph=2n
-xtp   tp 0 testerpin level=2.9
-xcol  vdda vddl 0 ibias tp fd pd bias_fast az shs shr sel rst
-+ inj_sel inj_rst inj_tg cds_s cds_r column
-xadcs cds_s 0 adcload
-xadcr cds_r 0 adcload
+.param iph = 2n tp_level = {2.9}
+.include bench/dut.sp
 .ic v(fd) = 0
 
 * ------------------------------------------------------------------------------
@@ -72,7 +64,7 @@ xadcr cds_r 0 adcload
 * ------------------------------------------------------------------------------
 * Cycle 0 is the clock edge at 550 ns. Cold wake 10 us, integration 2 us, pixel
 * read from 12.55 us, injection read from 17.55 us, power-down at 22.55 us.
-.save v(fd) v(cds_s) v(cds_r) v(xcol.aout) v(xcol.col) v(xcol.xinj.gate) v(done) v(vdda)
+.save v(fd) v(cds_s) v(cds_r) v(xcol.aout) v(xcol.col) v(xcol.x) v(xcol.xinj.gate) v(done) v(vdda)
 .tran 2n 23u 0 10n uic
 
 .control
@@ -89,6 +81,14 @@ meas tran vs_inj   find v(cds_s)          at=22.4u
 meas tran vr_inj   find v(cds_r)          at=22.4u
 meas tran t_done   when v(done)=0.5 rise=1 td=1u
 let vtop    = v(vdda)[length(v(vdda))-1]
+
+* x above vdda after the supply ramp, where the AZ switch junction would
+* start to conduct
+let after   = time gt 1u
+let xover   = vecmax((v(xcol.x) - v(vdda))*after)
+let aover   = vecmax((v(xcol.aout) - v(vdda))*after)
+echo "x_above_vdda_v = $&xover"
+echo "aout_above_vdda_v = $&aover"
 let fd_low  = 1000*(vtop - fd_rel)
 let cds_pix = vs_pix - vr_pix
 let cds_inj = vs_inj - vr_inj

@@ -2,8 +2,6 @@ inject: gain through test injection against pixel-path gain
 * ==============================================================================
 * inject.sp  injection gain against pixel gain, two levels each
 * ==============================================================================
-.include bench/models.sp
-.include ip/column.sp
 .include bench/reads.sp
 .param tpix  = 0.3u
 .param tinj  = 5.5u
@@ -17,13 +15,8 @@ inject: gain through test injection against pixel-path gain
 * ------------------------------------------------------------------------------
 vdda  vdda 0 {vdd}
 vddl  vddl 0 {vdd_logic}
-xbias vdda ibias pd 0 biassrc
-xpd   fd 0 photodiode iph=0
-xtp   tp 0 testerpin level={tplev}
-xcol  vdda vddl 0 ibias tp fd pd bias_fast az shs shr sel rst
-+ inj_sel inj_rst inj_tg cds_s cds_r column
-xadcs cds_s 0 adcload
-xadcr cds_r 0 adcload
+.param iph = 0 tp_level = {tplev}
+.include bench/dut.sp
 
 * ------------------------------------------------------------------------------
 * Pixel preset to fd0

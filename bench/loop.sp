@@ -40,23 +40,29 @@ set pm_az = "$&pm_az"
 * ------------------------------------------------------------------------------
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
+* The amplify state is held at mid-swing, 0.66 V (half the output range)
+* below v_ref, where the output plate of Cf starts each read.
+let aout_mid = op1.v(xcore.xamp.vref) - 0.66
+let shift = aout_mid - op1.aout_az
+set aout_mid_v = "$&aout_mid"
 alter vaz dc = 0
+alter vamp dc = $&shift
 op
 let aout_amp = v(aout)
-let az_err_mv = 1000*(aout_amp - op1.aout_az)
+let az_err_mv = 1000*(aout_amp - $aout_mid_v)
 let sat_m1 = abs(@n.xcore.xamp.xm1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xamp.xm1.nsg13_hv_pmos[vdss])
 let sat_m2 = abs(@n.xcore.xamp.xm2.nsg13_hv_pmos[vds]) - abs(@n.xcore.xamp.xm2.nsg13_hv_pmos[vdss])
 let sat_m3 = @n.xcore.xamp.xm3.nsg13_hv_nmos[vds] - @n.xcore.xamp.xm3.nsg13_hv_nmos[vdss]
 let sat_m4 = @n.xcore.xamp.xm4.nsg13_hv_nmos[vds] - @n.xcore.xamp.xm4.nsg13_hv_nmos[vdss]
 let sat_min = min(min(sat_m1, sat_m2), min(sat_m3, sat_m4))
-echo "aout_minus_az_mv = $&az_err_mv"
+echo "aout_minus_mid_mv = $&az_err_mv"
 echo "sat_margin_m1_v = $&sat_m1"
 echo "sat_margin_m2_v = $&sat_m2"
 echo "sat_margin_m3_v = $&sat_m3"
 echo "sat_margin_m4_v = $&sat_m4"
 set refuse = 0
 if abs(az_err_mv) > 50
-  echo "operating point refused: aout is $&az_err_mv mV from the auto-zero level"
+  echo "operating point refused: aout is $&az_err_mv mV from the mid-swing level"
   set refuse = 1
 end
 if sat_min < 0

@@ -2,8 +2,6 @@ offset: column offset at the CDS output, zero swing
 * ==============================================================================
 * offset.sp  CDS output of a read at zero SF gate swing
 * ==============================================================================
-.include bench/models.sp
-.include ip/column.sp
 .include bench/reads.sp
 .param tpix = 0.3u
 .param rst_hold = 1
@@ -14,13 +12,8 @@ offset: column offset at the CDS output, zero swing
 * ------------------------------------------------------------------------------
 vdda  vdda 0 {vdd}
 vddl  vddl 0 {vdd_logic}
-xbias vdda ibias pd 0 biassrc
-xpd   fd 0 photodiode iph=0
-xtp   tp 0 testerpin level=3.0
-xcol  vdda vddl 0 ibias tp fd pd bias_fast az shs shr sel rst
-+ inj_sel inj_rst inj_tg cds_s cds_r column
-xadcs cds_s 0 adcload
-xadcr cds_r 0 adcload
+.param iph = 0 tp_level = {3.0}
+.include bench/dut.sp
 
 .control
 set noaskquit

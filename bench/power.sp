@@ -2,8 +2,6 @@ power: column supply power over one read, then power-down current
 * ==============================================================================
 * power.sp  active power and power-down current of the column
 * ==============================================================================
-.include bench/models.sp
-.include ip/column.sp
 .option method=gear
 
 * ------------------------------------------------------------------------------
@@ -51,15 +49,8 @@ rlitg  l_itg  inj_tg    1k
 * ------------------------------------------------------------------------------
 * Column and loads
 * ------------------------------------------------------------------------------
-* vmbias splits out the bias source share, which still comes from vdda.
-vmbias vdda vdda_bias 0
-xbias vdda_bias ibias pd 0 biassrc
-xpd   fd 0 photodiode iph=0
-xtp   tp 0 testerpin level=3.0
-xcol  vdda vddl 0 ibias tp fd pd bias_fast az shs shr sel rst
-+ inj_sel inj_rst inj_tg cds_s cds_r column
-xadcs cds_s 0 adcload
-xadcr cds_r 0 adcload
+.param iph = 0 tp_level = 3.0
+.include bench/dut.sp
 
 * mid-swing signal
 .ic v(fd) = {vdd - 0.4}
@@ -85,11 +76,13 @@ let active_uw = -1e6*vsup*iread
 let t0 = tend - 1u
 meas tran ihold avg i(vdda)   from=$&t0 to=$&tend
 meas tran ibhold avg i(vmbias) from=$&t0 to=$&tend
-let pd_na      = -1e9*ihold
-let pd_bias_na = 1e9*ibhold
+let pd_na        = -1e9*ihold
+let pd_bias_na   = 1e9*ibhold
+let pd_column_na = pd_na - pd_bias_na
 
 echo "active_uw = $&active_uw"
 echo "pd_na = $&pd_na"
 echo "pd_bias_na = $&pd_bias_na"
+echo "pd_column_na = $&pd_column_na"
 .endc
 .end

@@ -6,7 +6,6 @@ sequence bench: sequencer in d_cosim through kit buffers and level shifters
 * outputs.
 
 .include ip/lvlshift.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -61,7 +60,7 @@ xbtg    b_tg     l_tg     vddl  0  sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Level shifters to vdda
 * ------------------------------------------------------------------------------
-xlpd    b_pd     pd_hv       pd_hv_n       vddl  vdda  0  lvlshift
+xlpd    b_pd     pd_hv       pd_hv_n       vddl  vdda  0  lvlshift_set
 xlfast  b_fast   fast_hv     fast_hv_n     vddl  vdda  0  lvlshift
 xlaz    b_az     az_hv       az_hv_n       vddl  vdda  0  lvlshift
 xlshs   b_shs    shs_hv      shs_hv_n      vddl  vdda  0  lvlshift

@@ -2,8 +2,6 @@ transfer: column gain and linearity over the SF gate swing
 * ==============================================================================
 * transfer.sp  gain, INL and output floor over nine reads
 * ==============================================================================
-.include bench/models.sp
-.include ip/column.sp
 .include bench/reads.sp
 .include bench/measure.sp
 .param tpix = 0.3u
@@ -16,13 +14,8 @@ transfer: column gain and linearity over the SF gate swing
 * ------------------------------------------------------------------------------
 vdda  vdda 0 {vdd}
 vddl  vddl 0 {vdd_logic}
-xbias vdda ibias pd 0 biassrc
-xpd   fd 0 photodiode iph=0
-xtp   tp 0 testerpin level=3.0
-xcol  vdda vddl 0 ibias tp fd pd bias_fast az shs shr sel rst
-+ inj_sel inj_rst inj_tg cds_s cds_r column
-xadcs cds_s 0 adcload
-xadcr cds_r 0 adcload
+.param iph = 0 tp_level = {3.0}
+.include bench/dut.sp
 
 * ------------------------------------------------------------------------------
 * Pixel preset to fd0
@@ -43,15 +36,40 @@ let colsw  = vector(9)
 let aoutlo = vector(9)
 let aoutfloor = 0
 let vdda_v = 0
+let sattop = vector(4)
+let satbot = vector(4)
+let vdsat = vector(4)
 
 * ------------------------------------------------------------------------------
-* Nine reads, fd from vdda down by 0.8 V
+* Dark drop of fd, read from vdda
+* ------------------------------------------------------------------------------
+* Row select and photodiode leakage take fd down before the signal sample,
+* so the dark read already has a swing. The levels are set from this drop
+* so that the probed swing runs from it to the specified 0.8 V. The drop
+* shrinks by about 5 % of the level step below vdda, hence 0.95.
+let vtop = 0
+let drop = 0
+let k = 0
+op
+let const.vtop = v(vdda)
+tran 2n 1.75u
+meas tran fddark find v(fd) at=1.7u
+let const.drop = const.vtop - fddark
+
+* ------------------------------------------------------------------------------
+* Nine reads over the swing
 * ------------------------------------------------------------------------------
 let k = 0
 while k < 9
   op
-  let vtop = v(vdda)
-  let lev = vtop - 0.1*k
+  if k = 0
+    let const.vdsat[0] = abs(@n.xcol.xcore.xamp.xm1.nsg13_hv_pmos[vdss])
+    let const.vdsat[1] = abs(@n.xcol.xcore.xamp.xm2.nsg13_hv_pmos[vdss])
+    let const.vdsat[2] = @n.xcol.xcore.xamp.xm3.nsg13_hv_nmos[vdss]
+    let const.vdsat[3] = @n.xcol.xcore.xamp.xm4.nsg13_hv_nmos[vdss]
+  end
+  let target = const.drop + (0.8 - const.drop)*k/8
+  let lev = const.vtop - (target - const.drop)/0.95
   alterparam fd0 = $&lev
   reset
   tran 2n 5.3u
@@ -66,6 +84,30 @@ while k < 9
   let const.cdsout[k] = vs - vr
   let const.colsw[k]  = colr - cols
   let const.aoutlo[k] = alow
+
+  * saturation margins of M1 to M4 at the top (signal sample of the dark
+  * read) and at the bottom (reset sample of the largest read). The branch
+  * current and the gate voltages stay at their operating-point values
+  * through a read, so the saturation voltages are taken from the op.
+  if (k = 0) | (k = 8)
+    let m1 = v(vdda) - v(xcol.xcore.xamp.p1) - const.vdsat[0]
+    let m2 = v(xcol.xcore.xamp.p1) - v(xcol.aout) - const.vdsat[1]
+    let m3 = v(xcol.aout) - v(xcol.xcore.xamp.n1) - const.vdsat[2]
+    let m4 = v(xcol.xcore.xamp.n1) - const.vdsat[3]
+    let it = floor(length(time)*(1 - mean(time ge 1.7u)))
+    let ib = floor(length(time)*(1 - mean(time ge 3.7u)))
+    if k = 0
+      let const.sattop[0] = m1[it]
+      let const.sattop[1] = m2[it]
+      let const.sattop[2] = m3[it]
+      let const.sattop[3] = m4[it]
+    else
+      let const.satbot[0] = m1[ib]
+      let const.satbot[1] = m2[ib]
+      let const.satbot[2] = m3[ib]
+      let const.satbot[3] = m4[ib]
+    end
+  end
   let k = k + 1
 end
 
@@ -93,5 +135,12 @@ echo "aout_lowest_v = $&alo"
 echo "aout_floor_v = $&aoutfloor"
 echo "aout_floor_margin_v = $&margin"
 echo "swing_probed_v = $&sw8"
+let stop = vecmin(sattop)
+let sbot = vecmin(satbot)
+let smin = min(stop, sbot)
+print sattop satbot
+echo "sat_margin_top_v = $&stop"
+echo "sat_margin_bottom_v = $&sbot"
+echo "sat_margin_min_v = $&smin"
 .endc
 .end

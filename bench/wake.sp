@@ -2,9 +2,7 @@ wake: column wake-up after 10 ms of power-down, and cold start
 * ==============================================================================
 * wake.sp  wake-up and cold start of the column
 * ==============================================================================
-.include bench/models.sp
-.include ip/column.sp
-.option method=gear
+.option method=gear gmin=1e-15
 
 * ------------------------------------------------------------------------------
 * Timing, warm case
@@ -14,7 +12,7 @@ wake: column wake-up after 10 ms of power-down, and cold start
 .param tpd   = 1u
 .param tpdr  = 2n
 .param trel  = 10.001m
-.param tfast = 0.5u
+.param tfast = 0.7u
 .param tramp = 1u
 .param tedge = 2n
 .param vl    = {vdd_logic}
@@ -59,13 +57,8 @@ rlitg  l_itg  inj_tg    1k
 * Column and loads
 * ------------------------------------------------------------------------------
 * The tester pin stays at 0 V in the cold start because it is powered last.
-xbias vdda ibias pd 0 biassrc
-xpd   fd 0 photodiode iph=0
-xtp   tp 0 testerpin level={3.0*up}
-xcol  vdda vddl 0 ibias tp fd pd bias_fast az shs shr sel rst
-+ inj_sel inj_rst inj_tg cds_s cds_r column
-xadcs cds_s 0 adcload
-xadcr cds_r 0 adcload
+.param iph = 0 tp_level = {3.0*up}
+.include bench/dut.sp
 
 * ------------------------------------------------------------------------------
 * Timepoint grid
@@ -94,7 +87,7 @@ alterparam cold = 0
 alterparam tpd = $&tpd
 alterparam tpdr = 2n
 alterparam trel = $&trel
-alterparam tfast = 0.5u
+alterparam tfast = 0.7u
 reset
 tran 10n $&tend 0 1u
 
@@ -159,7 +152,7 @@ alterparam cold = 1
 alterparam tpd = 0.5u
 alterparam tpdr = 1u
 alterparam trel = $&tcrel
-alterparam tfast = 9.5u
+alterparam tfast = 9.7u
 reset
 tran 10n $&tcend 0 0.1u
 
@@ -174,7 +167,7 @@ let tcout   = time[j] + (time[j+1] - time[j])*(f0 - band)/(f0 - f1)
 let startup = 1e9*(tcout - tcrel)
 
 * bypass opening
-let topen   = tcrel + 9.5u
+let topen   = tcrel + 9.7u
 let kick    = (time gt topen) and (time lt topen + 0.1u)
 let glitch  = 1000*vecmax(abs(c - cfin)*kick)
 let early   = cout and (time lt topen)

@@ -28,11 +28,12 @@ covers it. A bench named here prints its figure at every corner of
        error, and a filter with a time constant above 2 us leaves most of a
        held-charge error at 1 us.
      - blocking
-     - vbn is isolated from the diode in power-down (the filter device is
-       off), and bias_fast bypasses the filter after every release. The
-       reference diode runs at 10 uA through a x10 current gain, so the
-       refresh time constant C/gm is about 47 ns. bias_fast opens five
-       clocks before the wake window ends.
+     - vbn is isolated from the reference in power-down by a hold switch
+       that closes only once the reference is back, and bias_fast bypasses
+       the filter after every release. The reference diode runs at 10 uA
+       through a x10 current gain, so the refresh time constant C/gm is
+       about 47 ns. bias_fast opens three clocks before the wake window
+       ends (finding V1).
      - wake bench: settle_ns after 10 ms of power-down, startup_ns from 0 V
        bias nets, vbn_err_1us_mv
    * - R2
@@ -103,9 +104,12 @@ covers it. A bench named here prints its figure at every corner of
    * - R12
      - Without vddl the hv switches power up in arbitrary states.
      - minor
-     - Supply order vddl, vdda, tester pin. The present shifter has no
-       defined state without vddl.
-     - still open (pending: no_vddl_safe_state)
+     - Supply order vddl, vdda, tester pin. Each shifter has a power-up
+       detector that cuts one latch pull-up while both outputs are low, and
+       a keeper, so it comes up with out low (lvlshift) or, for pd, with
+       out high (lvlshift_set), and draws no current in either state.
+     - own row powerup_safe (powerup bench, vdda ramped in 1 us and 1 ms
+       with vddl at 0 V) at every corner; own row level_shift_hard
    * - R13
      - The noise-gain rule was stated wrongly.
      - minor
@@ -159,3 +163,73 @@ Each was checked with the shortest run that shows it.
      - fixed. colamp and core bring out aout (amplifier output), afb
        (feedback side) and x. column.sp joins aout and afb.
      - loop bench breaks the loop between aout and afb on the core's pins
+
+3 Review of the whole-column landing
+------------------------------------
+
+The first whole-column landing was read as a whole: every netlist, the
+benches, the frame waveform at tt and the short benches at points of the
+specified range that CI does not run. The table gives each finding with its
+fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At every release the held vbn was joined to a reference node that
+       power-down had left at 0 V, so vbn fell by about 0.23 V and wake
+       reached 1859 ns at ss, 3.0 V, 85 C. vbn also stepped by about
+       -55 mV on entering power-down.
+     - blocking
+     - A ready line gates a hold switch, so vbn joins the reference only
+       once the mirror conducts. ibias is no longer shorted in power-down,
+       the filter device has a fixed gate, a 32 fF capacitor from pd_hv
+       returns the entry charge, and bias_fast opens three clocks before
+       the wake window ends.
+     - wake bench at every corner and crossing (settle_ns, settle_1s_ns,
+       vbn_pd_step_mv); make crossings
+   * - V2
+     - Saturation margins of M1 to M4 and the output floor were under
+       100 mV at ff, 3.0 V, 85 C and at ss_cold.
+     - major
+     - v_ref, the M1 drain drop and the vcn offset are rppd resistors at
+       higher currents. The transfer bench probes the specified 0.8 V
+       swing, and the loop and noise decks hold aout at mid-swing.
+     - own row amp_saturation (transfer bench, sat_margin_min_v at least
+       0.1 V) at every corner; make crossings
+   * - V3
+     - col rests at 0 V between reads, so each select kicks x above vdda.
+     - minor
+     - None needed: the kick is 0.05 V at tt and 0.30 V at ff, 3.6 V,
+       -20 C with the circuits above, under the 0.4 V row.
+     - own row x_kick (frame bench, x_above_vdda_v) at every corner; frame
+       bench at the two hardest crossings
+   * - V4
+     - Two benches named the standard-cell netlist by an absolute path.
+     - major
+     - The netlist is a [spice] include of signoff/column.toml under
+       $PDK_ROOT.
+     - a clean clone in CI
+   * - V5
+     - Offset sigma was judged at typical only.
+     - major
+     - Own row with 30 fixed-seed samples at ss_cold and ff_hot.
+     - own row offset_sigma_corners
+   * - V6
+     - The power-down figure was mostly the bench bias source.
+     - minor
+     - The power bench prints pd_column_na beside the total.
+     - power bench
+   * - V7
+     - The CDS noise integration stood twice in the noise deck, and the
+       column under test in five benches.
+     - minor
+     - One loop over both paths in bench/noise.sp, and one include,
+       bench/dut.sp.
+     - noise, transfer, inject, offset, wake, power and frame benches

@@ -22,15 +22,15 @@ xm3   aout vcn  n1   vss  sg13_hv_nmos w=96u  l=1u   ng=12  $ cascode at the sin
 xm4   n1   vbn  vss  vss  sg13_hv_nmos w=24u  l=8u   ng=24  $ 24 diode units, gm4/gm1 near 0.23 at Vov 0.43 V
 xpu   aout pd_hv_n vdda vdda sg13_hv_pmos w=0.5u l=0.45u    $ pd: output and x parked at vdda
 
-* v_ref, 3 uA
-xrref vdda vref vss rhigh w=0.5u l=52u                   $ 167 kohm at 3 uA: vdda - 0.5 V, 170 ns against the Cf plate charge
-xcasa vref vcn  nra  vss  sg13_hv_nmos w=12u l=1u ng=3   $ branch cascode, off in pd with vcn
-xmra  nra  vbn  vss  vss  sg13_hv_nmos w=3u l=8u ng=3    $ three diode units, 3 uA
+* v_ref, 6 uA
+xrref vdda vref vss rppd w=0.5u l=192u                   $ 100 kohm at 6 uA: vdda - 0.6 V within 11 % over corners, 100 ns against the Cf plate charge
+xcasa vref vcn  nra  vss  sg13_hv_nmos w=24u l=1u ng=6   $ branch cascode, off in pd with vcn
+xmra  nra  vbn  vss  vss  sg13_hv_nmos w=6u l=8u ng=6    $ six diode units, 6 uA
 
-* PMOS cascode bias, 1 uA through a replica of M2
-xrcp  vdda ncp  vss rhigh w=0.5u l=84u                   $ 270 kohm: M1 keeps over 0.2 V Vsd at every corner
-xdcp  vcp  vcp  ncp  ncp  sg13_hv_pmos w=4u l=0.5u       $ M2 at 1/24 scale in its own well, so Vsg tracks M2
-xcasb vcp  vcn  nrb  vss  sg13_hv_nmos w=4u l=1u         $ branch cascode, off in pd with vcn
-xmrb  nrb  vbn  vss  vss  sg13_hv_nmos w=1u l=8u         $ one diode unit, 1 uA
+* PMOS cascode bias, 3 uA through a replica of M2
+xrcp  vdda ncp  vss rppd w=0.5u l=192u                   $ 100 kohm: M1 keeps 0.3 V Vsd, poly resistor so the drop tracks v_ref
+xdcp  vcp  vcp  ncp  ncp  sg13_hv_pmos w=12u l=0.5u ng=3 $ M2 at 1/8 scale in its own well, so Vsg tracks M2
+xcasb vcp  vcn  nrb  vss  sg13_hv_nmos w=12u l=1u ng=3   $ branch cascode, off in pd with vcn
+xmrb  nrb  vbn  vss  vss  sg13_hv_nmos w=3u l=8u ng=3    $ three diode units, 3 uA
 
 .ends colamp

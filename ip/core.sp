@@ -16,7 +16,7 @@ xamp col aout afb x vbn vcn az_hv az_hv_n pd_hv pd_hv_n vdda vss colamp
 xcds aout cds_s cds_r shs_hv shs_hv_n shr_hv shr_hv_n vdda vss cds
 
 * level shifters
-xlpd   pd        pd_hv      pd_hv_n      vddl vdda vss lvlshift
+xlpd   pd        pd_hv      pd_hv_n      vddl vdda vss lvlshift_set
 xlfast bias_fast fast_hv    fast_hv_n    vddl vdda vss lvlshift
 xlaz   az        az_hv      az_hv_n      vddl vdda vss lvlshift
 xlshs  shs       shs_hv     shs_hv_n     vddl vdda vss lvlshift

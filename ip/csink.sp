@@ -12,16 +12,21 @@ xpmir vcn   npl   vdda vdda sg13_hv_pmos w=20u  l=1u ng=10      $ ten units, 10 
 xpoff npl   pd_hv_n vdda vdda sg13_hv_pmos w=1u l=0.45u         $ pd: parks the PMOS gates at vdda
 
 * reference diode and cascode bias
-xrcas vcn   vbd   vss rhigh w=0.5u l=7u                         $ 20 kohm at 10 uA lifts vcn 0.2 V above vbd
+xrcas vcn   vbd   vss rppd w=0.5u l=48u                         $ 25 kohm at 10 uA lifts vcn 0.25 V above vbd, poly so it holds over corners
 xdio  vbd   vbd   vss vss  sg13_hv_nmos w=10u l=8u ng=10        $ ten 1u/8u units at 1 uA each, gm 47 uS, C/gm 47 ns
 xvcnoff vcn pd_hv vss vss  sg13_hv_nmos w=1u  l=0.45u           $ pd: cascode gates to vss cut every branch
-xinoff ibias pd_hv vss vss sg13_hv_nmos w=1u  l=0.45u           $ pd: input diode to vss
+
+* ready detector
+xrdyp rdy   npl   vdda vdda sg13_hv_pmos w=0.3u l=4u              $ tens of nA once the mirror conducts, so rdy lags the reference
+xrdyn rdy   pd_hv vss  vss  sg13_hv_nmos w=0.5u l=0.45u           $ pd: holds rdy low, faster than vbd collapses
 
 * filter, hold and bypass
-xfilt vbd pd_hv_n vbn vss sg13_hv_nmos w=0.45u l=20u            $ about 275 kohm in triode, off in pd so vbn holds
-xfast vbd fast_hv vbn vss sg13_hv_nmos w=0.5u l=1u              $ bypass, 8 kohm against 1/gm of 21 kohm, long against leakage in pd
+xfilt vbd   vdda  mid  vss  sg13_hv_nmos w=0.45u l=20u            $ about 275 kohm in triode, gate fixed so it injects nothing
+xfast vbd   fast_hv mid vss sg13_hv_nmos w=0.5u l=1u              $ bypass, 8 kohm against 1/gm of 21 kohm
+xhold mid   rdy   vbn  vss  sg13_hv_nmos w=0.5u l=1u              $ joins vbn to the reference only once it is up, long against leakage in pd
 xdum  vbn fast_hv_n vbn vss sg13_hv_nmos w=0.5u l=0.5u            $ half the gate area takes back the bypass charge
 xcf   vbn vss cap_cmim w=25.8u l=25.8u                          $ 1 pF hold and filter capacitor
+xcomp vbn pd_hv cap_cmim w=4.6u l=4.6u                          $ 32 fF, returns the charge that the mirror gates give up in pd
 
 * cascoded sink
 xsink ncas vbn vss vss sg13_hv_nmos w=8u l=8u ng=8              $ 8 uA, eight diode units

@@ -49,9 +49,9 @@ module sequencer_core #(
   localparam int SEL_OFF    = SHR_OFF + 1;  // row deselected
   localparam int INJRST_OFF = READ - 1;     // inj_rst opens, cycle j-1
 
-  // bias_fast opens 5 cycles before the wake ends, so the kick of the bypass
-  // switch on vbn has settled before the first read
-  localparam int FAST_TAIL  = 5;
+  // bias_fast opens 3 cycles before the wake ends, so the kick of the bypass
+  // switch on vbn has settled before the wake window closes
+  localparam int FAST_TAIL  = 3;
 
   localparam int CMAX1 = (WAKE_COLD > WAKE_WARM) ? WAKE_COLD : WAKE_WARM;
   localparam int CMAX2 = (INTEG > READ) ? INTEG : READ;

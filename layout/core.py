@@ -1,0 +1,613 @@
+# ==============================================================================
+# core.py  layout of the core: amplifier, CDS, level shifters
+# ==============================================================================
+import os
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Device sizes, um (ip/colamp.sp, ip/cds.sp, ip/lvlshift.sp)
+# ------------------------------------------------------------------------------
+M1_W,    M1_L,    M1_NG    = 256,   0.5,   16
+M2_W,    M2_L,    M2_NG    = 96,    0.5,   12
+M3_W,    M3_L,    M3_NG    = 96,    1,     12
+M4_W,    M4_L,    M4_NG    = 24,    8,     24
+PU_W,    PU_L              = 0.5,   0.45
+AZ_W,    AZ_L              = 4,     0.45
+CFR_W,   CFR_L             = 2,     0.45
+CFON_W,  CFON_L            = 2,     0.45
+CFOP_W,  CFOP_L            = 4,     0.45
+CASA_W,  CASA_L,  CASA_NG  = 24,    1,     6
+MRA_W,   MRA_L,   MRA_NG   = 6,     8,     6
+DCP_W,   DCP_L,   DCP_NG   = 12,    0.5,   3
+CASB_W,  CASB_L,  CASB_NG  = 12,    1,     3
+MRB_W,   MRB_L,   MRB_NG   = 3,     8,     3
+RREF_W,  RREF_L            = 0.5,   192
+RCP_W,   RCP_L             = 0.5,   192
+CU_SIDE                    = 25.8             # Cin and Cf unit
+SN_W,    SN_L              = 0.5,   0.45
+SP_W,    SP_L              = 1,     0.45
+CH_SIDE                    = 18.23            # Cs and Cr half unit
+
+LS_PI_W, LS_PI_L           = 0.6,   0.13
+LS_NI_W, LS_NI_L           = 0.3,   0.13
+LS_N_W,  LS_N_L,  LS_N_NG  = 3,     0.45,  2
+LS_P_W,  LS_P_L            = 0.3,   2
+LS_PS_W, LS_PS_L           = 0.6,   0.45
+LS_MK_W, LS_MK_L           = 0.3,   2
+LS_PA_W, LS_PA_L           = 0.3,   0.7
+LS_NV_W, LS_NV_L           = 2,     0.45
+
+M4_ROWS      = 4    # M4 is a stack of rows of M4_NG / M4_ROWS fingers
+RES_SEGMENTS = 3    # each rppd in straight segments, joined in series
+
+# ------------------------------------------------------------------------------
+# Kit rules, um
+# ------------------------------------------------------------------------------
+GRID       = 0.005
+CNT_SIZE   = 0.16   # Cnt.a
+CNT_SPACE  = 0.18   # Cnt.b
+CNT_ACT    = 0.07   # Cnt.c
+CNT_POLY   = 0.07   # Cnt.d
+CNT_GATE   = 0.14   # Cnt.e
+POLY_ACT   = 0.07   # Gat.d
+SAL_POLY   = 0.2    # Sal.c
+SAL_SPACE  = 0.42   # Sal.b
+M1_SPACE   = 0.22   # M1.e
+MX_WIDTH   = 0.38   # M2.d to M5.d, 0.144 um2 as a square pad
+MX_SPACE   = 0.22   # M2.b to M5.b
+VIA_SIZE   = 0.19   # V1.a to V4.a
+TV_SIZE    = 0.42   # TV1.a
+TV_M5_ENC  = 0.1    # TV1.c
+TM1_WIDTH  = 1.64   # TM1.a, TV1.d
+MIM_M5_ENC = 0.6    # MIM.c
+NW_SPACE   = 1.8    # NW.b1
+TGO_ACT    = 0.27   # TGO.a, TGO.b
+TGO_SPACE  = 0.86   # TGO.e
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+LAYERS = {
+    "activ": (1, 0),  "poly": (5, 0),   "cont": (6, 0),   "psd": (14, 0),  "nwell": (31, 0), "tgo": (44, 0),
+    "m1":    (8, 0),  "via1": (19, 0),  "m2":   (10, 0),  "via2": (29, 0), "m3":    (30, 0), "via3": (49, 0),
+    "m4":    (50, 0), "via4": (66, 0),  "m5":   (67, 0),  "topvia1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+VIAS   = ["via1", "via2", "via3", "via4", "topvia1"]
+TEXT   = {"m1": (8, 25), "m3": (30, 25), "m4": (50, 25)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    cell.shapes(layer(name)).insert(box)
+    return box
+
+
+def region(cell, name, keep, cut):
+    """A layer drawn as the box keep less the box cut."""
+    shapes = db.Region(db.DBox(*keep).to_itype(layout.dbu)) - db.Region(db.DBox(*cut).to_itype(layout.dbu))
+    cell.shapes(layer(name)).insert(shapes)
+    return shapes.bbox().to_dtype(layout.dbu)
+
+
+def label(cell, metal, text, x, y):
+    cell.shapes(layout.layer(*TEXT[metal])).insert(db.DText(text, snap(x), snap(y)))
+
+
+def center(box):
+    return (box.left + box.right) / 2
+
+
+def middle(box):
+    return (box.bottom + box.top) / 2
+
+
+def via(cell, x, y, lower, upper, columns=1):
+    """Stacked cuts from metal lower to metal upper (1 Metal1, 6 TopMetal1), with pads."""
+    half = MX_WIDTH / 2
+    span = (columns - 1) * (VIA_SIZE + MX_SPACE) / 2
+    for level in range(lower, upper):
+        if level == 5:
+            size = TV_SIZE / 2 + TV_M5_ENC + 0.1
+            rect(cell, "topvia1", x - TV_SIZE / 2, y - TV_SIZE / 2, x + TV_SIZE / 2, y + TV_SIZE / 2)
+            rect(cell, "m5", x - size, y - size, x + size, y + size)
+            rect(cell, "tm1", x - TM1_WIDTH / 2, y - TM1_WIDTH / 2, x + TM1_WIDTH / 2, y + TM1_WIDTH / 2)
+            continue
+        for column in range(columns):
+            cx = x - span + column * (VIA_SIZE + MX_SPACE)
+            rect(cell, VIAS[level - 1], cx - VIA_SIZE / 2, y - VIA_SIZE / 2, cx + VIA_SIZE / 2, y + VIA_SIZE / 2)
+        for metal in (level, level + 1):
+            rect(cell, METALS[metal - 1], x - span - half, y - half, x + span + half, y + half)
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+SD_COLUMN  = 0.38                                   # the PCells' gate pitch less L
+STRAP_GAP  = 0.3                                    # source strap below the active area
+GATE_STRAP = POLY_ACT + 0.03                        # poly strap above it
+GATE_PAD   = GATE_STRAP + CNT_POLY + CNT_SIZE + 0.1 # top of the gate's Metal1 pad
+DRAIN_GAP  = GATE_PAD + M1_SPACE                    # drain strap above the gate pad
+DRAIN_TOP  = DRAIN_GAP + MX_WIDTH
+RES_PITCH  = RREF_W + 2 * SAL_POLY + SAL_SPACE      # resistor segments, SalBlocks Sal.b apart
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise SystemExit(f"no PCell {name}: run under klayout -zz with KLAYOUT_PATH at the kit's klayout folder")
+    return cell
+
+
+def shapes_of(cell, name):
+    """The boxes of a layer, each once. Some PCells draw their stripes twice."""
+    boxes = {(box.left, box.bottom, box.right, box.top) for box in (shape.dbbox() for shape in cell.each_shape(layer(name)))}
+    return [db.DBox(*box) for box in sorted(boxes)]
+
+
+def mos(cell, kind, w, l, ng, x, y, flip=False, gate_left=False):
+    """A MOS PCell with its gates joined by poly to a contacted pad at one side,
+    the sources joined by a Metal1 strap below and the drains by one above.
+    Returns its s and d straps, g pad, active area and the x of the drain's via."""
+    device = pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    turn = db.DCplxTrans(1, 0, flip, x, y)
+    cell.insert(db.DCellInstArray(device.cell_index(), turn))
+    stripes, gates = shapes_of(device, "m1"), shapes_of(device, "poly")
+    active = db.DBox()
+    for box in shapes_of(device, "activ"):
+        active += box
+    top, right = active.top, active.right
+
+    local = []
+    for index, stripe in enumerate(stripes):
+        if index % 2:
+            local.append(("m1", db.DBox(stripe.left, top, stripe.right, top + DRAIN_GAP)))
+        else:
+            local.append(("m1", db.DBox(stripe.left, -STRAP_GAP, stripe.right, 0)))
+    sources, drains = stripes[0::2], stripes[1::2]
+    s = db.DBox(sources[0].left - 0.15, -STRAP_GAP - MX_WIDTH, sources[-1].right + 0.15, -STRAP_GAP)
+    d = db.DBox(drains[0].left - (0.4 if ng == 1 else 0.2), top + DRAIN_GAP, drains[-1].right, top + DRAIN_TOP)
+    contact = db.DBox(right + CNT_GATE + 0.11, top + GATE_STRAP + CNT_POLY,
+                      right + CNT_GATE + 0.11 + CNT_SIZE, top + GATE_STRAP + CNT_POLY + CNT_SIZE)
+    pad, g = contact.enlarged(CNT_POLY, CNT_POLY), contact.enlarged(0.1, 0.1)
+    if gate_left:
+        pad, g, contact = (db.DBox(right - box.right, box.bottom, right - box.left, box.top) for box in (pad, g, contact))
+    strap = db.DBox(min(gates[0].left, pad.left), pad.bottom, max(gates[-1].right, pad.right), pad.top)
+    local += [("m1", s), ("m1", d), ("m1", g), ("poly", pad), ("poly", strap), ("cont", contact)]
+    for name, box in local:
+        placed = turn * box
+        rect(cell, name, placed.left, placed.bottom, placed.right, placed.top)
+
+    # a lone drain's via keeps clear of the gate pad's and of the far source's
+    reach = max(d.left + MX_WIDTH / 2, 0.75) if ng == 1 else center(d)
+    return {"s": turn * s, "d": turn * d, "g": turn * g, "active": turn * active, "reach": (turn * db.DPoint(reach, 0)).x}
+
+
+def resistor(cell, w, l, x, y):
+    """An rppd of RES_SEGMENTS straight PCells along x, stacked down from (x, y)
+    and joined at alternate ends in Metal1. Returns its two free ends."""
+    device = pcell("rppd", w=f"{w:g}u", l=f"{l / RES_SEGMENTS:g}u")
+    ends = []
+    for index in range(RES_SEGMENTS):
+        turn = db.DCplxTrans(1, 270, False, x, y - index * RES_PITCH)
+        cell.insert(db.DCellInstArray(device.cell_index(), turn))
+        ends.append(sorted((turn * box for box in shapes_of(device, "m1")), key=lambda box: box.left))
+    for index in range(RES_SEGMENTS - 1):
+        upper, lower = ends[index][1 - index % 2], ends[index + 1][1 - index % 2]
+        rect(cell, "m1", upper.left, lower.bottom, upper.right, upper.top)
+    return ends[0][0], ends[-1][RES_SEGMENTS % 2]
+
+
+def tap(cell, x0, y0, x1, y1, substrate):
+    """A tie strip: Activ under Metal1 with a row of contacts, in pSD for the substrate."""
+    rect(cell, "activ", x0, y0, x1, y1)
+    rect(cell, "m1", x0, y0, x1, y1)
+    if substrate:
+        rect(cell, "psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    pitch = CNT_SIZE + CNT_SPACE
+    count = int((x1 - x0 - 2 * CNT_ACT + CNT_SPACE) / pitch)
+    start = (x0 + x1) / 2 - (count * pitch - CNT_SPACE) / 2
+    cy = (y0 + y1) / 2
+    for index in range(count):
+        cx = start + index * pitch
+        rect(cell, "cont", cx, cy - CNT_SIZE / 2, cx + CNT_SIZE, cy + CNT_SIZE / 2)
+
+
+# ------------------------------------------------------------------------------
+# Channel of tracks
+# ------------------------------------------------------------------------------
+TRACK_PITCH = 0.7
+
+
+class Channel:
+    """Metal3 tracks, one a net, reached by Metal2 from devices and Metal4 from afar."""
+
+    def __init__(self, cell, y, nets):
+        self.cell = cell
+        self.y = {net: y + index * TRACK_PITCH for index, net in enumerate(nets)}
+        self.span = {net: [] for net in nets}
+        self.top = y + (len(nets) - 1) * TRACK_PITCH + MX_WIDTH / 2
+
+    def reach(self, net, x, terminal, *more):
+        """A Metal2 vertical at x from Metal1 terminals to the track."""
+        for other in more:
+            via(self.cell, x, middle(other), 1, 2)
+        self.drop(net, x, middle(terminal))
+
+    def drop(self, net, x, y, metal="m2"):
+        """A vertical from (x, y) to the track, Metal2 from Metal1 or Metal4 from Metal4."""
+        track, half = self.y[net], MX_WIDTH / 2
+        if metal == "m2":
+            via(self.cell, x, y, 1, 2)
+            via(self.cell, x, track, 2, 3)
+        else:
+            via(self.cell, x, track, 3, 4)
+        rect(self.cell, metal, x - half, min(y, track) - half, x + half, max(y, track) + half)
+        self.span[net].append(x)
+
+    def draw(self):
+        half = MX_WIDTH / 2
+        for net, xs in self.span.items():
+            if xs:
+                rect(self.cell, "m3", min(xs) - half, self.y[net] - half, max(xs) + half, self.y[net] + half)
+
+
+# ------------------------------------------------------------------------------
+# Capacitor arrays
+# ------------------------------------------------------------------------------
+CAP_GAP_X = 2 * MIM_M5_ENC + 3.0   # MIM to MIM, plates 3 um apart for the bridges
+CAP_GAP_Y = 6.0                    # MIM to MIM, room for the exits below a unit
+BRIDGE    = 4.0
+TAB       = 2.0                    # TopMetal1 tab, over TM1_WIDTH
+
+
+def cap_array(cell, x0, y0, side, pattern, nets, plane):
+    """cap_cmim units on a grid. pattern holds rows from the bottom, '.' a dummy
+    with both plates on vss and a letter an active unit with the (top, bottom)
+    nets of nets[letter]. plane puts every bottom plate on vss. Returns the
+    exits, (net, x, y) on Metal4, and the top right corner."""
+    unit = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
+    pitch_x, pitch_y = side + CAP_GAP_X, side + CAP_GAP_Y
+    exits = []
+
+    def origin(column, row):
+        return x0 + column * pitch_x, y0 + row * pitch_y
+
+    def role(column, row):
+        inside = 0 <= row < len(pattern) and 0 <= column < len(pattern[row])
+        return pattern[row][column] if inside else None
+
+    for row, line in enumerate(pattern):
+        for column, kind in enumerate(line):
+            ux, uy = origin(column, row)
+            cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(ux, uy)))
+
+            # Bridges reach 1 um into the unit, since the PCell's TopMetal1
+            # stops 0.3 inside the MIM.
+            for dx, dy in ((1, 0), (0, 1)):
+                other = role(column + dx, row + dy)
+                if other is None:
+                    continue
+                if dx:
+                    box = (ux + side - 1, uy + side / 2 - BRIDGE / 2, ux + pitch_x + 1, uy + side / 2 + BRIDGE / 2)
+                else:
+                    box = (ux + side / 2 - BRIDGE / 2, uy + side - 1, ux + side / 2 + BRIDGE / 2, uy + pitch_y + 1)
+                if plane or kind == other == ".":
+                    rect(cell, "m5", *box)
+                if kind == other == ".":
+                    rect(cell, "tm1", *box)
+                    via(cell, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, 5, 6)
+
+            # exits below an active unit, clear of those of the units above it
+            if kind == ".":
+                continue
+            top, bottom = nets[kind]
+            above = sum(1 for r in range(row + 1, len(pattern)) if pattern[r][column] != ".")
+            tx = ux + 2 + 3 * above
+            rect(cell, "tm1", tx - TAB / 2, uy - 4.0, tx + TAB / 2, uy + 1)
+            via(cell, tx, uy - 3.0, 4, 6)
+            exits.append((top, tx, uy - 3.0))
+            if not plane:
+                bx = ux + 5.5 + 3 * above
+                rect(cell, "m5", bx - 1.5, uy - 2.6, bx + 1.5, uy)
+                via(cell, bx, uy - 1.8, 4, 5, columns=2)
+                exits.append((bottom, bx, uy - 1.8))
+
+    # vss from the first dummy
+    ux, uy = origin(0, 0)
+    rect(cell, "m5", ux - 3, uy + side / 2 - 1, ux, uy + side / 2 + 1)
+    via(cell, ux - 2, uy + side / 2, 4, 5, columns=2)
+    exits.append(("vss", ux - 2, uy + side / 2))
+    return exits, (x0 + len(pattern[0]) * pitch_x - CAP_GAP_X, y0 + len(pattern) * pitch_y - CAP_GAP_Y)
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+TRACKS = ["n1", "nra", "nrb", "vbn", "vcn",
+          "shs_hv", "shr_hv", "az_hv_n", "az_hv", "shs_hv_n", "shr_hv_n", "pd_hv_n",
+          "vref", "vcp", "aout", "afb", "cfo", "p1", "ncp", "vdda",
+          "x", "col", "cds_s", "cds_r", "vss"]
+CHANNEL_Y = 1.2
+P_ROW_Y   = CHANNEL_Y + (len(TRACKS) - 1) * TRACK_PITCH + 1.4
+RES_X     = 0.5
+RES_Y     = -4.0
+RES_STEP  = 1.0                 # the lower resistor's ends rise clear of the upper one's
+STACK_X   = RES_X + max(RCP_L, RREF_L) / RES_SEGMENTS + RES_STEP + 7.5
+LEFT_EDGE = -3.0
+GAP       = 2.5                 # between devices of one row
+WELL_GAP  = NW_SPACE + 2.7      # between devices of two wells, each well 1 um past its device
+
+
+def flipped(cell, kind, w, l, ng, x, base=P_ROW_Y, gate_left=False):
+    """A device of an upper row, drain and gate facing down to the channel."""
+    return mos(cell, kind, w, l, ng, x, base + w / ng + DRAIN_TOP, flip=True, gate_left=gate_left)
+
+
+def upright(cell, kind, w, l, ng, x, top=0.0, gate_left=False):
+    """A device of a lower row, drain and gate facing up to the channel."""
+    return mos(cell, kind, w, l, ng, x, top - w / ng - DRAIN_TOP, gate_left=gate_left)
+
+
+def far_source(box):
+    """x of a source strap's outer stripe, clear of the drain's via."""
+    return box.left + 0.23
+
+
+# ------------------------------------------------------------------------------
+# Level shifter
+# ------------------------------------------------------------------------------
+# (instance, in, out, out_n, subcircuit) as in ip/core.sp, left to right
+SHIFTERS = [
+    ("xlpd",   "pd",        "pd_hv",      "pd_hv_n",      "lvlshift_set"),
+    ("xlfast", "bias_fast", "fast_hv",    "fast_hv_n",    "lvlshift"),
+    ("xlaz",   "az",        "az_hv",      "az_hv_n",      "lvlshift"),
+    ("xlshs",  "shs",       "shs_hv",     "shs_hv_n",     "lvlshift"),
+    ("xlshr",  "shr",       "shr_hv",     "shr_hv_n",     "lvlshift"),
+    ("xlsel",  "sel",       "sel_hv",     "sel_hv_b",     "lvlshift"),
+    ("xlrst",  "rst",       "rst_hv",     "rst_n_hv",     "lvlshift"),
+    ("xlisel", "inj_sel",   "inj_sel_hv", "inj_sel_hv_b", "lvlshift"),
+    ("xlirst", "inj_rst",   "inj_rst_hv", "inj_rst_n_hv", "lvlshift"),
+    ("xlitg",  "inj_tg",    "inj_tg_hv",  "inj_tg_hv_n",  "lvlshift"),
+]
+SHIFTED_PORTS = {"sel_hv", "rst_n_hv", "inj_sel_hv", "inj_rst_n_hv", "inj_tg_hv", "inj_tg_hv_n",
+                 "pd_hv", "pd_hv_n", "fast_hv", "fast_hv_n"}
+KEEPER    = {"lvlshift": "out", "lvlshift_set": "out_n"}    # output that comes up low, held by the keeper
+LS_WIDTH  = 19.2
+LS_N_TOP  = 5.2
+LS_LV_END = 5.6                 # thin-oxide corner, lower left, out of the ThickGateOx
+LS_TRACKS = ["in", "vddl", "in_b", "det", "out_n", "out", "mid", "up"]
+LS_PINS   = {"in": 2.0, "out_n": 9.0, "out": 10.0}
+
+
+def draw_shifter(name):
+    """One level shifter, its pins Metal4 pads on its own tracks at LS_PINS.
+    Returns the cell, the pins' y and the y of the vdda rail."""
+    cell = layout.create_cell(name)
+    channel = Channel(cell, LS_N_TOP + 1.0, LS_TRACKS)
+    base = channel.top + 1.2
+    low = KEEPER[name]
+    high = "out_n" if low == "out" else "out"
+
+    # thin-oxide inverter, gates on the left
+    ni = upright(cell, "nmos", LS_NI_W, LS_NI_L, 1, 0.9, top=LS_N_TOP, gate_left=True)
+    pi = upright(cell, "pmos", LS_PI_W, LS_PI_L, 1, 3.2, top=LS_N_TOP, gate_left=True)
+    tie = pi["s"]
+    tap(cell, 2.6, tie.bottom - 0.71, 4.9, tie.bottom - 0.35, substrate=False)
+    rect(cell, "m1", tie.left, tie.bottom - 0.71, tie.right, tie.top)
+    rect(cell, "nwell", 2.2, tie.bottom - 1.0, LS_LV_END - 0.3, pi["active"].top + 0.7)
+    channel.drop("vddl", 4.6, tie.bottom - 0.53)
+
+    # thick-oxide pull-downs, detector and keeper
+    mn1 = upright(cell, "nmosHV", LS_N_W, LS_N_L, LS_N_NG, 6.5, top=LS_N_TOP)
+    mn2 = upright(cell, "nmosHV", LS_N_W, LS_N_L, LS_N_NG, 9.8, top=LS_N_TOP)
+    nv = upright(cell, "nmosHV", LS_NV_W, LS_NV_L, 1, 12.9, top=LS_N_TOP)
+    mk = upright(cell, "nmosHV", LS_MK_W, LS_MK_L, 1, 15.5, top=LS_N_TOP)
+
+    # latch, its supply switch and the power-up detector
+    mp1 = flipped(cell, "pmosHV", LS_P_W, LS_P_L, 1, 1.0, base=base)
+    mp2 = flipped(cell, "pmosHV", LS_P_W, LS_P_L, 1, 5.2, base=base)
+    pa = flipped(cell, "pmosHV", LS_PA_W, LS_PA_L, 1, 9.7, base=base)
+    pb = flipped(cell, "pmosHV", LS_PA_W, LS_PA_L, 1, 12.7, base=base)
+    ps = flipped(cell, "pmosHV", LS_PS_W, LS_PS_L, 1, 15.5, base=base)
+    fed = mp2 if low == "out" else mp1      # pull-up of the low output, fed through ps
+
+    # Rails run the cell's width and join in the row. The vss ties stop
+    # TGO_ACT short of the thin-oxide corner's edges.
+    rect(cell, "m1", 0, 0, LS_WIDTH, 1.0)
+    tap(cell, TGO_ACT + 0.03, 0.32, LS_LV_END - TGO_ACT - 0.03, 0.68, substrate=True)
+    tap(cell, LS_LV_END + TGO_ACT + 0.03, 0.32, LS_WIDTH - TGO_ACT - 0.03, 0.68, substrate=True)
+    for device in (ni, mn1, mn2, nv, mk):
+        rect(cell, "m1", device["s"].left, 0.5, device["s"].right, device["s"].top)
+    rail_y = mp1["s"].top + 0.3
+    rect(cell, "m1", 0, rail_y, LS_WIDTH, rail_y + 1.0)
+    tap(cell, 0, rail_y + 0.32, LS_WIDTH, rail_y + 0.68, substrate=False)
+    rect(cell, "nwell", 0, base - 0.7, LS_WIDTH, rail_y + 1.7)
+    for device in (mp1, mp2, pa, ps):
+        if device is not fed:
+            rect(cell, "m1", device["s"].left, device["s"].bottom, device["s"].right, rail_y + 0.5)
+    region(cell, "tgo", (0, -0.3, LS_WIDTH, rail_y + 1.7), (-1, -1, LS_LV_END, LS_N_TOP + 0.6))
+
+    # wiring
+    for net, device in (("in_b", ni), ("in_b", pi), ("out_n", mn1), ("out", mn2), ("det", nv),
+                        (low, mk), ("out_n", mp1), ("out", mp2), ("mid", pa), ("up", ps)):
+        channel.reach(net, device["reach"], device["d"])
+    # pb's drain drops on the line of nv's, both det, as no other column is free
+    channel.reach("det", nv["reach"], pb["d"])
+    for net, device in (("in", ni), ("in", pi), ("in", mn1), ("in_b", mn2), ("vddl", nv), (high, mk),
+                        ("out", mp1), ("out_n", mp2), (low, pa), (high, pb), ("det", ps)):
+        channel.reach(net, center(device["g"]), device["g"])
+    channel.reach("mid", far_source(pb["s"]), pb["s"])
+    channel.reach("up", far_source(fed["s"]), fed["s"])
+    for net, x in LS_PINS.items():
+        via(cell, x, channel.y[net], 3, 4)
+        channel.span[net].append(x)
+    channel.span["vddl"] += [MX_WIDTH / 2, LS_WIDTH - MX_WIDTH / 2]
+    channel.draw()
+    return cell, {net: channel.y[net] for net in LS_PINS}, rail_y
+
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+def draw_core():
+    core = layout.create_cell("core")
+    channel = Channel(core, CHANNEL_Y, TRACKS)
+
+    # lower row: bias resistors, the M4 stack with its bias units, NMOS
+    rcp = resistor(core, RCP_W, RCP_L, RES_X, RES_Y)
+    rref = resistor(core, RREF_W, RREF_L, RES_X + RES_STEP, RES_Y - RES_SEGMENTS * RES_PITCH)
+    channel.reach("vdda", center(rcp[0]), rcp[0])
+    channel.reach("vdda", center(rref[0]), rref[0])
+    channel.reach("ncp", center(rcp[1]), rcp[1])
+    channel.reach("vref", center(rref[1]), rref[1])
+
+    # mra is a fifth row of the stack and mrb a sixth, shorter one
+    stack = [upright(core, "nmosHV", M4_W / M4_ROWS, M4_L, M4_NG // M4_ROWS, STACK_X, top=-3.0 * row)
+             for row in range(M4_ROWS)]
+    width = stack[0]["active"].width()
+    mra = upright(core, "nmosHV", MRA_W, MRA_L, MRA_NG, STACK_X, top=-3.0 * M4_ROWS)
+    mrb = upright(core, "nmosHV", MRB_W, MRB_L, MRB_NG, STACK_X, top=-3.0 * (M4_ROWS + 1), gate_left=True)
+    m3 = upright(core, "nmosHV", M3_W, M3_L, M3_NG, STACK_X + width + GAP)
+    casa = upright(core, "nmosHV", CASA_W, CASA_L, CASA_NG, m3["active"].right + GAP)
+    casb = upright(core, "nmosHV", CASB_W, CASB_L, CASB_NG, casa["active"].right + GAP)
+    cfon = upright(core, "nmosHV", CFON_W, CFON_L, 1, casb["active"].right + GAP)
+    sn = upright(core, "nmosHV", SN_W, SN_L, 1, cfon["active"].right + GAP)
+    rn = upright(core, "nmosHV", SN_W, SN_L, 1, sn["active"].right + GAP)
+
+    rail_y = mrb["s"].bottom - 1.6
+    vss_rail = rect(core, "m1", LEFT_EDGE, rail_y, rn["active"].right + 1.0, rail_y + 1.0)
+    tap(core, vss_rail.left, rail_y + 0.32, vss_rail.right, rail_y + 0.68, substrate=True)
+    rect(core, "m1", mrb["s"].left, rail_y + 0.5, mrb["s"].right, mrb["s"].top)
+    x_vss = STACK_X + 2 * (M4_L + SD_COLUMN) + 0.15
+    for terminal in [vss_rail, mra["s"]] + [row["s"] for row in stack]:
+        via(core, x_vss, middle(terminal), 1, 2)
+    rect(core, "m2", x_vss - MX_WIDTH / 2, middle(vss_rail), x_vss + MX_WIDTH / 2, middle(stack[0]["s"]))
+
+    # The stack's drains and the units' drains rise at separate fingers.
+    x_n1 = STACK_X + 3 * (M4_L + SD_COLUMN) + 0.15
+    channel.reach("n1", x_n1, stack[-1]["d"], *[row["d"] for row in stack[:-1]])
+    channel.reach("vbn", center(mra["g"]), mra["g"], *[row["g"] for row in stack])
+    channel.reach("vbn", center(mrb["g"]), mrb["g"])
+    channel.reach("nrb", STACK_X + (MRB_L + SD_COLUMN) + 0.15, mrb["d"])
+    channel.reach("nra", STACK_X + 5 * (MRA_L + SD_COLUMN) + 0.15, mra["d"])
+
+    for net, device in (("aout", m3), ("vref", casa), ("vcp", casb), ("cfo", cfon), ("aout", sn), ("aout", rn)):
+        channel.reach(net, device["reach"], device["d"])
+    for net, device in (("vcn", m3), ("vcn", casa), ("vcn", casb), ("az_hv_n", cfon), ("shs_hv", sn), ("shr_hv", rn)):
+        channel.reach(net, center(device["g"]), device["g"])
+    for net, device in (("n1", m3), ("nra", casa), ("nrb", casb), ("afb", cfon), ("cds_s", sn), ("cds_r", rn)):
+        channel.reach(net, far_source(device["s"]), device["s"])
+    channel.reach("vss", LEFT_EDGE + 0.5, vss_rail)
+
+    # Upper row: PMOS, M2 and the replica in wells of their own. It starts
+    # where the lower row ends, so that no vertical of one row meets one of
+    # the other whatever the resistor lengths.
+    dcp = flipped(core, "pmosHV", DCP_W, DCP_L, DCP_NG, rn["active"].right + WELL_GAP)
+    m2 = flipped(core, "pmosHV", M2_W, M2_L, M2_NG, dcp["active"].right + WELL_GAP)
+    m1 = flipped(core, "pmosHV", M1_W, M1_L, M1_NG, m2["active"].right + WELL_GAP)
+    pu = flipped(core, "pmosHV", PU_W, PU_L, 1, m1["active"].right + GAP - 0.5)
+    az = flipped(core, "pmosHV", AZ_W, AZ_L, 1, pu["active"].right + GAP)
+    cfop = flipped(core, "pmosHV", CFOP_W, CFOP_L, 1, az["active"].right + GAP)
+    cfr = flipped(core, "pmosHV", CFR_W, CFR_L, 1, cfop["active"].right + GAP)
+    sp = flipped(core, "pmosHV", SP_W, SP_L, 1, cfr["active"].right + GAP)
+    rp = flipped(core, "pmosHV", SP_W, SP_L, 1, sp["active"].right + GAP)
+
+    top_y = m1["s"].top + 0.45
+    vdda_rail = rect(core, "m1", m1["active"].left - 0.5, top_y, rp["active"].right + 0.5, top_y + 1.0)
+    tap(core, vdda_rail.left, top_y + 0.32, vdda_rail.right, top_y + 0.68, substrate=False)
+    rect(core, "nwell", vdda_rail.left - 0.7, P_ROW_Y - 0.7, vdda_rail.right + 0.7, vdda_rail.top + 0.7)
+    for device in (m1, pu):
+        rect(core, "m1", device["s"].left, device["s"].bottom, device["s"].right, top_y + 0.5)
+    for device in (dcp, m2):
+        s = device["s"]
+        tap(core, s.left, s.top + 0.35, s.right, s.top + 0.71, substrate=False)
+        rect(core, "m1", s.left, s.bottom, s.right, s.top + 0.71)
+        rect(core, "nwell", device["active"].left - 1.0, P_ROW_Y - 0.7, device["active"].right + 1.0, s.top + 1.4)
+
+    for net, device in (("vcp", dcp), ("aout", m2), ("p1", m1), ("aout", pu), ("x", az), ("cfo", cfop),
+                        ("cfo", cfr), ("aout", sp), ("aout", rp)):
+        channel.reach(net, device["reach"], device["d"])
+    for net, device in (("vcp", dcp), ("vcp", m2), ("x", m1), ("pd_hv_n", pu), ("az_hv_n", az), ("az_hv", cfop),
+                        ("az_hv_n", cfr), ("shs_hv_n", sp), ("shr_hv_n", rp)):
+        channel.reach(net, center(device["g"]), device["g"])
+    for net, device in (("ncp", dcp), ("p1", m2), ("afb", az), ("afb", cfop), ("vref", cfr),
+                        ("cds_s", sp), ("cds_r", rp)):
+        channel.reach(net, far_source(device["s"]), device["s"])
+    channel.reach("vdda", vdda_rail.left + 0.25, vdda_rail)
+
+    # thick oxide over both rows, the resistors left out
+    oxide = region(core, "tgo", (LEFT_EDGE - 1.0, vss_rail.bottom - 1.0, vdda_rail.right + 1.5, vdda_rail.top + 1.0),
+                   (RES_X - 2.0, RES_Y - 2 * RES_SEGMENTS * RES_PITCH - 1.5, STACK_X - 5.5, -2.0))
+
+    # capacitor arrays above: Cin Cf Cin in a ring of dummies, Cs and Cr cross-coupled
+    caps_y = vdda_rail.top + 4.0
+    colamp_exits, colamp_corner = cap_array(core, 0.0, caps_y, CU_SIDE, [".....", ".ABA.", "....."],
+                                            {"A": ("x", "col"), "B": ("x", "cfo")}, plane=False)
+    ux, uy = CU_SIDE + CAP_GAP_X, caps_y + CU_SIDE + CAP_GAP_Y
+    rect(core, "tm1", ux + 1, uy + CU_SIDE / 2 - BRIDGE / 2, ux + 3 * CU_SIDE + 2 * CAP_GAP_X - 1, uy + CU_SIDE / 2 + BRIDGE / 2)
+    cds_exits, _ = cap_array(core, colamp_corner[0] + 6.0, caps_y, CH_SIDE, ["....", ".SR.", ".RS.", "...."],
+                             {"S": ("cds_s", "vss"), "R": ("cds_r", "vss")}, plane=True)
+
+    # x leaves once, from the Cf unit, to keep its wiring capacitance small
+    x_exit = 2 * (CU_SIDE + CAP_GAP_X) + 2
+    for net, x, y in colamp_exits + cds_exits:
+        if net != "x" or abs(x - x_exit) < 0.01:
+            channel.drop(net, x, y, "m4")
+
+    # level shifters in a row below, their oxide TGO_SPACE clear of the core's
+    cells = {variant: draw_shifter(variant) for variant in sorted({shifter[4] for shifter in SHIFTERS})}
+    _, pins, ls_rail = next(iter(cells.values()))
+    ls_x, ls_y = LEFT_EDGE, oxide.bottom - TGO_SPACE - 0.14 - (ls_rail + 1.7)
+    for index, (_, net_in, net_out, net_out_n, variant) in enumerate(SHIFTERS):
+        x = ls_x + index * LS_WIDTH
+        core.insert(db.DCellInstArray(cells[variant][0].cell_index(), db.DTrans(x, ls_y)))
+        label(core, "m4", net_in, x + LS_PINS["in"], ls_y + pins["in"])
+        for pin, net in (("out", net_out), ("out_n", net_out_n)):
+            px, py = x + LS_PINS[pin], ls_y + pins[pin]
+            if net in channel.y:
+                channel.drop(net, px, py, "m4")
+            if net in SHIFTED_PORTS:
+                label(core, "m4", net, px, py)
+
+    # the vdda ties at the row's ends need well and oxide past them (NW.e1, TGO.a)
+    ls_end = ls_x + len(SHIFTERS) * LS_WIDTH
+    for x0, x1 in ((ls_x - 1.0, ls_x), (ls_end, ls_end + 1.0)):
+        rect(core, "nwell", x0, ls_y + ls_rail - 1.0, x1, ls_y + ls_rail + 1.7)
+        rect(core, "tgo", x0, ls_y + ls_rail - 1.0, x1, ls_y + ls_rail + 1.7)
+
+    # shifter rails joined to the core's at the left
+    rect(core, "m1", ls_x - 3.0, ls_y, ls_x, ls_y + 1.0)
+    rect(core, "m1", ls_x - 3.0, ls_y + ls_rail, ls_x, ls_y + ls_rail + 1.0)
+    rect(core, "m1", ls_x - 3.0, vss_rail.bottom, vss_rail.left, vss_rail.top)
+    via(core, ls_x - 2.5, ls_y + 0.5, 1, 2)
+    via(core, ls_x - 2.5, middle(vss_rail), 1, 2)
+    rect(core, "m2", ls_x - 2.5 - MX_WIDTH / 2, ls_y + 0.5, ls_x - 2.5 + MX_WIDTH / 2, middle(vss_rail))
+    channel.drop("vdda", ls_x - 1.2, ls_y + ls_rail + 0.5)
+
+    channel.draw()
+
+    # ports
+    for net in ("col", "x", "afb", "aout", "cds_s", "cds_r", "vbn", "vcn"):
+        label(core, "m3", net, min(channel.span[net]), channel.y[net])
+    label(core, "m3", "vddl", ls_x + 0.2, ls_y + LS_N_TOP + 1.0 + LS_TRACKS.index("vddl") * TRACK_PITCH)
+    label(core, "m1", "vdda", vdda_rail.left + 0.5, middle(vdda_rail))
+    label(core, "m1", "vss", vss_rail.left + 0.5, middle(vss_rail))
+    return core
+
+
+draw_core()
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/core.gds")

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# crossings.py  short benches at every corner crossing, doc/corners.rst
+# ==============================================================================
+import argparse
+import csv
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "scripts/crossings.toml"
+BENCHES = ["noise", "loop", "lvlshift", "pixelsweep", "power", "transfer",
+           "inject", "wake", "sequence", "powerup"]
+ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)")
+
+# ------------------------------------------------------------------------------
+# Table columns: row name, heading, number format
+# ------------------------------------------------------------------------------
+COLUMNS = [
+    ("read_noise",        "noise uV",   "{:.0f}"),
+    ("gain_typ",          "gain",       "{:.4f}"),
+    ("inl",               "INL %",      "{:.3f}"),
+    ("wake",              "wake ns",    "{:.0f}"),
+    ("wake_after_1s",     "wake 1 s",   "{:.0f}"),
+    ("startup",           "start ns",   "{:.0f}"),
+    ("inject_match",      "inject %",   "{:.3f}"),
+    ("active_power",      "power uW",   "{:.1f}"),
+    ("pd_current",        "pd nA",      "{:.1f}"),
+    ("stability_amp",     "PM amp",     "{:.1f}"),
+    ("stability_az",      "PM az",      "{:.1f}"),
+    ("select_triode",     "select",     "{:.3f}"),
+    ("amp_saturation",    "sat V",      "{:.3f}"),
+    ("level_shift_hard",  "shifter",    "{:.2f}"),
+    ("powerup_safe",      "power-up",   "{:.0f}"),
+    ("sequence_states",   "states",     "{:.0f}"),
+    ("break_before_make", "gap ns",     "{:.1f}"),
+]
+
+
+def corners():
+    with open(ROOT / CONFIG, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
+def run_point(name, benches, jobs):
+    out = ROOT / "build" / "crossings" / name
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", name,
+               "--samples", "0", "-j", str(jobs), "--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out.parent / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"signoff sim failed at {name}, see build/crossings/{name}.log")
+    status = {}
+    for line in result.stdout.splitlines():
+        match = ROW_LINE.match(line)
+        if match:
+            status[match.group(1)] = match.group(2)
+    values = {}
+    with open(out / "spec" / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            values[record["row"]] = float(record["value"])
+    return values, status
+
+
+def cell(row, values, status, form):
+    if row not in status:
+        return "-"
+    if status[row] == "not measured":
+        return "no value"
+    text = form.format(values[row])
+    return text if status[row] == "met" else f"{text} (missed)"
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--frame", default="", help="crossings for the frame bench, comma separated")
+    parser.add_argument("--out", default="doc/corners.rst")
+    args = parser.parse_args()
+
+    points = ["tt"] + corners()
+    results = {name: run_point(name, BENCHES, args.jobs) for name in points}
+    frames = {}
+    for name in filter(None, args.frame.split(",")):
+        frames[name] = run_point(name, ["frame"], args.jobs)
+
+    gain_typ = results["tt"][0].get("gain_typ")
+    heading = ["Point"] + [title for _, title, _ in COLUMNS] + ["gain vs tt %"]
+    lines = []
+    for name in points:
+        values, status = results[name]
+        row = [name] + [cell(key, values, status, form) for key, _, form in COLUMNS]
+        gain = values.get("gain_typ")
+        row.append("-" if gain is None or gain_typ is None else f"{100 * (gain / gain_typ - 1):+.2f}")
+        lines.append(row)
+
+    text = [
+        ".. " + "=" * 78,
+        ".. corners.rst  figures at every corner crossing",
+        ".. " + "=" * 78,
+        "",
+        "Corner crossings",
+        "================",
+        "",
+        "This file is written by scripts/crossings.py (``make crossings``).",
+        f"It was made at commit {commit()} by ``python3 scripts/crossings.py"
+        + (f" --frame {args.frame}" if args.frame else "") + "``, which runs",
+        "``signoff sim scripts/crossings.toml`` with the benches "
+        + ", ".join(BENCHES) + " at each point.",
+        "Every figure is from the netlists that signoff/column.toml simulates.",
+        "A figure that misses its row is marked (missed), and a row that gave no",
+        "figure says so. The gain column is the spread against the tt line.",
+        "",
+        "1 Crossings",
+        "-----------",
+        "",
+        "The table gives each row of the specification and the project at each point.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+    ]
+    for row in [heading] + lines:
+        text.append("   * - " + row[0])
+        text.extend("     - " + item for item in row[1:])
+    if frames:
+        text += ["", "2 Whole column", "--------------", "",
+                 "The frame bench ran at the points below.", "",
+                 ".. list-table::", "   :header-rows: 1", "",
+                 "   * - Point", "     - function (V/V)", "     - x above vdda (V)"]
+        for name, (values, status) in frames.items():
+            text += [f"   * - {name}",
+                     "     - " + cell("function", values, status, "{:.3f}"),
+                     "     - " + cell("x_kick", values, status, "{:.3f}")]
+    (ROOT / args.out).write_text("\n".join(text) + "\n")
+    missed = [name for name in points for key, _, _ in COLUMNS
+              if results[name][1].get(key, "met") != "met"]
+    print(f"wrote {args.out}: {len(points)} points, {len(missed)} figures not met")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
