@@ -55,7 +55,7 @@ xbtg    inj_tg     l_tg    vddl  0  sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Column and its loads
 * ------------------------------------------------------------------------------
-.param iph = 2n tp_level = {2.9}
+.param iph = 2n tp_level = 2.9
 .include bench/dut.sp
 .ic v(fd) = 0
 

@@ -6,6 +6,9 @@ loop: column amplifier loop gain, amplify and auto-zero phases
 
 .include bench/fixture.sp
 .include bench/measure.sp
+.include bench/replica.sp
+
+xrep vbn vcn vdda 0 replica
 
 .control
 set noaskquit
@@ -50,10 +53,10 @@ alter vamp dc = $&shift
 op
 let aout_amp = v(aout)
 let az_err_mv = 1000*(aout_amp - $aout_mid_v)
-let sat_m1 = abs(@n.xcore.xamp.xm1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xamp.xm1.nsg13_hv_pmos[vdss])
-let sat_m2 = abs(@n.xcore.xamp.xm2.nsg13_hv_pmos[vds]) - abs(@n.xcore.xamp.xm2.nsg13_hv_pmos[vdss])
-let sat_m3 = @n.xcore.xamp.xm3.nsg13_hv_nmos[vds] - @n.xcore.xamp.xm3.nsg13_hv_nmos[vdss]
-let sat_m4 = @n.xcore.xamp.xm4.nsg13_hv_nmos[vds] - @n.xcore.xamp.xm4.nsg13_hv_nmos[vdss]
+let sat_m1 = v(vdda) - v(xcore.xamp.p1) - abs(@n.xrep.xamp.xm1.nsg13_hv_pmos[vdss])
+let sat_m2 = v(xcore.xamp.p1) - v(aout) - abs(@n.xrep.xamp.xm2.nsg13_hv_pmos[vdss])
+let sat_m3 = v(aout) - v(xcore.xamp.n1) - @n.xrep.xamp.xm3.nsg13_hv_nmos[vdss]
+let sat_m4 = v(xcore.xamp.n1) - @n.xrep.xamp.xm4.nsg13_hv_nmos[vdss]
 let sat_min = min(min(sat_m1, sat_m2), min(sat_m3, sat_m4))
 echo "aout_minus_mid_mv = $&az_err_mv"
 echo "sat_margin_m1_v = $&sat_m1"
@@ -69,8 +72,12 @@ if sat_min < 0
   echo "operating point refused: a device of M1 to M4 is out of saturation"
   set refuse = 1
 end
+ac lin 1 100 100
+let gain_open = mag(v(aout)/v(x))
+echo "amp_gain_100hz = $&gain_open"
 ac dec 20 1k 10g
 let tv = -v(aout)/v(afb)
+set tvplot = $curplot
 let fb = mag(v(x)/v(afb))
 meas ac beta find fb at=1e6
 echo "beta = $&beta"
@@ -78,7 +85,7 @@ alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 20 1k 10g
 let ti = tian_current(i(vprobe))
-let t = tian_loop(ac3.tv, ti)
+let t = tian_loop({$tvplot}.tv, ti)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fu_amp when tdb=0

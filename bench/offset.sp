@@ -12,7 +12,7 @@ offset: column offset at the CDS output, zero swing
 * ------------------------------------------------------------------------------
 vdda  vdda 0 {vdd}
 vddl  vddl 0 {vdd_logic}
-.param iph = 0 tp_level = {3.0}
+.param iph = 0 tp_level = 3.0
 .include bench/dut.sp
 
 .control

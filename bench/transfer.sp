@@ -4,6 +4,7 @@ transfer: column gain and linearity over the SF gate swing
 * ==============================================================================
 .include bench/reads.sp
 .include bench/measure.sp
+.include bench/replica.sp
 .param tpix = 0.3u
 .param fd0 = {vdd}
 .param tpre = 0.1u
@@ -14,8 +15,9 @@ transfer: column gain and linearity over the SF gate swing
 * ------------------------------------------------------------------------------
 vdda  vdda 0 {vdd}
 vddl  vddl 0 {vdd_logic}
-.param iph = 0 tp_level = {3.0}
+.param iph = 0 tp_level = 3.0
 .include bench/dut.sp
+xrep xcol.vbn xcol.vcn vdda 0 replica
 
 * ------------------------------------------------------------------------------
 * Pixel preset to fd0
@@ -63,10 +65,10 @@ let k = 0
 while k < 9
   op
   if k = 0
-    let const.vdsat[0] = abs(@n.xcol.xcore.xamp.xm1.nsg13_hv_pmos[vdss])
-    let const.vdsat[1] = abs(@n.xcol.xcore.xamp.xm2.nsg13_hv_pmos[vdss])
-    let const.vdsat[2] = @n.xcol.xcore.xamp.xm3.nsg13_hv_nmos[vdss]
-    let const.vdsat[3] = @n.xcol.xcore.xamp.xm4.nsg13_hv_nmos[vdss]
+    let const.vdsat[0] = abs(@n.xrep.xamp.xm1.nsg13_hv_pmos[vdss])
+    let const.vdsat[1] = abs(@n.xrep.xamp.xm2.nsg13_hv_pmos[vdss])
+    let const.vdsat[2] = @n.xrep.xamp.xm3.nsg13_hv_nmos[vdss]
+    let const.vdsat[3] = @n.xrep.xamp.xm4.nsg13_hv_nmos[vdss]
   end
   let target = const.drop + (0.8 - const.drop)*k/8
   let lev = const.vtop - (target - const.drop)/0.95
@@ -86,14 +88,15 @@ while k < 9
   let const.aoutlo[k] = alow
 
   * saturation margins of M1 to M4 at the top (signal sample of the dark
-  * read) and at the bottom (reset sample of the largest read). The branch
-  * current and the gate voltages stay at their operating-point values
-  * through a read, so the saturation voltages are taken from the op.
+  * read) and at the bottom (reset sample of the largest read). p1 and n1
+  * are taken from the replica, where M2 and M3 hold them at the same
+  * levels as in the core, because the core's inner nets have no names
+  * once it is extracted.
   if (k = 0) | (k = 8)
-    let m1 = v(vdda) - v(xcol.xcore.xamp.p1) - const.vdsat[0]
-    let m2 = v(xcol.xcore.xamp.p1) - v(xcol.aout) - const.vdsat[1]
-    let m3 = v(xcol.aout) - v(xcol.xcore.xamp.n1) - const.vdsat[2]
-    let m4 = v(xcol.xcore.xamp.n1) - const.vdsat[3]
+    let m1 = v(vdda) - v(xrep.xamp.p1) - const.vdsat[0]
+    let m2 = v(xrep.xamp.p1) - v(xcol.aout) - const.vdsat[1]
+    let m3 = v(xcol.aout) - v(xrep.xamp.n1) - const.vdsat[2]
+    let m4 = v(xrep.xamp.n1) - const.vdsat[3]
     let it = floor(length(time)*(1 - mean(time ge 1.7u)))
     let ib = floor(length(time)*(1 - mean(time ge 3.7u)))
     if k = 0
@@ -113,7 +116,7 @@ end
 
 * output floor: the level where the M3 and M4 stack leaves saturation
 op
-let const.aoutfloor = v(xcol.xcore.xamp.n1) + @n.xcol.xcore.xamp.xm3.nsg13_hv_nmos[vdss]
+let const.aoutfloor = v(xrep.xamp.n1) + @n.xrep.xamp.xm3.nsg13_hv_nmos[vdss]
 setplot const
 
 * ------------------------------------------------------------------------------

@@ -60,6 +60,7 @@ VIA_SIZE   = 0.19   # V1.a to V4.a
 TV_SIZE    = 0.42   # TV1.a
 TV_M5_ENC  = 0.1    # TV1.c
 TM1_WIDTH  = 1.64   # TM1.a, TV1.d
+TM1_SPACE  = 1.64   # TM1.b
 MIM_M5_ENC = 0.6    # MIM.c
 NW_SPACE   = 1.8    # NW.b1
 TGO_ACT    = 0.27   # TGO.a, TGO.b
@@ -157,10 +158,13 @@ def shapes_of(cell, name):
     return [db.DBox(*box) for box in sorted(boxes)]
 
 
-def mos(cell, kind, w, l, ng, x, y, flip=False, gate_left=False):
+def mos(cell, kind, w, l, ng, x, y, flip=False, gate_left=False, spread=False):
     """A MOS PCell with its gates joined by poly to a contacted pad at one side,
     the sources joined by a Metal1 strap below and the drains by one above.
-    Returns its s and d straps, g pad, active area and the x of the drain's via."""
+    spread puts the drain's via past the gate pad and the source's at the far
+    side, so that the gate line runs between them.
+    Returns its s and d straps, g pad, active area and the x of the drain's
+    and the source's vias."""
     device = pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
     turn = db.DCplxTrans(1, 0, flip, x, y)
     cell.insert(db.DCellInstArray(device.cell_index(), turn))
@@ -185,14 +189,24 @@ def mos(cell, kind, w, l, ng, x, y, flip=False, gate_left=False):
     if gate_left:
         pad, g, contact = (db.DBox(right - box.right, box.bottom, right - box.left, box.top) for box in (pad, g, contact))
     strap = db.DBox(min(gates[0].left, pad.left), pad.bottom, max(gates[-1].right, pad.right), pad.top)
+
+    # a lone drain's via keeps clear of the gate pad's and of the far source's
+    reach = max(d.left + MX_WIDTH / 2, 0.75) if ng == 1 else center(d)
+    source = s.left + 0.23
+    if spread:
+        half = MX_WIDTH / 2
+        reach = center(g) + (MX_SPACE + MX_WIDTH) * (-1 if gate_left else 1)
+        d += db.DBox(reach - half, d.bottom, reach + half, d.top)
+        if gate_left:
+            source = right + 0.5
+            s += db.DBox(s.left, s.bottom, source + half, s.top)
+
     local += [("m1", s), ("m1", d), ("m1", g), ("poly", pad), ("poly", strap), ("cont", contact)]
     for name, box in local:
         placed = turn * box
         rect(cell, name, placed.left, placed.bottom, placed.right, placed.top)
-
-    # a lone drain's via keeps clear of the gate pad's and of the far source's
-    reach = max(d.left + MX_WIDTH / 2, 0.75) if ng == 1 else center(d)
-    return {"s": turn * s, "d": turn * d, "g": turn * g, "active": turn * active, "reach": (turn * db.DPoint(reach, 0)).x}
+    return {"s": turn * s, "d": turn * d, "g": turn * g, "active": turn * active,
+            "reach": (turn * db.DPoint(reach, 0)).x, "source": (turn * db.DPoint(source, 0)).x}
 
 
 def resistor(cell, w, l, x, y):
@@ -267,17 +281,19 @@ class Channel:
 # ------------------------------------------------------------------------------
 # Capacitor arrays
 # ------------------------------------------------------------------------------
-CAP_GAP_X = 2 * MIM_M5_ENC + 3.0   # MIM to MIM, plates 3 um apart for the bridges
-CAP_GAP_Y = 6.0                    # MIM to MIM, room for the exits below a unit
-BRIDGE    = 4.0
-TAB       = 2.0                    # TopMetal1 tab, over TM1_WIDTH
+PLATE_INSET = 0.295                                        # PCell's TopMetal1 inside the MIM
+CAP_GAP_X   = TM1_WIDTH + 2 * TM1_SPACE - 2 * PLATE_INSET  # MIM to MIM, room for a shield between plates
+CAP_GAP_Y   = 6.0                                          # MIM to MIM, room for the exits below a unit
+BRIDGE      = 4.0
+TAB         = 2.0                                          # TopMetal1 tab, over TM1_WIDTH
 
 
 def cap_array(cell, x0, y0, side, pattern, nets, plane):
     """cap_cmim units on a grid. pattern holds rows from the bottom, '.' a dummy
     with both plates on vss and a letter an active unit with the (top, bottom)
-    nets of nets[letter]. plane puts every bottom plate on vss. Returns the
-    exits, (net, x, y) on Metal4, and the top right corner."""
+    nets of nets[letter], or no exits if nets leaves it out. plane puts every
+    bottom plate on vss. Returns the exits, (net, x, y) on Metal4, and the top
+    right corner."""
     unit = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
     pitch_x, pitch_y = side + CAP_GAP_X, side + CAP_GAP_Y
     exits = []
@@ -311,7 +327,7 @@ def cap_array(cell, x0, y0, side, pattern, nets, plane):
                     via(cell, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, 5, 6)
 
             # exits below an active unit, clear of those of the units above it
-            if kind == ".":
+            if kind not in nets:
                 continue
             top, bottom = nets[kind]
             above = sum(1 for r in range(row + 1, len(pattern)) if pattern[r][column] != ".")
@@ -333,13 +349,73 @@ def cap_array(cell, x0, y0, side, pattern, nets, plane):
     return exits, (x0 + len(pattern[0]) * pitch_x - CAP_GAP_X, y0 + len(pattern) * pitch_y - CAP_GAP_Y)
 
 
+def sample_array(cell, x0, y0, s_land, r_land):
+    """Cs and Cr, cross-coupled in a ring of dummies, with a TopMetal1 cross on
+    vss between the four units. Cs leaves under the bottom row and Cr over the
+    top row and down the right column, on Metal4 under the plane, so the two
+    never cross or run side by side. They land on the switches' source straps
+    at s_land and r_land. Returns the vss exit and the top right corner."""
+    exits, corner = cap_array(cell, x0, y0, CH_SIDE, ["....", ".SR.", ".RS.", "...."], {}, plane=True)
+    pitch_x, pitch_y = CH_SIDE + CAP_GAP_X, CH_SIDE + CAP_GAP_Y
+    half = MX_WIDTH / 2
+
+    def origin(column, row):
+        return x0 + column * pitch_x, y0 + row * pitch_y
+
+    def tab(column, row, dx, up):
+        """A top-plate tab into the gap above or below a unit, down to Metal4."""
+        ux, uy = origin(column, row)
+        if up:
+            rect(cell, "tm1", ux + dx - TAB / 2, uy + CH_SIDE - 1, ux + dx + TAB / 2, uy + CH_SIDE + 4)
+            point = (ux + dx, uy + CH_SIDE + 3)
+        else:
+            rect(cell, "tm1", ux + dx - TAB / 2, uy - 4, ux + dx + TAB / 2, uy + 1)
+            point = (ux + dx, uy - 3)
+        via(cell, *point, 4, 6)
+        return point
+
+    def wire(*points):
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            rect(cell, "m4", min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    # shield cross, joined to the dummies' bridges at its ends
+    mid_x, mid_y = origin(2, 0)[0] - CAP_GAP_X / 2, origin(0, 2)[1] - CAP_GAP_Y / 2
+    first, last = origin(0, 0), origin(3, 3)
+    rect(cell, "tm1", mid_x - TM1_WIDTH / 2, first[1] + CH_SIDE / 2, mid_x + TM1_WIDTH / 2, last[1] + CH_SIDE / 2)
+    rect(cell, "tm1", first[0] + CH_SIDE / 2, mid_y - TM1_WIDTH / 2, last[0] + CH_SIDE / 2, mid_y + TM1_WIDTH / 2)
+
+    # Cs joined under the bottom row. The upper unit's tab keeps its via pads
+    # clear of the Metal5 bridge above it.
+    bottom = first[1] + CH_SIDE / 2
+    low, high = tab(1, 1, 2, up=False), tab(2, 2, (CH_SIDE + BRIDGE) / 2 + 1.5, up=True)
+    wire(low, (low[0], bottom), (s_land[0], bottom), s_land)
+    wire(high, (high[0], bottom))
+
+    # Cr joined over the top row and down the right column
+    top = last[1] + CH_SIDE / 2
+    low, high = tab(2, 1, CH_SIDE - 2, up=False), tab(1, 2, 2, up=True)
+    wire(high, (high[0], top), (r_land[0], top), r_land)
+    wire(low, (r_land[0], low[1]))
+    for land in (s_land, r_land):
+        via(cell, *land, 2, 4)
+
+    # vss line between the two drops, tied to the plane above it
+    shield = (s_land[0] + r_land[0]) / 2
+    wire((shield, min(s_land[1], r_land[1])), (shield, bottom))
+    via(cell, shield, bottom, 4, 5)
+    return exits, corner
+
+
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
-TRACKS = ["n1", "nra", "nrb", "vbn", "vcn",
-          "shs_hv", "shr_hv", "az_hv_n", "az_hv", "shs_hv_n", "shr_hv_n", "pd_hv_n",
-          "vref", "vcp", "aout", "afb", "cfo", "p1", "ncp", "vdda",
-          "x", "col", "cds_s", "cds_r", "vss"]
+# The sampled lines lie at the bottom with vss between them and vdda above,
+# and x lies at the top, kept from col by the static pd_hv_n.
+TRACKS = ["cds_r", "vss", "cds_s", "vdda",
+          "n1", "nra", "nrb", "vbn", "vcn",
+          "shs_hv", "shr_hv", "az_hv_n", "az_hv", "shs_hv_n", "shr_hv_n",
+          "vref", "vcp", "aout", "afb", "cfo", "p1", "ncp",
+          "x", "pd_hv_n", "col"]
 CHANNEL_Y = 1.2
 P_ROW_Y   = CHANNEL_Y + (len(TRACKS) - 1) * TRACK_PITCH + 1.4
 RES_X     = 0.5
@@ -351,19 +427,14 @@ GAP       = 2.5                 # between devices of one row
 WELL_GAP  = NW_SPACE + 2.7      # between devices of two wells, each well 1 um past its device
 
 
-def flipped(cell, kind, w, l, ng, x, base=P_ROW_Y, gate_left=False):
+def flipped(cell, kind, w, l, ng, x, base=P_ROW_Y, **options):
     """A device of an upper row, drain and gate facing down to the channel."""
-    return mos(cell, kind, w, l, ng, x, base + w / ng + DRAIN_TOP, flip=True, gate_left=gate_left)
+    return mos(cell, kind, w, l, ng, x, base + w / ng + DRAIN_TOP, flip=True, **options)
 
 
-def upright(cell, kind, w, l, ng, x, top=0.0, gate_left=False):
+def upright(cell, kind, w, l, ng, x, top=0.0, **options):
     """A device of a lower row, drain and gate facing up to the channel."""
-    return mos(cell, kind, w, l, ng, x, top - w / ng - DRAIN_TOP, gate_left=gate_left)
-
-
-def far_source(box):
-    """x of a source strap's outer stripe, clear of the drain's via."""
-    return box.left + 0.23
+    return mos(cell, kind, w, l, ng, x, top - w / ng - DRAIN_TOP, **options)
 
 
 # ------------------------------------------------------------------------------
@@ -449,8 +520,8 @@ def draw_shifter(name):
     for net, device in (("in", ni), ("in", pi), ("in", mn1), ("in_b", mn2), ("vddl", nv), (high, mk),
                         ("out", mp1), ("out_n", mp2), (low, pa), (high, pb), ("det", ps)):
         channel.reach(net, center(device["g"]), device["g"])
-    channel.reach("mid", far_source(pb["s"]), pb["s"])
-    channel.reach("up", far_source(fed["s"]), fed["s"])
+    channel.reach("mid", pb["source"], pb["s"])
+    channel.reach("up", fed["source"], fed["s"])
     for net, x in LS_PINS.items():
         via(cell, x, channel.y[net], 3, 4)
         channel.span[net].append(x)
@@ -484,8 +555,9 @@ def draw_core():
     casa = upright(core, "nmosHV", CASA_W, CASA_L, CASA_NG, m3["active"].right + GAP)
     casb = upright(core, "nmosHV", CASB_W, CASB_L, CASB_NG, casa["active"].right + GAP)
     cfon = upright(core, "nmosHV", CFON_W, CFON_L, 1, casb["active"].right + GAP)
-    sn = upright(core, "nmosHV", SN_W, SN_L, 1, cfon["active"].right + GAP)
-    rn = upright(core, "nmosHV", SN_W, SN_L, 1, sn["active"].right + GAP)
+    # The switches' drains face each other, each source at its outer side.
+    sn = upright(core, "nmosHV", SN_W, SN_L, 1, cfon["active"].right + GAP, spread=True)
+    rn = upright(core, "nmosHV", SN_W, SN_L, 1, sn["active"].right + GAP, gate_left=True, spread=True)
 
     rail_y = mrb["s"].bottom - 1.6
     vss_rail = rect(core, "m1", LEFT_EDGE, rail_y, rn["active"].right + 1.0, rail_y + 1.0)
@@ -509,7 +581,7 @@ def draw_core():
     for net, device in (("vcn", m3), ("vcn", casa), ("vcn", casb), ("az_hv_n", cfon), ("shs_hv", sn), ("shr_hv", rn)):
         channel.reach(net, center(device["g"]), device["g"])
     for net, device in (("n1", m3), ("nra", casa), ("nrb", casb), ("afb", cfon), ("cds_s", sn), ("cds_r", rn)):
-        channel.reach(net, far_source(device["s"]), device["s"])
+        channel.reach(net, device["source"], device["s"])
     channel.reach("vss", LEFT_EDGE + 0.5, vss_rail)
 
     # Upper row: PMOS, M2 and the replica in wells of their own. It starts
@@ -522,8 +594,8 @@ def draw_core():
     az = flipped(core, "pmosHV", AZ_W, AZ_L, 1, pu["active"].right + GAP)
     cfop = flipped(core, "pmosHV", CFOP_W, CFOP_L, 1, az["active"].right + GAP)
     cfr = flipped(core, "pmosHV", CFR_W, CFR_L, 1, cfop["active"].right + GAP)
-    sp = flipped(core, "pmosHV", SP_W, SP_L, 1, cfr["active"].right + GAP)
-    rp = flipped(core, "pmosHV", SP_W, SP_L, 1, sp["active"].right + GAP)
+    sp = flipped(core, "pmosHV", SP_W, SP_L, 1, cfr["active"].right + GAP, spread=True)
+    rp = flipped(core, "pmosHV", SP_W, SP_L, 1, sp["active"].right + GAP, gate_left=True, spread=True)
 
     top_y = m1["s"].top + 0.45
     vdda_rail = rect(core, "m1", m1["active"].left - 0.5, top_y, rp["active"].right + 0.5, top_y + 1.0)
@@ -545,8 +617,12 @@ def draw_core():
         channel.reach(net, center(device["g"]), device["g"])
     for net, device in (("ncp", dcp), ("p1", m2), ("afb", az), ("afb", cfop), ("vref", cfr),
                         ("cds_s", sp), ("cds_r", rp)):
-        channel.reach(net, far_source(device["s"]), device["s"])
+        channel.reach(net, device["source"], device["s"])
     channel.reach("vdda", vdda_rail.left + 0.25, vdda_rail)
+
+    # vss and vdda shield cds_s from cds_r and from the tracks above it
+    channel.span["vss"].append(sp["source"])
+    channel.span["vdda"].append(sp["source"])
 
     # thick oxide over both rows, the resistors left out
     oxide = region(core, "tgo", (LEFT_EDGE - 1.0, vss_rail.bottom - 1.0, vdda_rail.right + 1.5, vdda_rail.top + 1.0),
@@ -556,10 +632,13 @@ def draw_core():
     caps_y = vdda_rail.top + 4.0
     colamp_exits, colamp_corner = cap_array(core, 0.0, caps_y, CU_SIDE, [".....", ".ABA.", "....."],
                                             {"A": ("x", "col"), "B": ("x", "cfo")}, plane=False)
+
+    # The x bridge is drawn at the minimum width, since its edges over the
+    # Cin units' bottom plates count as x to col.
     ux, uy = CU_SIDE + CAP_GAP_X, caps_y + CU_SIDE + CAP_GAP_Y
-    rect(core, "tm1", ux + 1, uy + CU_SIDE / 2 - BRIDGE / 2, ux + 3 * CU_SIDE + 2 * CAP_GAP_X - 1, uy + CU_SIDE / 2 + BRIDGE / 2)
-    cds_exits, _ = cap_array(core, colamp_corner[0] + 6.0, caps_y, CH_SIDE, ["....", ".SR.", ".RS.", "...."],
-                             {"S": ("cds_s", "vss"), "R": ("cds_r", "vss")}, plane=True)
+    rect(core, "tm1", ux + 1, uy + CU_SIDE / 2 - TM1_WIDTH / 2, ux + 3 * CU_SIDE + 2 * CAP_GAP_X - 1, uy + CU_SIDE / 2 + TM1_WIDTH / 2)
+    cds_exits, _ = sample_array(core, colamp_corner[0] + 6.0, caps_y, (sp["source"], middle(sp["s"])),
+                                (rp["source"], middle(rp["s"])))
 
     # x leaves once, from the Cf unit, to keep its wiring capacitance small
     x_exit = 2 * (CU_SIDE + CAP_GAP_X) + 2
