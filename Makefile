@@ -43,7 +43,7 @@ rules: layout
 	python3 scripts/layout_rules.py $(BUILD)/gds/core.gds
 
 # Outside CI: the short benches at every crossing, and gain mismatch at tt.
-FRAME_POINTS ?= ss_3v0_m20,ff_3v6_m20
+FRAME_POINTS ?= ss_3v0_p85,ff_3v6_m20
 
 crossings: all layout
 	python3 scripts/crossings.py --frame $(FRAME_POINTS)

@@ -13,7 +13,15 @@ xcf   x cfo cap_cmim     w=25.8u l=25.8u                 $ Cf = Cu, top plate on
 xaz   x    az_hv_n afb  vdda sg13_hv_pmos w=4u   l=0.45u  $ about 1 kohm at x = vdda - 0.65 V, under 2 kohm
 xcfr  cfo  az_hv_n vref vdda sg13_hv_pmos w=2u   l=0.45u  $ holds the Cf output plate at v_ref in auto-zero
 xcfon cfo  az_hv_n afb  vss  sg13_hv_nmos w=2u   l=0.45u  $ Cf to output, low half of the swing
-xcfop cfo  az_hv   afb  vdda sg13_hv_pmos w=4u   l=0.45u  $ Cf to output, high half of the swing
+xcfop cfo  azl     afb  vdda sg13_hv_pmos w=4u   l=0.45u  $ Cf to output, high half of the swing
+
+* late phase for xcfop
+* xcfop must close only after xaz has opened, because x takes its charge when
+* xaz opens and an earlier path from aout drags v_ref onto the Cf plate.
+* az_hv_n rises slowly through the shifter latch, so azl follows it through a
+* skewed inverter whose threshold lies above the turn-off point of xaz.
+xlp   azl  az_hv_n vdda vdda sg13_hv_pmos w=2u   l=0.45u  $ strong pull-up, threshold near 2/3 vdda
+xln   azl  az_hv_n vss  vss  sg13_hv_nmos w=0.5u l=2u     $ weak pull-down, azl falls late
 
 * cascoded common-source stage, 24 uA
 xm1   p1   x    vdda vdda sg13_hv_pmos w=256u l=0.5u ng=16  $ gm1 near 0.47 mS in weak inversion, Cgg 0.25 pF under 0.7 Cf

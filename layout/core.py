@@ -17,6 +17,8 @@ AZ_W,    AZ_L              = 4,     0.45
 CFR_W,   CFR_L             = 2,     0.45
 CFON_W,  CFON_L            = 2,     0.45
 CFOP_W,  CFOP_L            = 4,     0.45
+LP_W,    LP_L              = 2,     0.45
+LN_W,    LN_L              = 0.5,   2
 CASA_W,  CASA_L,  CASA_NG  = 24,    1,     6
 MRA_W,   MRA_L,   MRA_NG   = 6,     8,     6
 DCP_W,   DCP_L,   DCP_NG   = 12,    0.5,   3
@@ -63,6 +65,7 @@ TM1_WIDTH  = 1.64   # TM1.a, TV1.d
 TM1_SPACE  = 1.64   # TM1.b
 MIM_M5_ENC = 0.6    # MIM.c
 NW_SPACE   = 1.8    # NW.b1
+NW_NACT    = 0.62   # NW.d1
 TGO_ACT    = 0.27   # TGO.a, TGO.b
 TGO_SPACE  = 0.86   # TGO.e
 
@@ -246,13 +249,14 @@ TRACK_PITCH = 0.7
 
 
 class Channel:
-    """Metal3 tracks, one a net, reached by Metal2 from devices and Metal4 from afar."""
+    """Metal3 tracks, reached by Metal2 from devices and Metal4 from afar. A
+    track holds one net, or several named in one string whose spans never meet."""
 
-    def __init__(self, cell, y, nets):
+    def __init__(self, cell, y, tracks):
         self.cell = cell
-        self.y = {net: y + index * TRACK_PITCH for index, net in enumerate(nets)}
-        self.span = {net: [] for net in nets}
-        self.top = y + (len(nets) - 1) * TRACK_PITCH + MX_WIDTH / 2
+        self.y = {net: y + index * TRACK_PITCH for index, track in enumerate(tracks) for net in track.split()}
+        self.span = {net: [] for net in self.y}
+        self.top = y + (len(tracks) - 1) * TRACK_PITCH + MX_WIDTH / 2
 
     def reach(self, net, x, terminal, *more):
         """A Metal2 vertical at x from Metal1 terminals to the track."""
@@ -410,12 +414,14 @@ def sample_array(cell, x0, y0, s_land, r_land):
 # Rows
 # ------------------------------------------------------------------------------
 # The sampled lines lie at the bottom with vss between them and vdda above,
-# and x lies at the top, kept from col by the static pd_hv_n.
+# and x lies at the top, kept from col by the static pd_hv_n. A vss shield
+# keeps vref from shr_hv_n. azl shares the top track with col, at the far
+# right of the upper row where no other top track reaches.
 TRACKS = ["cds_r", "vss", "cds_s", "vdda",
           "n1", "nra", "nrb", "vbn", "vcn",
-          "shs_hv", "shr_hv", "az_hv_n", "az_hv", "shs_hv_n", "shr_hv_n",
-          "vref", "vcp", "aout", "afb", "cfo", "p1", "ncp",
-          "x", "pd_hv_n", "col"]
+          "shs_hv", "shr_hv", "az_hv_n", "shs_hv_n", "shr_hv_n",
+          "shield", "vref", "vcp", "aout", "afb", "cfo", "p1", "ncp",
+          "x", "pd_hv_n", "col azl"]
 CHANNEL_Y = 1.2
 P_ROW_Y   = CHANNEL_Y + (len(TRACKS) - 1) * TRACK_PITCH + 1.4
 RES_X     = 0.5
@@ -596,12 +602,13 @@ def draw_core():
     cfr = flipped(core, "pmosHV", CFR_W, CFR_L, 1, cfop["active"].right + GAP)
     sp = flipped(core, "pmosHV", SP_W, SP_L, 1, cfr["active"].right + GAP, spread=True)
     rp = flipped(core, "pmosHV", SP_W, SP_L, 1, sp["active"].right + GAP, gate_left=True, spread=True)
+    lp = flipped(core, "pmosHV", LP_W, LP_L, 1, rp["active"].right + GAP, spread=True)
 
     top_y = m1["s"].top + 0.45
-    vdda_rail = rect(core, "m1", m1["active"].left - 0.5, top_y, rp["active"].right + 0.5, top_y + 1.0)
+    vdda_rail = rect(core, "m1", m1["active"].left - 0.5, top_y, lp["active"].right + 0.5, top_y + 1.0)
     tap(core, vdda_rail.left, top_y + 0.32, vdda_rail.right, top_y + 0.68, substrate=False)
-    rect(core, "nwell", vdda_rail.left - 0.7, P_ROW_Y - 0.7, vdda_rail.right + 0.7, vdda_rail.top + 0.7)
-    for device in (m1, pu):
+    well = rect(core, "nwell", vdda_rail.left - 0.7, P_ROW_Y - 0.7, vdda_rail.right + 0.7, vdda_rail.top + 0.7)
+    for device in (m1, pu, lp):
         rect(core, "m1", device["s"].left, device["s"].bottom, device["s"].right, top_y + 0.5)
     for device in (dcp, m2):
         s = device["s"]
@@ -609,14 +616,24 @@ def draw_core():
         rect(core, "m1", s.left, s.bottom, s.right, s.top + 0.71)
         rect(core, "nwell", device["active"].left - 1.0, P_ROW_Y - 0.7, device["active"].right + 1.0, s.top + 1.4)
 
+    # The late-phase inverter closes the row, xln just past the well. Its two
+    # gates share one poly strap, so that az_hv_n drops at the far end only,
+    # away from the cds_r line of xrp.
+    ln = flipped(core, "nmosHV", LN_W, LN_L, 1, well.right + NW_NACT)
+    strap = lp["g"].enlarged(CNT_POLY - 0.1, CNT_POLY - 0.1)
+    rect(core, "poly", strap.left, strap.bottom, center(ln["g"]), strap.top)
+    tie = ln["s"]
+    tap(core, ln["active"].left, tie.top + 0.35, ln["active"].right, tie.top + 0.71, substrate=True)
+    rect(core, "m1", tie.left, tie.bottom, tie.right, tie.top + 0.71)
+
     for net, device in (("vcp", dcp), ("aout", m2), ("p1", m1), ("aout", pu), ("x", az), ("cfo", cfop),
-                        ("cfo", cfr), ("aout", sp), ("aout", rp)):
+                        ("cfo", cfr), ("aout", sp), ("aout", rp), ("azl", lp), ("azl", ln)):
         channel.reach(net, device["reach"], device["d"])
-    for net, device in (("vcp", dcp), ("vcp", m2), ("x", m1), ("pd_hv_n", pu), ("az_hv_n", az), ("az_hv", cfop),
-                        ("az_hv_n", cfr), ("shs_hv_n", sp), ("shr_hv_n", rp)):
+    for net, device in (("vcp", dcp), ("vcp", m2), ("x", m1), ("pd_hv_n", pu), ("az_hv_n", az), ("azl", cfop),
+                        ("az_hv_n", cfr), ("shs_hv_n", sp), ("shr_hv_n", rp), ("az_hv_n", ln)):
         channel.reach(net, center(device["g"]), device["g"])
     for net, device in (("ncp", dcp), ("p1", m2), ("afb", az), ("afb", cfop), ("vref", cfr),
-                        ("cds_s", sp), ("cds_r", rp)):
+                        ("cds_s", sp), ("cds_r", rp), ("vss", ln)):
         channel.reach(net, device["source"], device["s"])
     channel.reach("vdda", vdda_rail.left + 0.25, vdda_rail)
 
@@ -625,7 +642,7 @@ def draw_core():
     channel.span["vdda"].append(sp["source"])
 
     # thick oxide over both rows, the resistors left out
-    oxide = region(core, "tgo", (LEFT_EDGE - 1.0, vss_rail.bottom - 1.0, vdda_rail.right + 1.5, vdda_rail.top + 1.0),
+    oxide = region(core, "tgo", (LEFT_EDGE - 1.0, vss_rail.bottom - 1.0, ln["g"].right + 0.5, vdda_rail.top + 1.0),
                    (RES_X - 2.0, RES_Y - 2 * RES_SEGMENTS * RES_PITCH - 1.5, STACK_X - 5.5, -2.0))
 
     # capacitor arrays above: Cin Cf Cin in a ring of dummies, Cs and Cr cross-coupled
@@ -645,6 +662,14 @@ def draw_core():
     for net, x, y in colamp_exits + cds_exits:
         if net != "x" or abs(x - x_exit) < 0.01:
             channel.drop(net, x, y, "m4")
+
+    # The shield runs the length of vref and shr_hv_n and takes its vss from
+    # the sample array's drop.
+    for net, x, y in cds_exits:
+        if net == "vss":
+            channel.drop("shield", x, y, "m4")
+    ends = channel.span["vref"] + channel.span["shr_hv_n"]
+    channel.span["shield"] += [min(ends), max(ends)]
 
     # level shifters in a row below, their oxide TGO_SPACE clear of the core's
     cells = {variant: draw_shifter(variant) for variant in sorted({shifter[4] for shifter in SHIFTERS})}
