@@ -199,8 +199,10 @@ fix and the run that covers it.
        100 mV at ff, 3.0 V, 85 C and at ss_cold.
      - major
      - v_ref, the M1 drain drop and the vcn offset are rppd resistors at
-       higher currents. The transfer bench probes the specified 0.8 V
-       swing, and the loop and noise decks hold aout at mid-swing.
+       higher currents. The Cf output-plate switch closes only after the
+       auto-zero switch has opened, so the output starts at v_ref at every
+       crossing. The transfer bench probes the specified 0.8 V swing, and
+       the loop and noise decks hold aout at mid-swing.
      - own row amp_saturation (transfer bench, sat_margin_min_v at least
        0.1 V) at every corner; make crossings
    * - V3

@@ -50,17 +50,26 @@ def corners():
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
-def run_point(name, benches, jobs):
-    out = ROOT / "build" / "crossings" / name
+def run_point(name, benches, jobs, reuse=False, folder=None):
+    out = ROOT / "build" / "crossings" / (folder or name)
+    log = out.parent / f"{out.name}.log"
+    if reuse:
+        if not log.exists():
+            raise SystemExit(f"no earlier run at {name} to reuse")
+        return read_point(out, log.read_text())
     command = ["signoff", "sim", CONFIG, *benches, "--corner", name,
                "--samples", "0", "-j", str(jobs), "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out.parent / f"{name}.log").write_text(result.stdout + result.stderr)
+    log.write_text(result.stdout + result.stderr)
     # exit 1 only reports a row that is not met, which the table shows
     if result.returncode not in (0, 1) or not (out / "spec" / "values.csv").exists():
-        raise SystemExit(f"signoff sim failed at {name}, see build/crossings/{name}.log")
+        raise SystemExit(f"signoff sim failed at {name}, see build/crossings/{out.name}.log")
+    return read_point(out, result.stdout)
+
+
+def read_point(out, printed):
     status = {}
-    for line in result.stdout.splitlines():
+    for line in printed.splitlines():
         match = ROW_LINE.match(line)
         if match:
             status[match.group(1)] = match.group(2)
@@ -69,6 +78,22 @@ def run_point(name, benches, jobs):
         for record in csv.DictReader(handle):
             values[record["row"]] = float(record["value"])
     return values, status
+
+
+def run_mismatch(jobs, reuse):
+    out = ROOT / "build" / "crossings" / "mismatch"
+    log = out.parent / "mismatch.log"
+    if not reuse:
+        command = ["signoff", "sim", "scripts/mismatch.toml", "transfer", "--corner", "tt",
+                   "--samples", "10", "-j", str(jobs), "--out", str(out)]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode not in (0, 1):
+            raise SystemExit("the mismatch run failed, see build/crossings/mismatch.log")
+    values, status = read_point(out, log.read_text())
+    if "gain_mismatch" not in values:
+        raise SystemExit("the mismatch run printed no gain_mismatch, see build/crossings/mismatch.log")
+    return values["gain_mismatch"], values["gain_typ"]
 
 
 def cell(row, values, status, form):
@@ -97,15 +122,25 @@ def main():
     parser.add_argument("--points", type=int, default=4, help="points run at once")
     parser.add_argument("--frame", default="", help="crossings for the frame bench, comma separated")
     parser.add_argument("--out", default="doc/corners.rst")
+    parser.add_argument("--reuse", action="store_true",
+                        help="write the table from the last runs in build/crossings")
     args = parser.parse_args()
 
     points = ["tt"] + corners()
+    stamp = ROOT / "build" / "crossings" / "commit"
+    if args.reuse:
+        made_at = stamp.read_text().strip()
+    else:
+        made_at = commit()
+        stamp.parent.mkdir(parents=True, exist_ok=True)
+        stamp.write_text(made_at + "\n")
     with concurrent.futures.ThreadPoolExecutor(args.points) as pool:
-        runs = {name: pool.submit(run_point, name, BENCHES, args.jobs) for name in points}
+        runs = {name: pool.submit(run_point, name, BENCHES, args.jobs, args.reuse) for name in points}
         results = {name: run.result() for name, run in runs.items()}
+    spread, gain_nominal = run_mismatch(args.jobs * args.points, args.reuse)
     frames = {}
     for name in filter(None, args.frame.split(",")):
-        frames[name] = run_point(name, ["frame"], args.jobs)
+        frames[name] = run_point(name, ["frame"], args.jobs, args.reuse, f"{name}_frame")
 
     gain_typ = results["tt"][0].get("gain_typ")
     heading = ["Point"] + [title for _, title, _ in COLUMNS] + ["gain vs tt %"]
@@ -126,11 +161,12 @@ def main():
         "================",
         "",
         "This file is written by scripts/crossings.py (``make crossings``).",
-        f"It was made at commit {commit()} by ``python3 scripts/crossings.py"
+        f"It was made at commit {made_at} by ``python3 scripts/crossings.py"
         + (f" --frame {args.frame}" if args.frame else "") + "``, which runs",
         "``signoff sim scripts/crossings.toml`` with the benches "
         + ", ".join(BENCHES) + " at each point.",
-        "Every figure is from the netlists that signoff/column.toml simulates.",
+        "Every figure comes from the core extracted from its layout and the other",
+        "blocks as schematics, as signoff/column.toml simulates them.",
         "A figure that misses its row is marked (missed), and a row that gave no",
         "figure says so. The gain column is the spread against the tt line.",
         "",
@@ -155,6 +191,11 @@ def main():
             text += [f"   * - {name}",
                      "     - " + cell("function", values, status, "{:.3f}"),
                      "     - " + cell("x_kick", values, status, "{:.3f}")]
+    text += ["", "3 Mismatch", "----------", "",
+             "Ten fixed-seed mismatch samples of the transfer bench at tt"
+             " (``signoff sim scripts/mismatch.toml transfer --corner tt --samples 10``)",
+             f"give a column-to-column gain sigma of {100 * spread:.3f} % of the mean"
+             f" (nominal gain {gain_nominal:.4f}), from Cin, Cf, the SF and the rest of the chain."]
     (ROOT / args.out).write_text("\n".join(text) + "\n")
     missed = [name for name in points for key, _, _ in COLUMNS
               if key not in ONE_CORNER and results[name][1].get(key, "met") != "met"]
