@@ -114,7 +114,40 @@ sampled kT/C of Cs and Cr.
 
 ## 5 Layout
 
-@@LAYOUT@@
+The core (colamp, cds and the ten level shifters) is drawn by layout/core.py,
+one klayout.db script that places the kit's PCells and draws every wire itself.
+Cin (two units) and Cf (one unit) form one row of a 5 x 3 cap_cmim array in
+common centroid (Cin Cf Cin) with a ring of dummies. Cs and Cr are each two
+half units, cross-coupled in a 2 x 2 centroid inside a 4 x 4 array with a
+dummy ring and a vss cross between the units. cds_s and cds_r run on either
+side of a vss track and are shielded along their length, so the largest
+coupling between the sampled lines is 0.24 fF. The level shifters stand in
+one row of subcells.
+
+![core layout](doc/core_layout.png)
+
+The picture is drawn by layout/plot.py (`make plot`).
+`signoff run signoff/core.toml` (kind analog) checks the kit's DRC, LVS and a
+capacitance-only extraction, and holds one row on the core alone, its
+closed-loop gain from col to aout in the amplify state. A planted layout fault
+(a Cf plate joined to col) must fail LVS. The table gives the figures of that
+run at the commit that added this table.
+
+@@CORETABLE@@
+
+The project's own measurement of two of the kit's rules on the same layout
+(`make rules`, scripts/layout_rules.py) gives the least margins below. A rule
+with no qualifying pair of shapes prints so, and has no figure.
+
+| Rule | Least margin (um) |
+|---|---|
+| LU.b, N+ area outside a well to the nearest substrate tie (20 um) | 2.400 |
+| M1.e, Metal1 beside a line wider than 0.3 um (0.22 um) | 0.070 |
+| M1.f, Metal1 beside a line wider than 10 um (0.6 um) | no qualifying pair |
+| Mn.e, Metal2 to Metal4 beside a line wider than 0.39 um (0.24 um) | no qualifying pair |
+| Mn.e, Metal5 beside a line wider than 0.39 um (0.24 um) | 2.160 |
+| Mn.f, Metal5 beside a line wider than 10 um (0.6 um) | 2.530 |
+| TM2.bR, TopMetal2 beside a line wider than 5 um (5 um) | no qualifying pair |
 
 ## 6 Benches
 
