@@ -77,7 +77,7 @@ covers it. A bench named here prints its figure at every corner of
      - major
      - Pull-downs sized for a current ratio of about 5 at that point.
      - own row level_shift_hard (lvlshift bench, pull_ratio at ss_cold with
-       vdd at 3.6 V); sf and fs crossings come with the corner closure
+       vdd at 3.6 V); make crossings at every sf and fs point
    * - R8
      - The injection read had no clock for break-before-make.
      - major

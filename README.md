@@ -33,7 +33,69 @@ V(cds_s) - V(cds_r) is the SF gate swing times A_sf x 2, about 1.66.
 
 ## 1 Results
 
-@@RESULTS@@
+The table below gives each row of the specification with its limit, the
+figure at each CI corner and the worst figure over the 18 crossings of
+process, supply and temperature with the point where it lies. The CI figures
+are from one run of `.ci/run` on a clean clone at commit b8b36cb
+(`signoff run signoff/column.toml`), and the crossing figures from
+`make crossings` at commit a334cf5, whose circuits are the same. Every bench
+that holds the core simulates it from its extracted layout. signoff labels
+such a row "met on the schematic", because the pixel, injection row and sink
+of the same bench have no layout, and its notes list those cells. The
+crossings are named by process, supply and temperature (ss_3v0_p85 is ss,
+3.0 V, 85 C), and every figure at every point is in the table of corner
+crossings (doc/corners.rst, section 1).
+
+| Row | Limit | tt | ss_cold | ff_hot | Worst crossing | Status |
+|---|---|---|---|---|---|---|
+| read_noise (uV rms at the SF gate) | at most 600 | 112.7 | 99.2 | 127.7 | 127.7 (ff_3v6_p85) | met |
+| read_noise_stretch (uV) | at most 400 | 112.7 | 99.2 | 127.7 | 127.7 (ff_3v6_p85) | met, stretch |
+| gain_typ, gain_highest, gain_lowest (V/V) | spread within 3 % | 1.6597 | 1.6408 | 1.6756 | 1.624 (ss_3v0_p85), 1.689 (ff_3v6_m20) | met, spread +0.96 % and -1.14 %, crossings +1.8 % and -2.2 % |
+| inl (% of full scale) | at most 1 | 0.041 | 0.044 | 0.020 | 0.069 (ff_3v0_m20) | met |
+| wake (ns) | at most 1000 | 256 | 231 | 293 | 299 (fs_3v0_p85) | met |
+| wake_stretch (ns) | at most 500 | 256 | 231 | 293 | 299 (fs_3v0_p85) | met, stretch |
+| startup (ns) | at most 10000 | 1217 | 1218 | 1234 | 1455 (ss_3v6_p85) | met |
+| offset_sigma (mV, 30 samples) | at most 1 | 0.130 | - | - | - | met |
+| inject_match (%) | at most 1 | 0.005 | 0.010 | 0.001 | 0.032 (ss_3v0_p85) | met |
+| active_power (uW) | at most 200 at tt | 182.3 | - | - | 201.7 (ff_3v6_m20, not judged there) | met |
+| pd_current (nA) | at most 100 at ff_hot | - | - | 32.7 | 32.7 (ff_3v6_p85) | met |
+| stability_amp (deg) | at least 60 | 107.7 | 98.9 | 113.6 | 98.9 (ss_3v0_m20) | met |
+| stability_az (deg) | at least 45 | 94.0 | 87.9 | 99.4 | 87.9 (ss_3v0_m20) | met |
+| function_typ (V/V) | 1.4 to 2.0 | 1.641 | - | - | - | met |
+| function (V/V) | 1.3 to 2.1 | 1.641 | 1.621 | 1.656 | 1.598 (ss_3v0_p85), 1.674 (ff_3v6_m20) | met |
+| model_agreement (mV) | at most 2 | - | - | - | - | not built |
+| logic_bench, flow_violations, slack_setup, slack_hold | | - | - | - | - | not built |
+
+The frame bench ran at the two crossings that the grid shows hardest for the
+whole column (lowest and highest gain). Of the power-down current at ff_hot,
+31.0 nA is the bench bias source's 100 Mohm output resistance and 1.7 nA the
+column's own share (pd_column_na). At 3.6 V the active power reaches 201.7 uW,
+which the specification does not bound, since it states active power at
+typical.
+
+The project adds rows of its own for findings of the design review.
+
+| Row | Limit | tt | ss_cold | ff_hot | Worst crossing |
+|---|---|---|---|---|---|
+| select_triode (col slope at reset level over slope at lowest signal) | at least 0.9 | 0.985 | 0.983 | 0.985 | 0.980 (ss_3v6_p85) |
+| wake_after_1s (ns, release after 1 s of power-down) | at most 1000 | 326 | 329 | 617 | 706 (ff_3v0_p85) |
+| sequence_states (hv outputs off their expected state) | 0 | 0 | 0 | 0 | 0 |
+| break_before_make (ns, shs to inj_tg) | at least 99 | 99.89 | 99.85 | 99.99 | 99.78 (ss_3v0_p85) |
+| amp_saturation (V, least margin of M1 to M4 over the swing) | at least 0.1 | 0.158 | 0.179 | 0.136 | 0.130 (ff_3v0_p85) |
+| x_kick (V, x above vdda over a frame) | at most 0.4 | 0.018 | 0.000 | 0.243 | 0.263 (ff_3v6_m20) |
+| offset_sigma_corners (mV, 30 samples) | at most 1 | - | 0.137 | 0.147 | - |
+| level_shift_hard (pull-down over latch current, vdd 3.6 V) | at least 2 | - | 4.96 | - | 4.96 (ss, -20 C, 3.6 V) |
+| powerup_safe (shifter outputs off their safe state without vddl) | 0 | 0 | 0 | 0 | 0 |
+
+Ten fixed-seed mismatch samples of the transfer bench at tt give a
+column-to-column gain sigma of 0.052 % of the mean (`make crossings`, corner
+crossings, section 3).
+
+The last line of `signoff run signoff/column.toml` is SIGNOFF OPEN: every item
+that fails is on the pending list, signoff/pending, which CI prints. The last
+line of `signoff run signoff/core.toml` is SIGNOFF PASS. Only a last line of
+SIGNOFF PASS is signed off. The whole `.ci/run` took 491 s of wall time on a
+clean clone with 8 cores.
 
 ## 2 Use
 
@@ -55,7 +117,7 @@ make frame
 | `make layout` | draws the core into build/gds/core.gds (layout/core.py in KLayout) |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core |
 | `make plot` | writes doc/core_layout.png |
-| `make crossings` | runs the short benches at every crossing and writes doc/corners.rst (about 25 min on 8 cores) |
+| `make crossings` | runs the short benches at every crossing, the frame bench at two of them and the mismatch run, and writes doc/corners.rst (about 33 min on 8 cores) |
 | `make mismatch` | 10 fixed-seed mismatch samples of the transfer bench at tt |
 
 The project needs these tools on the path: `signoff` (the sign-off command,
@@ -102,12 +164,27 @@ v²_in = 4kTγ/gm1 · (1 + gm4/gm1) + K_p/(C_ox (WL)_1 f) + (gm4/gm1)² · K_n/(
 M1 is a 256/0.5 um PMOS at 24 uA in weak inversion, and the load M4 is a
 24/8 um NMOS at a gate overdrive near 0.43 V, so gm4/gm1 stays near 0.23.
 v_ref (vdda - 0.6 V), the M1 drain level and the vcn offset are rppd drops,
-which hold within 11 % over process and temperature. The noise bench prints
-the figures below. gm and the device noise at x come from a schematic replica
-of the amplifier at the core's bias (bench/replica.sp), because the extracted
-core has no device names. β is taken on the extracted core.
+which hold within 11 % over process and temperature.
 
-@@SIZING@@
+The table gives the figures of the CI run of section 1. gm and the thermal and
+1/f terms at x come from a schematic replica of the amplifier at the core's
+bias (bench/replica.sp), because the extracted core has no device names. β
+comes from the extracted core, and the open-loop gain A from the loop bench in
+the amplify state at mid-swing.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm1 (mS) | 0.482 | 0.532 | 0.426 |
+| gm4 (mS) | 0.112 | 0.119 | 0.103 |
+| gm4/gm1 | 0.233 | 0.223 | 0.243 |
+| β = Cf/(Cin + Cf + Cx) | 0.306 | 0.309 | 0.303 |
+| A at 100 Hz | 25400 | 31700 | 14600 |
+| thermal term at x, formula with γ = 2/3 (nV/√Hz) | 5.32 | 4.63 | 6.20 |
+| thermal term at x, M1 and M4 from .noise (nV/√Hz) | 5.16 | 4.51 | 6.05 |
+| 1/f term at x at 1 kHz, M1 and M4 from .noise (nV/√Hz) | 44.1 | 41.8 | 46.7 |
+| pixel SF 1/f at 1 kHz, referred to its gate (nV/√Hz) | 464 | 435 | 495 |
+| sampled kT/C of Cs and Cr, at the SF gate (uV) | 54.9 | 50.9 | 59.4 |
+| injection-path read noise (uV) | 116.3 | 105.3 | 131.0 |
 
 The read noise is dominated by the SF's own thermal and 1/f noise and by the
 sampled kT/C of Cs and Cr.
@@ -130,10 +207,17 @@ The picture is drawn by layout/plot.py (`make plot`).
 `signoff run signoff/core.toml` (kind analog) checks the kit's DRC, LVS and a
 capacitance-only extraction, and holds one row on the core alone, its
 closed-loop gain from col to aout in the amplify state. A planted layout fault
-(a Cf plate joined to col) must fail LVS. The table gives the figures of that
-run at the commit that added this table.
+(a Cf plate joined to col) must fail LVS. The table gives the figures of the
+CI run of section 1.
 
-@@CORETABLE@@
+| Check | Result |
+|---|---|
+| DRC (kit deck) | no violation |
+| LVS | 139 devices and 31 ports match |
+| Extraction | capacitance only, 1041 fF of wiring |
+| Area | 43039 um² (about 249 x 172 um) |
+| core_gain (V/V, limits 1.95 to 2.02) | 1.988 to 1.994 over tt, ss_cold and ff_hot |
+| Planted fault (Cf plate on col) | caught by LVS |
 
 The project's own measurement of two of the kit's rules on the same layout
 (`make rules`, scripts/layout_rules.py) gives the least margins below. A rule
@@ -158,7 +242,29 @@ are in bench/models.sp, and the shared measurement functions in
 bench/measure.sp. The CPU times below were measured with `signoff sim` at tt on
 one thread, with the extracted core.
 
-@@BENCHES@@
+The table lists each bench with what it runs, its main figures and its CPU
+time at tt, measured with `signoff sim signoff/column.toml BENCH --corner tt
+-j 1` with four benches running at once.
+
+| Bench | What it runs | Figures | CPU (s) |
+|---|---|---|---|
+| noise | .noise in the amplify state, pixel and injection paths, CDS weighting | vn_sfg_uv, vn_inj_uv, gm1, gm4, β, saturation margins | 24 |
+| loop | Tian probe between aout and afb, auto-zero and amplify phases | pm_az_deg, pm_amp_deg, amp_gain_100hz, β | 9 |
+| transfer | nine reads over the 0.8 V swing | gain, inl_pct, a_sf, sat_margin_min_v | 165 |
+| frame | whole column with the sequencer in d_cosim, one cold frame | gain, x_above_vdda_v | 105 |
+| wake | release after 10 ms and 1 s of power-down, cold start | settle_ns, settle_1s_ns, startup_ns, vbn_pd_step_mv | 123 |
+| offset | one read with the reset held | cds_offset_mv | 15 a sample |
+| inject | two pixel and two injection reads | gain_match_pct | 78 |
+| power | one read, then power-down | active_uw, pd_na, pd_column_na | 14 |
+| pixelsweep | DC sweep of a pixel with the sink | slope_ratio | 2 |
+| lvlshift | both shifter variants: flips, idle current, contention | pull_ratio, flip delays | 9 |
+| powerup | ten shifters, vdda ramped in 1 us and 1 ms without vddl | bad_states, idle_na | 3 |
+| sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 36 |
+| core_gain | the core alone, closed-loop gain (signoff/core.toml) | gain | 3 |
+
+The wake bench steps the power-down hold at 1 us (100 us for the 1 s hold)
+with a breakpoint at the release, and sets gmin to 1e-15 S so that the held
+line sees only its real leakage.
 
 ## 7 Open items
 
