@@ -44,28 +44,29 @@ set pm_az = "$&pm_az"
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 * The amplify state is held at mid-swing, 0.66 V (half the output range)
-* below v_ref, where the output plate of Cf starts each read.
+* below v_ref, where the output plate of Cf starts each read. The instrument
+* puts aout there exactly, so the check is on the amplifier: x may move from
+* its auto-zero level by no more than the 0.66 V step over a gain of 66.
 let aout_mid = op1.v(xcore.xamp.vref) - 0.66
 let shift = aout_mid - op1.aout_az
-set aout_mid_v = "$&aout_mid"
+set x_az_v = "$&op1.v(x)"
 alter vaz dc = 0
 alter vamp dc = $&shift
 op
-let aout_amp = v(aout)
-let az_err_mv = 1000*(aout_amp - $aout_mid_v)
+let x_shift = 1000*(v(x) - $x_az_v)
 let sat_m1 = v(vdda) - v(xcore.xamp.p1) - abs(@n.xrep.xamp.xm1.nsg13_hv_pmos[vdss])
 let sat_m2 = v(xcore.xamp.p1) - v(aout) - abs(@n.xrep.xamp.xm2.nsg13_hv_pmos[vdss])
 let sat_m3 = v(aout) - v(xcore.xamp.n1) - @n.xrep.xamp.xm3.nsg13_hv_nmos[vdss]
 let sat_m4 = v(xcore.xamp.n1) - @n.xrep.xamp.xm4.nsg13_hv_nmos[vdss]
 let sat_min = min(min(sat_m1, sat_m2), min(sat_m3, sat_m4))
-echo "aout_minus_mid_mv = $&az_err_mv"
+echo "x_shift_mv = $&x_shift"
 echo "sat_margin_m1_v = $&sat_m1"
 echo "sat_margin_m2_v = $&sat_m2"
 echo "sat_margin_m3_v = $&sat_m3"
 echo "sat_margin_m4_v = $&sat_m4"
 set refuse = 0
-if abs(az_err_mv) > 50
-  echo "operating point refused: aout is $&az_err_mv mV from the mid-swing level"
+if abs(x_shift) > 10
+  echo "operating point refused: x moved $&x_shift mV to hold aout at mid-swing"
   set refuse = 1
 end
 if sat_min < 0

@@ -36,25 +36,28 @@ set tcds = 2e-6
 * ------------------------------------------------------------------------------
 * The amplify state is held at mid-swing, 0.66 V (half the output range)
 * below v_ref, where the output plate of Cf starts each read.
+* The instrument puts aout there exactly, so the check is on the amplifier:
+* x may move from its auto-zero level by no more than the 0.66 V step over a
+* gain of 66, or a device of the stage has left saturation.
 op
 let aout_az = v(aout)
 let aout_mid = v(xcore.xamp.vref) - 0.66
 let shift = aout_mid - aout_az
-set aout_mid_v = "$&aout_mid"
+set x_az_v = "$&v(x)"
 alter vaz dc = 0
 alter vamp dc = $&shift
 op
-let az_err = 1000*(v(aout) - $aout_mid_v)
+let x_shift = 1000*(v(x) - $x_az_v)
 let sat_m1 = v(vdda) - v(xcore.xamp.p1) - abs(@n.xrep.xamp.xm1.nsg13_hv_pmos[vdss])
 let sat_m2 = v(xcore.xamp.p1) - v(aout) - abs(@n.xrep.xamp.xm2.nsg13_hv_pmos[vdss])
 let sat_m3 = v(aout) - v(xcore.xamp.n1) - @n.xrep.xamp.xm3.nsg13_hv_nmos[vdss]
 let sat_m4 = v(xcore.xamp.n1) - @n.xrep.xamp.xm4.nsg13_hv_nmos[vdss]
 let sat_min = min(min(sat_m1, sat_m2), min(sat_m3, sat_m4))
-echo "aout_minus_mid_mv = $&az_err"
+echo "x_shift_mv = $&x_shift"
 echo "sat_margin_min_v = $&sat_min"
 set refuse = 0
-if abs(az_err) > 50
-  echo "operating point refused: aout is $&az_err mV from the mid-swing level"
+if abs(x_shift) > 10
+  echo "operating point refused: x moved $&x_shift mV to hold aout at mid-swing"
   set refuse = 1
 end
 if sat_min < 0

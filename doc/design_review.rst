@@ -40,10 +40,11 @@ covers it. A bench named here prints its figure at every corner of
      - With az open, x has no DC path, so the amplify-state operating point
        of a .noise or .ac deck is set by leakage.
      - blocking
-     - The noise and loop decks hold x with a DC-only inductor from the
-       feedback side, print aout minus the auto-zero level and the
-       saturation margins of M1 to M4, and print no row figure beyond 50 mV
-       or with a device out of saturation.
+     - The noise and loop decks hold x with a DC-only inductor and a DC
+       offset from the feedback side, which put aout at mid-swing. They
+       print the shift of x from its auto-zero level and the saturation
+       margins of M1 to M4, and print no row figure when x moved more than
+       10 mV or a device is out of saturation.
      - noise and loop benches
    * - R3
      - A select device that saturates at the reset level makes the column

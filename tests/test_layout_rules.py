@@ -3,15 +3,14 @@
 # ==============================================================================
 import math
 import pathlib
-import re
-import subprocess
 import sys
 
 import klayout.db as db
 import pytest
 
+import printed
+
 SCRIPT = pathlib.Path(__file__).parents[1] / "scripts" / "layout_rules.py"
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 ACTIV     = (1, 0)
 PSD       = (14, 0)
@@ -50,18 +49,7 @@ def write_gds(path, shapes):
 
 
 def run_rules(path):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(path)],
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, result
+    return printed.run([sys.executable, str(SCRIPT), str(path)])
 
 
 def measure(tmp_path, shapes):

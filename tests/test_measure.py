@@ -3,31 +3,16 @@
 # ==============================================================================
 import math
 import pathlib
-import re
-import subprocess
 
 import pytest
 
+import printed
+
 CASES = pathlib.Path(__file__).parent / "cases"
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 
 def run_deck(name):
-    result = subprocess.run(
-        ["ngspice", "-b", name],
-        cwd=CASES,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    figures, result = printed.run(["ngspice", "-b", name], cwd=CASES)
     return figures, result.stdout + result.stderr
 
 
