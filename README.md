@@ -95,7 +95,8 @@ The last line of `signoff run signoff/column.toml` is SIGNOFF OPEN: every item
 that fails is on the pending list, signoff/pending, which CI prints. The last
 line of `signoff run signoff/core.toml` is SIGNOFF PASS. Only a last line of
 SIGNOFF PASS is signed off. The whole `.ci/run` took 491 s of wall time on a
-clean clone with 8 cores.
+clean clone with 8 cores, and 504 s at commit b9bf05f, which gave the same
+figures.
 
 ## 2 Use
 
@@ -266,7 +267,21 @@ The wake bench steps the power-down hold at 1 us (100 us for the 1 s hold)
 with a breakpoint at the release, and sets gmin to 1e-15 S so that the held
 line sees only its real leakage.
 
-## 7 Open items
+## 7 Known limits
+
+- The powerup bench simulates the level-shifter netlists, not the extracted
+  core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
+  safe state with 10 fF added on det.
+- az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
+  samples move by about 1 mV when az rises at the start of the next read,
+  after the hold window.
+- The loop bench's loop gain at 1 kHz in the amplify phase (loop_dc_amp_db)
+  reads 51 dB on the extracted core against 70 dB on the schematic, while the
+  open-loop gain at 100 Hz (amp_gain_100hz) is 25400 in both, and both meet
+  the phase-margin rows. The cause of the difference in the Tian figure
+  below its crossover has not been found.
+
+## 8 Open items
 
 signoff/pending lists every figure not yet met and every part not yet built:
 the Python model and its agreement row, the logic bench, the flow and slack of
