@@ -25,7 +25,7 @@ xln   azl  az_hv_n vss  vss  sg13_hv_nmos w=0.5u l=2u     $ weak pull-down, azl 
 
 * cascoded common-source stage, 24 uA
 xm1   p1   x    vdda vdda sg13_hv_pmos w=256u l=0.5u ng=16  $ gm1 near 0.47 mS in weak inversion, Cgg 0.25 pF under 0.7 Cf
-xm2   aout vcp  p1   p1   sg13_hv_pmos w=96u  l=0.5u ng=12  $ cascode in its own well, 24 replica units
+xm2   aout vcp  p1   p1   sg13_hv_pmos w=96u  l=0.5u ng=12  $ cascode in its own well, eight replica units
 xm3   aout vcn  n1   vss  sg13_hv_nmos w=96u  l=1u   ng=12  $ cascode at the sink's density, shares vcn
 xm4   n1   vbn  vss  vss  sg13_hv_nmos w=24u  l=8u   ng=24  $ 24 diode units, gm4/gm1 near 0.23 at Vov 0.43 V
 xpu   aout pd_hv_n vdda vdda sg13_hv_pmos w=0.5u l=0.45u    $ pd: output and x parked at vdda
