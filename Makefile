@@ -8,11 +8,16 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 all: rtl
 
-rtl: $(BUILD)/rtl/sequencer
+rtl: $(BUILD)/rtl/sequencer $(BUILD)/rtl/sequencer_n1
 
 $(BUILD)/rtl/sequencer: rtl/sequencer.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ $<
+
+# one read a level, for the test-mode deck
+$(BUILD)/rtl/sequencer_n1: rtl/sequencer.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Psequencer.N_READS=1 -o $@ $<
 
 # The kit's PCells load only inside KLayout, so the script runs under klayout -zz.
 layout:
@@ -27,7 +32,7 @@ test: all layout
 	signoff run signoff/column.toml
 	signoff run signoff/core.toml
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 check:
 	python3 -m pytest -q tests
@@ -53,3 +58,37 @@ mismatch: all layout
 
 clean:
 	rm -rf $(BUILD)
+
+# Stock OpenROAD flow of the sequencer core, outputs in build/flow
+.PHONY: flow
+flow:
+	python3 flow/run.py
+
+# Sequencer testbench in Icarus, compiled on every call so that a patched
+# sequencer is never judged by an old image. A run that prints no figure fails.
+.PHONY: logic
+logic:
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s sequencer_tb -o $(BUILD)/rtl/sequencer_tb rtl/sequencer.sv rtl/tb/sequencer_tb.sv
+	vvp -n $(BUILD)/rtl/sequencer_tb > $(BUILD)/rtl/logic.log; status=$$?; cat $(BUILD)/rtl/logic.log; \
+	test $$status -eq 0 && grep -q '^failures = [0-9]' $(BUILD)/rtl/logic.log
+
+# ------------------------------------------------------------------------------
+# Model, test-mode records and datasheet
+# ------------------------------------------------------------------------------
+# The tt model run leaves its parameters, spectra and chain comparison in
+# build/datasheet/model; model/params_tt.json is a copy of its parameters.
+.PHONY: model-params testmode datasheet
+
+model-params: all layout
+	signoff sim signoff/column.toml model --corner tt --out $(BUILD)/datasheet/model
+	cp $(BUILD)/datasheet/model/spec/model/tt/params.json model/params_tt.json
+
+testmode:
+	python3 -m model.testmode --params model/params_tt.json --reads 1000 --seed 1 --out $(BUILD)/testmode/record.csv
+	python3 -m model.reduce $(BUILD)/testmode/record.csv
+
+datasheet: model-params plot
+	signoff sim signoff/column.toml wake --corner tt --out $(BUILD)/datasheet/wake
+	signoff sim signoff/column.toml frame --corner tt --out $(BUILD)/datasheet/frame
+	python3 scripts/datasheet_plots.py $(BUILD)/datasheet doc

@@ -1,5 +1,5 @@
 * ==============================================================================
-* models.sp  bench models: photodiode, tester pin, bias source, ADC load
+* models.sp  bench models: photodiode, tester, bias source, ADC load
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -18,6 +18,26 @@ vsrc src  vss {level}
 rs   src  tp  50
 cpin tp   vss 10p
 .ends testerpin
+
+* ------------------------------------------------------------------------------
+* Tester in test mode: level source with its ready answer
+* ------------------------------------------------------------------------------
+* The source sits 0.1 V x (k + 1) below vdda for level k and settles through
+* 10k and 1n (10 us). It is built on vdda so that the pin never rises above the
+* supply during the ramp, and it starts settled at level 0 because a tester
+* sets its first level before the test starts. ready is high while the source
+* is within 0.5 mV of its target, so it drops as soon as the level changes.
+.subckt tester tp ready lvl0 lvl1 lvl2 vdda vss
+btgt tgt   vss v = -0.1 * (1 + (v(lvl0) > {vdd_logic/2}) + 2 * (v(lvl1) > {vdd_logic/2}) + 4 * (v(lvl2) > {vdd_logic/2}))
+rset tgt   off   10k
+cset off   vss   1n ic=-0.1
+bsrc src   vss   v = v(vdda) + v(off)
+rs   src   tp    50
+cpin tp    vss   10p
+brdy rdy   vss   v = {vdd_logic} * (abs(v(off) - v(tgt)) < 0.5m)
+rrdy rdy   ready 1k
+crdy ready vss   10f
+.ends tester
 
 * ------------------------------------------------------------------------------
 * Bias current: 1 uA reference, off while pd is high

@@ -148,7 +148,11 @@ while const.path < 2
   set hplot = $curplot
   noise v(aout) $src dec 50 1 1e6 1
   setplot previous
-  let part = integ(passed(onoise_spectrum, {$hplot}.v(cds_s)/{$hplot}.v(aout))*cds_weight(frequency, $tcds))
+  let sampled = passed(onoise_spectrum, {$hplot}.v(cds_s)/{$hplot}.v(aout))
+  if const.path = 0
+    wrdata noise_band1.dat sampled
+  end
+  let part = integ(sampled*cds_weight(frequency, $tcds))
   let plo  = part[length(part)-1]
   set low_v2 = "$&plo"
   if const.path = 0
@@ -160,7 +164,11 @@ while const.path < 2
   set hplot = $curplot
   noise v(aout) $src lin 2000 1e6 101e6 1
   setplot previous
-  let part = integ(passed(onoise_spectrum, {$hplot}.v(cds_s)/{$hplot}.v(aout))*cds_weight(frequency, $tcds))
+  let sampled = passed(onoise_spectrum, {$hplot}.v(cds_s)/{$hplot}.v(aout))
+  if const.path = 0
+    wrdata noise_band2.dat sampled
+  end
+  let part = integ(sampled*cds_weight(frequency, $tcds))
   let pmid = part[length(part)-1]
   set mid_v2 = "$&pmid"
 
@@ -168,7 +176,11 @@ while const.path < 2
   set hplot = $curplot
   noise v(aout) $src dec 50 101e6 100e9 1
   setplot previous
-  let part = integ(2*passed(onoise_spectrum, {$hplot}.v(cds_s)/{$hplot}.v(aout)))
+  let sampled = passed(onoise_spectrum, {$hplot}.v(cds_s)/{$hplot}.v(aout))
+  if const.path = 0
+    wrdata noise_band3.dat sampled
+  end
+  let part = integ(2*sampled)
   let phi  = $mid_v2 + part[length(part)-1]
   let vn   = sqrt($low_v2 + phi + $ktc_v2)/$gain_path*1e6
   if const.path = 0

@@ -5,42 +5,14 @@ pixelsweep: pixel follower slope over the fd swing, column sink load
 .include bench/models.sp
 
 * ------------------------------------------------------------------------------
-* Supplies and sink control
+* Supply and column
 * ------------------------------------------------------------------------------
+* Row 0 selected with its reset open.
 vdda   vdda      0 {vdd}
-vpd    pd_hv     0 0
-vpdn   pd_hv_n   0 {vdd}
-vfast  fast_hv   0 0
-vfastn fast_hv_n 0 {vdd}
-vpdl   pdl       0 0
-
-* ------------------------------------------------------------------------------
-* Pixels
-* ------------------------------------------------------------------------------
-* Row 0 selected with its reset open, fifteen load rows in reset.
 vfd    fd        0 {vdd}
-xrow0  fd   col vdda vdda vdda 0 pixel3t
-xrow1  fd1  col 0    0    vdda 0 pixel3t
-xrow2  fd2  col 0    0    vdda 0 pixel3t
-xrow3  fd3  col 0    0    vdda 0 pixel3t
-xrow4  fd4  col 0    0    vdda 0 pixel3t
-xrow5  fd5  col 0    0    vdda 0 pixel3t
-xrow6  fd6  col 0    0    vdda 0 pixel3t
-xrow7  fd7  col 0    0    vdda 0 pixel3t
-xrow8  fd8  col 0    0    vdda 0 pixel3t
-xrow9  fd9  col 0    0    vdda 0 pixel3t
-xrow10 fd10 col 0    0    vdda 0 pixel3t
-xrow11 fd11 col 0    0    vdda 0 pixel3t
-xrow12 fd12 col 0    0    vdda 0 pixel3t
-xrow13 fd13 col 0    0    vdda 0 pixel3t
-xrow14 fd14 col 0    0    vdda 0 pixel3t
-xrow15 fd15 col 0    0    vdda 0 pixel3t
-
-* ------------------------------------------------------------------------------
-* Sink and bias
-* ------------------------------------------------------------------------------
-xbias  vdda ibias pdl 0 biassrc
-xsink  col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda 0 csink
+vsel0  sel0      0 {vdd}
+vrst0  rst0      0 {vdd}
+.include bench/pixelcol.sp
 
 * ------------------------------------------------------------------------------
 * Sweep
@@ -51,6 +23,7 @@ xsink  col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda 0 csink
 set noaskquit
 save v(fd) v(col)
 run
+wrdata pixelsweep.dat v(col)
 
 * slopes over the end 20 mV of each side
 let vfd  = v(fd)

@@ -28,20 +28,27 @@ crstn   rstn_a   0        10f
 vstart  start_s  0        pwl(0 0 510n 0 511n {vdd_logic} 610n {vdd_logic} 611n 0)
 rstart  start_s  start_a  1k
 cstart  start_a  0        10f
+* frame mode, tester ready ignored
+vtest   test_s   0        0
+rtest   test_s   test_a   1k
+ctest   test_a   0        10f
+vready  ready_s  0        0
+rready  ready_s  ready_a  1k
+cready  ready_a  0        10f
 
 * ------------------------------------------------------------------------------
 * Sequencer in Icarus
 * ------------------------------------------------------------------------------
-* din = {start, rst_n, clk}, dout bits 10..0 listed MSB first
+* din = {ready, test, start, rst_n, clk}, dout bits 14..0 listed MSB first
 .model abr  adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2}
 .model seq  d_cosim    simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer"]
 .model dbr  dac_bridge out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n
 
-aadc    [clk_a rstn_a start_a]  [d_clk d_rstn d_start]  abr
-aseq    [d_start d_rstn d_clk]
-+       [d_done d_tg d_irst d_isel d_rst d_sel d_shr d_shs d_az d_fast d_pd]  seq
-adac    [d_pd d_fast d_az d_shs d_shr d_sel d_rst d_isel d_irst d_tg d_done]
-+       [l_pd l_fast l_az l_shs l_shr l_sel l_rst l_isel l_irst l_tg done]  dbr
+aadc    [clk_a rstn_a start_a test_a ready_a]  [d_clk d_rstn d_start d_test d_ready]  abr
+aseq    [d_ready d_test d_start d_rstn d_clk]
++       [d_strobe d_lvl2 d_lvl1 d_lvl0 d_done d_tg d_irst d_isel d_rst d_sel d_shr d_shs d_az d_fast d_pd]  seq
+adac    [d_pd d_fast d_az d_shs d_shr d_sel d_rst d_isel d_irst d_tg d_done d_lvl0 d_lvl1 d_lvl2 d_strobe]
++       [l_pd l_fast l_az l_shs l_shr l_sel l_rst l_isel l_irst l_tg done lvl0 lvl1 lvl2 strobe]  dbr
 
 * ------------------------------------------------------------------------------
 * Kit buffers on vddl

@@ -84,6 +84,9 @@ while k < 9
   meas tran alow find v(xcol.aout) at=3.7u
   let const.swing[k]  = fdr - fds
   let const.cdsout[k] = vs - vr
+  let point_swing = fdr - fds
+  let point_cds = vs - vr
+  echo "point $&point_swing $&point_cds"
   let const.colsw[k]  = colr - cols
   let const.aoutlo[k] = alow
 

@@ -90,6 +90,7 @@ alterparam trel = $&trel
 alterparam tfast = 0.7u
 reset
 tran 10n $&tend 0 1u
+wrdata wake_warm.dat v(xcol.aout) v(xcol.vbn)
 
 * held and final levels
 let a     = v(xcol.aout)

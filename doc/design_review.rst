@@ -60,7 +60,9 @@ covers it. A bench named here prints its figure at every corner of
      - major
      - Both samples are taken with the gate driven: through the closed
        injection gate, then with inj_rst closed.
-     - noise bench, vn_inj_uv beside vn_sfg_uv
+     - noise bench, vn_inj_uv beside vn_sfg_uv; the model's test-mode
+       record reduced by model/reduce.py against the model's read noise
+       (tests/test_model.py)
    * - R5
      - At ss_cold the output would start at vdda - Vsg1 and reach its floor.
      - major
@@ -95,13 +97,17 @@ covers it. A bench named here prints its figure at every corner of
      - Sub-mV figures fall inside signoff's guard against a missing unit
        prefix.
      - major
-     - cds_offset_mv is listed under as_printed.
-     - offset bench, 30 samples
+     - cds_offset_mv and the model's max_err_mv are listed under
+       as_printed.
+     - offset bench, 30 samples; model bench, model_agreement
    * - R11
      - No planted circuit fault could move a figure of the model.
      - minor
-     - The SF drawn at a tenth of its area raises the 1/f coefficient.
-     - comes with the model (pending: model_fault)
+     - The SF drawn at a tenth of its area raises the 1/f coefficient that
+       the model fits, from 55 to 140 uV of CDS-filtered noise at tt, while
+       read noise only reaches 177 uV.
+     - planted fault tests/faults/sf_tenth_area.patch, caught by the own row
+       sf_flicker (model bench, flicker_uv, at most 100 uV)
    * - R12
      - Without vddl the hv switches power up in arbitrary states.
      - minor
@@ -142,9 +148,14 @@ Each was checked with the shortest run that shows it.
      - own row wake_after_1s (wake bench, settle_1s_ns)
    * - S2
      - Test mode changes level without waiting for the tester.
-     - not built yet. Test mode must wait for a tester-ready input after each
-       level change before its first counted read.
-     - pending row test_mode
+     - fixed. After each level change the sequencer ignores ready for 4
+       clocks, then waits for ready through a two-flop synchroniser before
+       its first counted read. Without the wait a 10 us tester source is
+       83 mV off at the first signal sample.
+     - own row testmode_line (testmode bench: whole column at tt in d_cosim
+       against a tester whose source settles with 10 us); logic bench with a
+       tester that answers 15 us late and one that answers at once; planted
+       fault tests/faults/logic_ready_first_flop.patch
    * - S3
      - The first frame after a logic reset could integrate on a photodiode
        that was never reset.

@@ -1,0 +1,88 @@
+# ==============================================================================
+# blocks.py  block simulations behind the model parameters
+# ==============================================================================
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+    return {name: Path(os.environ[name]) for name in names}
+
+
+def run_text(text, name):
+    """Run a deck given as text in the run folder, return its log."""
+    env = environment()
+    path = env["SIGNOFF_DIR"] / (name + ".sp")
+    lines = text.splitlines()
+    if extracted(env["SIGNOFF_NETLIST"].read_text()):
+        lines = [flatten_probes(line) for line in lines]
+    head = [lines[0],
+            ".include %s" % env["SIGNOFF_HEADER"],
+            ".include %s" % env["SIGNOFF_NETLIST"]]
+    path.write_text("\n".join(head + lines[1:]) + "\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=env["SIGNOFF_DIR"],
+                            capture_output=True, text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (env["SIGNOFF_DIR"] / (name + ".log")).write_text(log)
+    if result.returncode != 0 or re.search(r"^Error|error:|Transient solution failed", log, re.M):
+        raise SimulationError("deck %s failed, see %s.log" % (name, name))
+    return log
+
+
+def extracted(netlist):
+    """Whether the core comes from its layout. Magic names a net inside the
+    core after its instance path with underscores (xamp_vref)."""
+    body = netlist.split(".subckt core", 1)[-1].split(".ends", 1)[0]
+    return re.search(r"^xamp\s", body, re.M | re.I) is None
+
+
+def flatten_probes(line):
+    """xcore.xamp.vref as xcore.xamp_vref, for a core read from its layout."""
+    return re.sub(r"xcore\.(\w+(?:\.\w+)+)", lambda match: "xcore." + match.group(1).replace(".", "_"), line)
+
+
+def run_deck(deck, params=None):
+    """Run a project deck on the configuration's models and cells.
+
+    The header, the cell netlist and any parameters go in right below the
+    title line. ngspice finds the deck's relative includes through the
+    project root on its source path."""
+    lines = (ROOT / deck).read_text().splitlines()
+    extra = [".param %s = %.9g" % (name, value) for name, value in (params or {}).items()]
+    return run_text("\n".join(lines[:1] + extra + lines[1:]), Path(deck).stem)
+
+
+def printed(log):
+    """Figures that a deck echoes as name = number."""
+    figures = {}
+    for line in log.splitlines():
+        match = re.match(r"^([a-z_0-9]+) = (\S+)$", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def table(name):
+    """Columns of a wrdata file, which repeats the scale before each vector."""
+    path = environment()["SIGNOFF_DIR"] / name
+    if not path.exists():
+        raise SimulationError("%s was not written" % name)
+    rows = [[float(value) for value in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    if not rows:
+        raise SimulationError("%s is empty" % name)
+    return [list(column) for column in zip(*rows)]
