@@ -1,0 +1,712 @@
+.. ==============================================================================
+.. datasheet.rst  datasheet of the ambient column readout
+.. ==============================================================================
+
+Ambient column readout
+======================
+
+1 Description
+-------------
+
+The ambient column readout is one column of a 3.3 V global-reset image sensor
+on IHP SG13G2. A three-transistor pixel drives the column line through an
+NMOS source follower (SF). A capacitive-feedback amplifier of gain 2 with
+auto-zero amplifies the column step, and a two-capacitor sample-and-hold keeps
+the signal and reset levels for correlated double sampling (CDS). A cascoded
+NMOS sink biases the column. A test-injection row lets a production tester
+drive an SF gate in the dark, so that gain and read noise can be measured
+without light. A 1.2 V sequencer on sg13g2_stdcell runs every phase through
+level shifters, and the column powers down between frames.
+
+Its headline figure is a read noise of 113 uV rms at the SF gate after CDS at
+typical conditions, against a limit of 600 uV. The gain from the SF gate to
+the CDS output is 1.66 and stays within 2.2 % of that value over the whole
+specified range of process, supply and temperature. Active power is 182 uW,
+and the column draws 1.7 nA of its own in power-down.
+
+Every analog device is an sg13_hv MOS transistor, a cap_cmim capacitor or an
+rppd resistor of the kit. The core (amplifier, sampler and the ten level
+shifters) is drawn, and every figure that holds it comes from its extracted
+netlist. The pixel, the injection row and the sink are schematics with
+estimated wire loads.
+
+The plots of this datasheet are drawn by ``make datasheet``
+(scripts/datasheet_plots.py) from runs of the model, wake and frame benches
+at tt, made at commit 150b998, and the layout plot by ``make plot``.
+
+2 Block diagram
+---------------
+
+The signal path runs from the photodiode node fd through the pixel follower,
+the column line and the amplifier to the two sampling capacitors.
+
+::
+
+    bench photodiode            tester pin tp
+          |                          | hv TG (inj_tg)
+    fd -[pixel3t x16]--+---col---+--[injrow]
+                       |         |
+                    [csink]     Cin = 2 Cu               Cf = Cu
+                       |         |                 az: plate to v_ref
+                      vbn, vcn -> x --[colamp: PMOS CS, cascodes, long-L NMOS load]--> aout
+                                 |____ AZ switch (az) ____ afb                        |
+                                                                   shs TG -> Cs (cds_s)
+                                                                   shr TG -> Cr (cds_r)
+    sequencer (1.2 V) -> kit buffers -> level shifters -> pd bias_fast az shs shr sel rst
+                                                          inj_sel inj_rst inj_tg
+
+The blocks are listed below with their function.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Block
+     - Function
+   * - pixel3t
+     - PMOS hard reset to vdda, NMOS SF (2/1.2 um) and a wide select device;
+       row 0 is read, fifteen rows stand as loads in reset
+   * - injrow
+     - the pixel's three devices at the same sizes, with an hv transmission
+       gate from the tester pin to the SF gate
+   * - csink
+     - 8 uA cascoded sink from a 1 uA bias current, with its bias line vbn
+       held on 1 pF through power-down and a bypass for a fast wake
+   * - colamp
+     - PMOS common-source stage with cascodes and a long-channel NMOS load,
+       Cin = 2 pF and Cf = 1 pF in common centroid, auto-zero switch, and
+       the Cf output plate held at v_ref during auto-zero
+   * - cds
+     - Cs and Cr of 1 pF each, cross-coupled in common centroid, with their
+       transmission gates
+   * - lvlshift
+     - ten 1.2 V to vdda level shifters with no static current, which power
+       up in their safe state without vddl
+   * - sequencer
+     - frame mode and the eight-level test mode, synthesisable
+       SystemVerilog on sg13g2_stdcell
+
+3 Pins
+------
+
+The column's pins are given in the first table and the sequencer's in the
+second. The switch controls of the column are driven by the sequencer's
+outputs of the same names through kit buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Type
+     - Description
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V column supply
+   * - vddl
+     - supply
+     - 1.08 to 1.32 V logic supply of the level shifters
+   * - vss
+     - ground
+     -
+   * - ibias
+     - input
+     - 1 uA bias current from vdda, off while pd is asserted
+   * - fd
+     - analog
+     - photodiode node of row 0
+   * - tp
+     - analog
+     - tester pin of the injection row, at vdda in the dark
+   * - cds_s, cds_r
+     - output
+     - held signal and reset samples; the CDS output is V(cds_s) - V(cds_r),
+       each loaded by 0.2 pF of ADC input
+   * - pd, bias_fast, az, shs, shr, sel, rst, inj_sel, inj_rst, inj_tg
+     - input
+     - switch controls at vddl levels, active high
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Type
+     - Description
+   * - clk
+     - input
+     - 10 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; the reset state is power-down with
+       az and rst closed and every other switch open
+   * - start
+     - input
+     - starts a frame (test low) or a test run (test high), synchronous to
+       clk
+   * - test
+     - input
+     - mode, sampled with start
+   * - ready
+     - input
+     - tester ready, asynchronous, two-flop synchroniser
+   * - inj_level[2:0]
+     - output
+     - level that the tester must set on tp in test mode
+   * - strobe
+     - output
+     - high while the CDS output of a counted test read is held
+   * - done
+     - output
+     - high from the end of a frame or test run until the next start
+
+4 Operating conditions
+----------------------
+
+The column meets every characteristic of section 7 over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdda
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - vddl
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Clock
+     -
+     - 10
+     -
+     - MHz
+   * - ibias
+     -
+     - 1
+     -
+     - uA
+   * - ADC load on cds_s and on cds_r
+     -
+     - 0.2
+     -
+     - pF
+   * - Swing at the SF gate below its reset level
+     - 0
+     -
+     - 0.8
+     - V
+
+The supplies must come up in the order vddl, vdda, tester pin. If vdda rises
+first, every level shifter still comes up in its safe state.
+
+5 Read sequence
+---------------
+
+A frame starts with pd released and az and bias_fast asserted for the wake
+(10 us after a logic reset, 1 us later), then the global reset release of
+every row, 2 us of integration, one pixel read, one injection read, and pd
+asserted again. A pixel row stays in reset from its read until the next
+global reset release. The pixel has no transfer gate, so each read takes the
+signal sample first and the reset sample second, both with the SF gate
+driven. A sample is taken when its switch opens. The read timing is given
+below, in microseconds from the start of the read (5 us a row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Time (us)
+     - Pixel read
+     - Injection read
+   * - -0.1
+     -
+     - inj_rst opens
+   * - 0.0
+     - sel and az rise
+     - inj_sel, inj_tg and az rise
+   * - 1.0
+     - az falls, aout steps to v_ref
+     - same
+   * - 1.1 to 1.4
+     - shs closed, signal sample at 1.4
+     - same
+   * - 1.5
+     -
+     - inj_tg opens
+   * - 1.6
+     - rst closes
+     - inj_rst closes
+   * - 3.0 to 3.4
+     - shr closed, reset sample at 3.4
+     - same
+   * - 3.5
+     - sel falls, CDS output held until 5.0
+     - inj_sel falls
+
+Every pair of dependent switch edges (shs and inj_tg, inj_tg and inj_rst, rst
+and shr) is at least one clock apart. The figure shows a pixel read of the
+frame bench at tt, from the extracted core.
+
+.. image:: read.png
+
+6 Test mode
+-----------
+
+A test run starts like a frame, with start and test both high. After the wake
+the sequencer steps the injection through eight levels. For level k it drives
+inj_level = k and waits for the tester. It ignores ready for 4 clocks after
+the level change, then waits until the synchronised ready is high. It then
+runs N injection reads (N_READS, 1000 by default) back to back, each preceded
+by one clock with inj_rst open, so the reads are 5.1 us apart. strobe is high
+from 3.5 to 5.0 us of every counted read, while the CDS output is held. The
+pixel rows stay in reset throughout. After the last read of level 7 the
+sequencer asserts done and powers the column down.
+
+The tester must meet the requirements below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Requirement
+     - Value
+   * - Level k at tp
+     - vdda - 0.1 V x (k + 1), from 0.1 to 0.8 V below vdda
+   * - ready low after a change of inj_level
+     - within 200 ns (2 clocks)
+   * - ready high
+     - once tp is within the tester's settling band of its level
+   * - CDS output capture
+     - while strobe is high, one value a counted read
+
+A record of a test run has one line a read, with the columns
+``level,swing_v,read,cds_v`` after any lines of comment starting with ``#``.
+``python3 -m model.reduce RECORD`` reduces it to the gain, as the
+least-squares slope of the level means over the programmed swing, and to the
+read noise at the SF gate, as the temporal sigma at each level over that gain.
+It prints the read noise of each level, their rms, and the worst level. A
+missing, empty or unreadable record stops it with an error.
+
+A tester source that settles with a 10 us time constant is still 83 mV off a
+0.1 V level step at the first signal sample if the sequencer does not wait
+(the model's schedule). The whole-column
+test-mode bench (bench/testmode.sp, at tt, extracted core) runs the sequencer
+in d_cosim against such a tester, which answers ready once its source is within
+0.5 mV. The table gives the CDS output at each level, one read a level. The
+line over the eight levels that the tester sets has a slope of 1.6591, and
+no level lies more than 0.685 mV from it. The tester's source is at most
+0.42 mV from its level at each first signal sample. With a patched copy of
+the sequencer whose wait ignores ready, run once at tt outside CI, the
+source is up to 187 mV
+off, the slope falls to 1.264 and a level lies 88.8 mV from the line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Level
+     - Set swing (mV)
+     - CDS output (mV)
+     - From level change to signal sample (us)
+   * - 0
+     - 100
+     - 167.06
+     - 2.0
+   * - 1
+     - 200
+     - 331.81
+     - 54.7
+   * - 2
+     - 300
+     - 497.72
+     - 54.8
+   * - 3
+     - 400
+     - 663.86
+     - 54.8
+   * - 4
+     - 500
+     - 830.13
+     - 54.8
+   * - 5
+     - 600
+     - 996.27
+     - 54.8
+   * - 6
+     - 700
+     - 1162.09
+     - 54.8
+   * - 7
+     - 800
+     - 1327.50
+     - 54.8
+
+Level 0 is set before the test starts, so its first read waits only the
+guard.
+
+The model's own record at tt (``make testmode``: eight levels, 1000 reads
+each, seed 1) reduces to a gain of 1.6587 and a read noise of 111.7 uV, against
+the model's read noise of 110.1 uV. The worst level reads 114.3 uV.
+
+7 Electrical characteristics
+----------------------------
+
+The table gives every row of the specification with its figure at typical
+(tt, 3.3 V, 27 C) and the lowest and highest figures over the three CI corners
+and the 18 crossings of process, supply and temperature. The CI corners are
+tt, ss_cold (ss, 3.0 V, -20 C, passives at wcs) and ff_hot (ff, 3.6 V, 85 C,
+passives at bcs). The crossings are ss, ff, sf and fs at both supply limits
+and both temperature limits, and tt with the passives at bcs and at wcs. A
+crossing is named by process, supply and temperature (ss_3v0_p85 is
+ss, 3.0 V, 85 C).
+
+Unless marked, a figure comes from transistors with the core extracted from
+its layout and the pixel, injection row and sink as schematics. The CI
+figures are from ``.ci/run`` on a clean clone at commit 150b998 and the
+crossings from ``make crossings`` at commit a334cf5, whose circuits are the
+ones described here. Figures marked model come from the model bench of the
+same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 34
+
+   * - Characteristic
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Where min and max lie, notes
+   * - Read noise at the SF gate after CDS, photodiode reset excluded (uV rms)
+     - 99.0
+     - 112.7
+     - 128.0
+     - 600
+     - ss_3v0_m20, ff_3v6_p85. Estimate from .noise with the CDS transfer
+       applied, plus the sampled kT/C of Cs and Cr. Stretch limit 400.
+   * - Gain, SF gate to CDS output (V/V)
+     - 1.6239
+     - 1.6597
+     - 1.6887
+     - within 3 % of typical
+     - ss_3v0_p85 (-2.16 %), ff_3v6_m20 (+1.75 %). Slope over nine reads.
+       Mismatch: 0.052 % sigma over 10 samples at tt.
+   * - INL over the 0.8 V swing (% of full scale)
+     - 0.020
+     - 0.041
+     - 0.069
+     - 1
+     - ff_hot, ff_3v0_m20
+   * - Wake, pd release to aout within 1.2 mV, after 10 ms of power-down (ns)
+     - 231
+     - 256
+     - 299
+     - 1000
+     - ss_3v0_m20, fs_3v0_p85. Stretch limit 500.
+   * - First power-up, bias nets from 0 V, to aout within 1.2 mV (ns)
+     - 1028
+     - 1217
+     - 1455
+     - 10000
+     - ff_3v0_m20, ss_3v6_p85
+   * - Column offset sigma at the CDS output, no trim (mV)
+     - 0.130
+     -
+     - 0.147
+     - 1
+     - 30 fixed-seed mismatch samples each at tt, ss_cold (0.137) and
+       ff_hot (0.147)
+   * - Gain through injection against pixel-path gain (%)
+     - 0.001
+     - 0.005
+     - 0.032
+     - 1
+     - fs_3v6_p85, ss_3v0_p85
+   * - Active power from vdda, bias included (uW)
+     - 163.5
+     - 182.3
+     - 201.7
+     - 200 at typical
+     - ss_3v0_m20, ff_3v6_m20. The limit holds at typical only.
+   * - Power-down current from vdda at ff, 3.6 V, 85 C (nA)
+     -
+     - 32.7
+     -
+     - 100
+     - of which 31.0 nA is the bench bias source's 100 Mohm and 1.7 nA the
+       column's own
+   * - Phase margin, amplify phase (deg)
+     - 98.9
+     - 107.7
+     - 113.6
+     - 60
+     - ss_3v0_m20, ff_3v6_p85
+   * - Phase margin, auto-zero phase (deg)
+     - 87.9
+     - 94.0
+     - 99.4
+     - 45
+     - ss_3v0_m20, ff_3v6_p85
+   * - Frame gain, whole column under the sequencer (V/V)
+     - 1.598
+     - 1.641
+     - 1.674
+     - 1.3 to 2.1 (1.4 to 2.0 at typical)
+     - ss_3v0_p85, ff_3v6_m20 (frame bench at the two hardest crossings)
+   * - Model against transistors, CDS output across the swing (mV)
+     -
+     - 0.96
+     -
+     - 2 at typical
+     - model, compared with the nine-level chain run; section 9
+   * - Sequencer testbench and reset test (failures)
+     -
+     - 0
+     -
+     - 0
+     - Icarus, 17 runs and 8 resets
+   * - Routing and DRC violations of the placed and routed sequencer
+     -
+     - 0
+     -
+     - 0
+     - stock OpenROAD flow
+   * - Worst setup slack, slow and fast corners, 5 % derate (ns)
+     -
+     - 4.716
+     -
+     - 0
+     - set by the 5 ns limit on ready into its synchroniser; every other
+       path has about 67 ns
+   * - Worst hold slack, slow and fast corners, 5 % derate (ns)
+     -
+     - 0.135
+     -
+     - 0
+     - fast corner
+
+The photodiode's reset noise is not part of the read-noise row. It is frozen
+once at the global reset release and lands in the signal sample of the pixel
+path only. The model gives it as the kT/C of the 13.2 fF at fd, 560 uV rms at
+tt. The injection path drives both samples and does not see it, and its read
+noise is 116.3 uV at tt (noise bench, vn_inj_uv).
+
+The project holds further rows of its own, from the design review, at every
+CI corner. Their figures over the same runs are in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 10 10 10 12
+
+   * - Characteristic
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Source
+   * - Select in triode (col slope at the reset level over that at the
+       lowest signal)
+     - at least 0.9
+     - 0.980
+     - 0.985
+     - 0.989
+     - schematic
+   * - Wake after 1 s of power-down (ns)
+     - at most 1000
+     - 248
+     - 326
+     - 706
+     - extracted core
+   * - Least saturation margin of M1 to M4 over the swing (V)
+     - at least 0.1
+     - 0.130
+     - 0.158
+     - 0.186
+     - extracted core
+   * - x above vdda over a frame (V)
+     - at most 0.4
+     - 0.000
+     - 0.018
+     - 0.263
+     - extracted core
+   * - shs opening to inj_tg opening at the hv outputs (ns)
+     - at least 99
+     - 99.78
+     - 99.89
+     - 100.2
+     - schematic shifters
+   * - Level shifter pull-down over latch current, ss, -20 C, 3.6 V
+     - at least 2
+     -
+     - 4.96
+     -
+     - schematic
+   * - 1/f noise at the SF gate after CDS (uV rms)
+     - at most 100
+     -
+     - 55.2
+     -
+     - model, tt
+   * - Test mode, largest step of the eight CDS outputs from their line (mV)
+     - at most 2
+     -
+     - 0.685
+     -
+     - extracted core, tt
+   * - Test mode, tester source off its level at each first signal
+       sample (mV)
+     - at most 1
+     -
+     - 0.42
+     -
+     - extracted core, tt
+
+8 Power-down and power-up
+-------------------------
+
+While pd is asserted every branch of the column is cut, every switch gate sits
+at a rail, no level shifter is in contention, and the bias current is
+switched off at its source. The bias line vbn keeps its level on 1 pF, apart
+from the reference diode, and droops by 0.1 mV over 10 ms at tt and by about
+9 mV over 1 s.
+
+At the release the reference mirror conducts again before a ready line joins
+the held vbn to it, and bias_fast bypasses the bias filter for 700 ns. The
+amplifier output settles within 1.2 mV (0.1 % of the smallest full swing at
+aout) 256 ns after the release at tt, and within 299 ns at every crossing. The
+figure shows the wake of the wake bench at tt after 10 ms of power-down.
+
+.. image:: wake.png
+
+At the first power-up the bias nets start from 0 V, and the sequencer holds az
+and bias_fast for 10 us after a logic reset. aout settles 1.2 us after the
+release at tt and within 1.5 us at every crossing.
+
+Without vddl every level shifter comes up in its safe state: pd asserted and
+every switch open, so the column draws no current and the tester pin is not
+tied to vdda. The powerup bench checks this on vdda ramps of 1 us and 1 ms at
+every corner, on the shifters' schematics.
+
+9 Model
+-------
+
+The Python model (model/column.py) gives the CDS output as::
+
+    V_cds = G (dV + a2 dV^2 + a3 dV^3) + V_os + n
+
+for a swing dV at the SF gate. The noise n holds the SF gate's thermal and 1/f
+spectrum through the chain's band and the CDS difference, the kT/C frozen on
+Cs and on Cr, and on the pixel path the photodiode's reset noise. Each
+parameter is fitted to block runs that the model bench (``model``, a command
+bench of signoff/column.toml) makes at the same corner and from the same
+netlists as every other bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Block run
+     - Value at tt
+   * - Follower shape (s1, s2, s3 of the column step over dV)
+     - DC sweep of a pixel with the sink (bench/pixelsweep.sp)
+     - 0.8193, 0.0296 /V, -0.0210 /V2
+   * - Follower output resistance
+     - AC at mid-swing (model/decks/rout.sp)
+     - 16.4 kohm
+   * - Core gain, second-order term, offset
+     - five reads of the extracted core with the sink, its column driven
+       through the follower's resistance (model/decks/coreread.sp)
+     - 1.9972, -0.0010 /V, 3.14 mV
+   * - Cin, Cf, Cs, Cr
+     - the MIM instances of the extracted core, each size on an AC source
+     - 2.005, 1.003, 1.003, 1.003 pF
+   * - C at fd
+     - AC of a pixel with its photodiode at the reset release
+     - 13.2 fF
+   * - White floor, 1/f coefficient, corner of the SF gate's noise
+     - .noise of the column in the amplify state (bench/noise.sp), fitted
+       from 100 Hz to 1 GHz
+     - 22.1 nV/rtHz, 18.5 uV/rtHz at 1 Hz, 3.89 MHz
+
+From these the model derives G = 1.6363, a gain error of the core against its
+capacitor ratio of -0.14 %, a2 = 0.0352 /V and a3 = -0.0257 /V2. Its read
+noise at tt is 110.1 uV: 77.3 uV of thermal noise, 55.2 uV of 1/f noise and
+55.6 uV of sampled kT/C. The noise bench gives 112.7 uV for the same column.
+
+The model is compared with a run of the whole chain (the nine reads of the
+transfer bench), which it was not fitted to. It agrees within 0.96 mV of CDS
+output at tt against the 2 mV row. The figure shows both, with the chain's INL
+and the model's error.
+
+.. image:: transfer_inl.png
+
+The next figure shows the SF gate's noise spectrum from .noise and the model's
+fit, the spectrum with the CDS weighting 4 sin^2(pi f 2 us), and its integral.
+
+.. image:: noise.png
+
+The model draws the long test-mode records that the transistors cannot run in
+CI: eight levels, 1000 reads each, seeded. The white part is drawn at each
+sample, the 1/f part on the clock grid from its fitted spectrum, and the kT/C
+of each sample on its own. The tester source settles with 10 us, and the
+sequencer's wait is modelled cycle for cycle. With the SF drawn at a tenth of
+its gate area (the planted fault tests/faults/sf_tenth_area.patch), the
+model's 1/f figure rises from 55 to 140 uV and its own row catches it, while
+the read noise only reaches 177 uV, well under its 600 uV row.
+
+10 Layout
+---------
+
+The core is drawn by one klayout.db script (layout/core.py) with the kit's
+PCells. It occupies 43039 um2 (about 249 by 172 um) and holds 139 devices. Cin
+and Cf form one row of a 5 by 3 cap_cmim array in common centroid (Cin Cf Cin)
+with a ring of dummies, and Cs and Cr are each two half units cross-coupled in
+a 2 by 2 centroid inside a 4 by 4 array. The sampled lines are shielded, and
+the largest coupling between them is 0.24 fF. The kit's DRC finds no
+violation, LVS matches, and the capacitance-only extraction holds 1041 fF of
+wiring.
+
+.. image:: core_layout.png
+
+The sequencer core, placed and routed by the kit's stock OpenROAD flow at
+10 MHz, holds 338 standard cells (43 flip-flops) in 4902.5 um2 of cell area,
+on a 150 by 150 um die at 37.7 % utilisation.
+
+11 Known limits and open items
+------------------------------
+
+- The pixel, the injection row and the sink are not drawn. Their figures come
+  from schematics with estimated wire loads, and signoff labels every row of
+  the column "met on the schematic" for that reason.
+- The powerup bench simulates the level shifters' netlists, not the extracted
+  core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the safe
+  state with 10 fF added on det.
+- az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
+  samples move by about 1 mV when az rises at the start of the next read,
+  after the hold window.
+- The loop bench's Tian loop gain at 1 kHz in the amplify phase reads 51 dB on
+  the extracted core against 70 dB on the schematic, while the open-loop gain
+  at 100 Hz is 25400 in both and both phase-margin rows are met. The cause of
+  the difference has not been found.
+- The select step and the amplifier's steps couple into vbn, which the sink
+  and the amplifier share, so the column line is still about 2 mV from its
+  final level at the signal sample. This puts a nominal offset of about 3 mV
+  on the CDS output, common to every column, and the model carries it.
+- Active power at 3.6 V reaches 201.7 uW. The specification states active
+  power at typical only, so this is not judged.
+- Every row of the specification is built and met, and no item is open.

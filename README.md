@@ -36,15 +36,16 @@ V(cds_s) - V(cds_r) is the SF gate swing times A_sf x 2, about 1.66.
 The table below gives each row of the specification with its limit, the
 figure at each CI corner and the worst figure over the 18 crossings of
 process, supply and temperature with the point where it lies. The CI figures
-are from one run of `.ci/run` on a clean clone at commit b8b36cb
+are from one run of `.ci/run` on a clean clone at commit 150b998
 (`signoff run signoff/column.toml`), and the crossing figures from
 `make crossings` at commit a334cf5, whose circuits are the same. Every bench
 that holds the core simulates it from its extracted layout. signoff labels
 such a row "met on the schematic", because the pixel, injection row and sink
-of the same bench have no layout, and its notes list those cells. The
-crossings are named by process, supply and temperature (ss_3v0_p85 is ss,
-3.0 V, 85 C), and every figure at every point is in the table of corner
-crossings (doc/corners.rst, section 1).
+of the same bench have no layout, and its notes list those cells. The model,
+logic and flow rows are judged at one corner, as the specification states
+them. The crossings are named by process, supply and temperature (ss_3v0_p85
+is ss, 3.0 V, 85 C), and every figure at every point is in the table of
+corner crossings (Corner crossings, section 1).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst crossing | Status |
 |---|---|---|---|---|---|---|
@@ -63,8 +64,11 @@ crossings (doc/corners.rst, section 1).
 | stability_az (deg) | at least 45 | 94.0 | 87.9 | 99.4 | 87.9 (ss_3v0_m20) | met |
 | function_typ (V/V) | 1.4 to 2.0 | 1.641 | - | - | - | met |
 | function (V/V) | 1.3 to 2.1 | 1.641 | 1.621 | 1.656 | 1.598 (ss_3v0_p85), 1.674 (ff_3v6_m20) | met |
-| model_agreement (mV) | at most 2 | - | - | - | - | not built |
-| logic_bench, flow_violations, slack_setup, slack_hold | | - | - | - | - | not built |
+| model_agreement (mV, model against the nine-level chain run) | at most 2 at tt | 0.96 | - | - | - | met |
+| logic_bench (failures of the Icarus bench and reset test) | 0 | 0 | - | - | - | met |
+| flow_violations (routing and DRC violations) | 0 | 0 | - | - | - | met |
+| slack_setup (ns, worst of slow and fast, 5 % derate) | at least 0 | 4.716 | - | - | - | met |
+| slack_hold (ns, worst of slow and fast, 5 % derate) | at least 0 | 0.135 | - | - | - | met |
 
 The frame bench ran at the two crossings that the grid shows hardest for the
 whole column (lowest and highest gain). Of the power-down current at ff_hot,
@@ -86,22 +90,29 @@ The project adds rows of its own for findings of the design review.
 | offset_sigma_corners (mV, 30 samples) | at most 1 | - | 0.137 | 0.147 | - |
 | level_shift_hard (pull-down over latch current, vdd 3.6 V) | at least 2 | - | 4.96 | - | 4.96 (ss, -20 C, 3.6 V) |
 | powerup_safe (shifter outputs off their safe state without vddl) | 0 | 0 | 0 | 0 | 0 |
+| testmode_line (mV, largest step of eight test-mode CDS outputs from their line) | at most 2 | 0.685 | - | - | - |
+| testmode_wait (mV, tester source off its level at each first counted read) | at most 1 | 0.421 | - | - | - |
+| sf_flicker (uV, 1/f noise at the SF gate after CDS, model) | at most 100 | 55.2 | - | - | - |
 
 Ten fixed-seed mismatch samples of the transfer bench at tt give a
 column-to-column gain sigma of 0.052 % of the mean (`make crossings`, corner
 crossings, section 3).
 
-The last line of `signoff run signoff/column.toml` is SIGNOFF OPEN: every item
-that fails is on the pending list, signoff/pending, which CI prints. The last
-line of `signoff run signoff/core.toml` is SIGNOFF PASS. Only a last line of
-SIGNOFF PASS is signed off. The whole `.ci/run` took 491 s of wall time on a
-clean clone with 8 cores, and 504 s at commit b9bf05f, which gave the same
-figures.
+The planted faults are each caught: a v_ref cascode gate on the rail (netlist
+and layout) by pd_current, the SF at a tenth of its area by sf_flicker, a Cf
+plate joined to col by LVS of the core, and a level wait on the first
+synchroniser flop by logic_bench.
+
+Both `signoff run signoff/column.toml` and `signoff run signoff/core.toml`
+end with SIGNOFF PASS, and only a last line of SIGNOFF PASS is signed off.
+signoff/pending, which CI prints, is empty. The whole `.ci/run` took 1247 s of
+wall time on a clean clone with 8 cores, most of it in the ten-minute testmode
+bench.
 
 ## 2 Use
 
-The tests, as CI runs them (the measurement and rule-script tests, the layout
-and its rule figures, then both sign-off configurations):
+The tests, as CI runs them (the unit tests, the layout and its rule figures,
+then both sign-off configurations):
 
 ```
 make test
@@ -113,19 +124,34 @@ The whole column at typical, running one frame under the sequencer:
 make frame
 ```
 
+A test-mode record, one line a read with the columns `level,swing_v,read,cds_v`,
+is reduced to the gain and the read noise at the SF gate by:
+
+```
+python3 -m model.reduce RECORD
+```
+
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core into build/gds/core.gds (layout/core.py in KLayout) |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core |
 | `make plot` | writes doc/core_layout.png |
+| `make logic` | runs the sequencer's Icarus testbench and reset test |
+| `make flow` | places and routes the sequencer with the kit's stock OpenROAD flow (build/flow) |
+| `make testmode` | draws a test-mode record from the model at tt (eight levels, 1000 reads each, seed 1) into build/testmode/record.csv and reduces it |
+| `make model-params` | runs the model bench at tt and copies its fitted parameters to model/params_tt.json |
+| `make datasheet` | runs the model, wake and frame benches at tt and writes the datasheet's plots into doc/ |
 | `make crossings` | runs the short benches at every crossing, the frame bench at two of them and the mismatch run, and writes doc/corners.rst (about 33 min on 8 cores) |
 | `make mismatch` | 10 fixed-seed mismatch samples of the transfer bench at tt |
 
 The project needs these tools on the path: `signoff` (the sign-off command,
 which judges every row), ngspice 45 with XSPICE d_cosim, Icarus Verilog,
-KLayout, GNU make and Python 3 with pytest and the klayout module. The PDK is
-taken from `$PDK_ROOT` (ihp-sg13g2). `.ci/run` installs make and rsync from
-Debian and pytest and klayout from PyPI.
+KLayout, OpenROAD and Yosys with the kit's stock flow under `$FLOW_HOME`, GNU
+make and Python 3 with pytest, numpy and the klayout module (matplotlib for
+`make datasheet`). The PDK is taken from `$PDK_ROOT` (ihp-sg13g2). `.ci/run`
+installs make and rsync from Debian and pytest, numpy and klayout from PyPI.
+
+The datasheet is doc/datasheet.rst.
 
 ## 3 Blocks and ports
 
@@ -147,7 +173,14 @@ built.
 The amplifier output aout and the feedback side afb are separate pins of
 colamp and core, joined in column.sp, so that the loop can be broken on the
 core's pins. vcn is the cascode gate line that csink makes from the bias
-current and pulls to vss in power-down. The sequencer is rtl/sequencer.sv.
+current and pulls to vss in power-down.
+
+The sequencer (rtl/sequencer.sv) runs a frame or, with test high at start, the
+eight-level test mode. Its module sequencer_core has the ports clk, rst_n,
+start, test and ready (the tester's ready, through two flops) in, and the ten
+switch controls, inj_level[2:0], strobe and done out. The wrapper sequencer
+packs them into one input and one output vector for d_cosim, and its
+parameter N_READS (1000) sets the reads a level.
 
 The bias line vbn is held on 1 pF through power-down. A ready line in csink
 keeps it apart from the reference until the reference mirror conducts again
@@ -234,6 +267,22 @@ with no qualifying pair of shapes prints so, and has no figure.
 | Mn.f, Metal5 beside a line wider than 10 um (0.6 um) | 2.530 |
 | TM2.bR, TopMetal2 beside a line wider than 5 um (5 um) | no qualifying pair |
 
+The sequencer core goes through the kit's stock OpenROAD flow (flow/run.py,
+flow/config.mk and flow/constraint.sdc) at 10 MHz, with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5 % derate, a hold
+margin of 0.1 ns, clock-tree clusters of 8 and the track pitches of 0.48 and
+0.42 um. The routed block is given below, from the flow bench of the CI run of
+section 1.
+
+| Quantity | Value |
+|---|---|
+| Standard cells, fill left out | 338 (43 flip-flops, 33 repair buffers, 14 clock-tree cells) |
+| Standard cells with fill | 2626 |
+| Cell area | 4902.5 um² |
+| Die | 150 x 150 um, 37.7 % utilisation |
+| Routing and DRC violations | 0 |
+| Worst setup and hold slack | 4.716 ns and 0.135 ns |
+
 ## 6 Benches
 
 Each bench is a plain ngspice deck in bench/, and each prints its figures as
@@ -262,13 +311,52 @@ time at tt, measured with `signoff sim signoff/column.toml BENCH --corner tt
 | powerup | ten shifters, vdda ramped in 1 us and 1 ms without vddl | bad_states, idle_na | 3 |
 | sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 36 |
 | core_gain | the core alone, closed-loop gain (signoff/core.toml) | gain | 3 |
+| testmode | whole column in test mode against a tester whose source settles with 10 us, eight levels, one read each | cds_mv_k, gain, max_dev_mv, source_error_mv | 583 |
+| model (command) | block runs (pixel sweep, follower resistance, core reads, noise, capacitances), fit, nine-level chain run | max_err_mv, gain, a2, a3, flicker_uv, vn_sfg_uv | 220 |
+| logic (command) | sequencer testbench and reset test in Icarus | failures | 3 |
+| flow (command) | stock OpenROAD flow of the sequencer core and timing at both corners | violations, setup_slack_ns, hold_slack_ns | 120 |
 
 The wake bench steps the power-down hold at 1 us (100 us for the 1 s hold)
 with a breakpoint at the release, and sets gmin to 1e-15 S so that the held
 line sees only its real leakage.
 
-## 7 Known limits
+## 7 Model and test mode
 
+The Python model (model/column.py) gives the CDS output as
+G (dV + a2 dV² + a3 dV³) + V_os + n, one quantity a function: gain and gain
+error, nonlinearity, offset, the sampled kT/C of Cs and Cr, the SF gate's
+thermal and 1/f noise through the chain's band and the CDS difference, and the
+photodiode's reset noise, which the read-noise row leaves out. The model bench
+(model/bench.py) fits every parameter to block runs at the corner that signoff
+gives: the pixel sweep for the follower's shape, the follower's output
+resistance, five reads of the extracted core with the sink on its column
+line, the MIM capacitors of the extracted core, and the noise bench's
+spectrum at the SF gate. It then compares the model with the nine reads of the
+transfer bench, which it was not fitted to. The table gives its figures at tt
+from the CI run of section 1.
+
+| Figure | Value |
+|---|---|
+| Largest model error against the chain (mV) | 0.96 |
+| G, a2, a3 | 1.6363, 0.0352 /V, -0.0257 /V² |
+| Offset at zero swing (mV) | 3.14 |
+| Read noise: thermal, 1/f, kT/C, total (uV) | 77.3, 55.2, 55.6, 110.1 |
+| Read noise of the noise bench for the same column (uV) | 112.7 |
+| Photodiode reset noise, 13.2 fF at fd (uV) | 560 |
+
+The model draws the test-mode records that the transistors cannot run in CI:
+eight levels of 1000 reads, seeded, with the tester's 10 us source and the
+sequencer's wait. model/reduce.py is the product code that reduces a record.
+The reduction of the model's own record at tt (`make testmode`) gives a gain
+of 1.6587 and a read noise of 111.7 uV, within 1.5 % of the model's 110.1 uV,
+and tests/test_model.py holds the two within 10 %. model/params_tt.json is a
+copy of the parameters that `make model-params` fits, for the tests and
+`make testmode`.
+
+## 8 Known limits
+
+- The pixel, the injection row and the sink are not drawn, so every row of
+  the column is "met on the schematic" with the core extracted.
 - The powerup bench simulates the level-shifter netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.
@@ -280,12 +368,19 @@ line sees only its real leakage.
   open-loop gain at 100 Hz (amp_gain_100hz) is 25400 in both, and both meet
   the phase-margin rows. The cause of the difference in the Tian figure
   below its crossover has not been found.
+- The select step and the amplifier's own steps couple into vbn, which the
+  sink and the amplifier share, so the column line is still about 2 mV from
+  its level at the signal sample. That gives the CDS output a nominal offset
+  of about 3 mV, common to every column, which the model carries.
+- The testmode bench runs at tt only, because it takes ten CPU minutes. The
+  transfer and inject benches hold linearity and injection gain at every
+  corner.
+- Active power at 3.6 V is 201.7 uW. The specification states active power
+  at typical only, so it is not judged there.
 
-## 8 Open items
+## 9 Open items
 
-signoff/pending lists every figure not yet met and every part not yet built:
-the Python model and its agreement row, the logic bench, the flow and slack of
-the sequencer, the planted logic and model faults, the test mode and the
-datasheet. Design failures met so far and their fixes are in doc/notes/, and
-the review findings with the runs that cover them are in
-doc/design_review.rst.
+Every row of the specification is built and met, every part is built, and
+signoff/pending is empty. Design failures met so far and their fixes are in
+doc/notes/, and the review findings with the runs that cover them are in the
+design review (Design review of the column readout, sections 1 to 3).
