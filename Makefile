@@ -22,6 +22,8 @@ $(BUILD)/rtl/sequencer_n1: rtl/sequencer.sv
 # The kit's PCells load only inside KLayout, so the script runs under klayout -zz.
 layout:
 	$(KLAYOUT) layout/core.py
+	$(KLAYOUT) layout/pixel3t.py
+	$(KLAYOUT) layout/injrow.py
 
 plot: layout
 	$(KLAYOUT) layout/plot.py
@@ -37,7 +39,7 @@ test: all layout
 check:
 	python3 -m pytest -q tests
 
-frame: all
+frame: all layout
 	signoff sim signoff/column.toml frame --corner tt
 
 signoff: all layout
@@ -46,6 +48,8 @@ signoff: all layout
 
 rules: layout
 	python3 scripts/layout_rules.py $(BUILD)/gds/core.gds
+	python3 scripts/layout_rules.py $(BUILD)/gds/pixel3t.gds --tile 3 3
+	python3 scripts/layout_rules.py $(BUILD)/gds/injrow.gds --tile 3 1
 
 # Outside CI: the short benches at every crossing, and gain mismatch at tt.
 FRAME_POINTS ?= ss_3v0_p85,ff_3v6_m20
@@ -88,7 +92,7 @@ testmode:
 	python3 -m model.testmode --params model/params_tt.json --reads 1000 --seed 1 --out $(BUILD)/testmode/record.csv
 	python3 -m model.reduce $(BUILD)/testmode/record.csv
 
-datasheet: model-params plot
+datasheet: all layout model-params plot
 	signoff sim signoff/column.toml wake --corner tt --out $(BUILD)/datasheet/wake
 	signoff sim signoff/column.toml frame --corner tt --out $(BUILD)/datasheet/frame
 	python3 scripts/datasheet_plots.py $(BUILD)/datasheet doc

@@ -10,7 +10,7 @@ vmbias vdda  vdda_bias 0
 xbias  vdda_bias ibias pd 0 biassrc
 xpd    fd    0 photodiode iph={iph}
 xtp    tp    0 testerpin level={tp_level}
-xcol   vdda vddl 0 ibias tp fd pd bias_fast az shs shr sel rst
+xcol   vdda vddl 0 ibias vbn vcn tp fd pd bias_fast az shs shr sel rst
 +      inj_sel inj_rst inj_tg cds_s cds_r column
 xadcs  cds_s 0 adcload
 xadcr  cds_r 0 adcload

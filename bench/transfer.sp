@@ -17,7 +17,7 @@ vdda  vdda 0 {vdd}
 vddl  vddl 0 {vdd_logic}
 .param iph = 0 tp_level = 3.0
 .include bench/dut.sp
-xrep xcol.vbn xcol.vcn vdda 0 replica
+xrep vbn vcn vdda 0 replica
 
 * ------------------------------------------------------------------------------
 * Pixel preset to fd0
@@ -34,6 +34,8 @@ set noaskquit
 let levels = vector(9)
 let swing  = vector(9)
 let cdsout = vector(9)
+let swingoff  = vector(9)
+let cdsoutoff = vector(9)
 let colsw  = vector(9)
 let aoutlo = vector(9)
 let aoutfloor = 0
@@ -117,6 +119,31 @@ while k < 9
   let k = k + 1
 end
 
+* ------------------------------------------------------------------------------
+* Same reads with the clamp disabled
+* ------------------------------------------------------------------------------
+* The clamp's enable device is scaled to nothing after every reset, so these
+* reads differ from those above by the clamp alone.
+let k = 0
+while k < 9
+  let target = const.drop + (0.8 - const.drop)*k/8
+  let lev = const.vtop - (target - const.drop)/0.95
+  alterparam fd0 = $&lev
+  reset
+  alter @n.xcol.xclamp.xcen.nsg13_hv_nmos[mult] = 1e-9
+  tran 2n 5.3u
+  meas tran fds find v(fd) at=1.7u
+  meas tran fdr find v(fd) at=3.7u
+  meas tran vs find v(cds_s) at=5.2u
+  meas tran vr find v(cds_r) at=5.2u
+  let const.swingoff[k]  = fdr - fds
+  let const.cdsoutoff[k] = vs - vr
+  let point_swing = fdr - fds
+  let point_cds = vs - vr
+  echo "point_off $&point_swing $&point_cds"
+  let k = k + 1
+end
+
 * output floor: the level where the M3 and M4 stack leaves saturation
 op
 let const.aoutfloor = v(xrep.xamp.n1) + @n.xrep.xamp.xm3.nsg13_hv_nmos[vdss]
@@ -134,6 +161,10 @@ let alo  = aoutlo[8]
 let sw8  = swing[8]
 echo "gain = $&gain"
 echo "inl_pct = $&inl"
+let inloff = inl_pct(swingoff, cdsoutoff, 0.8)
+let inlshift = abs(inl - inloff)
+echo "inl_noclamp_pct = $&inloff"
+echo "inl_clamp_shift_pct = $&inlshift"
 echo "a_sf = $&asf"
 echo "last_step_slope_ratio = $&lastr"
 let margin = alo - aoutfloor

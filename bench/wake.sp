@@ -70,7 +70,7 @@ rgrid grid 0 1meg
 
 .control
 set noaskquit
-save v(xcol.aout) v(xcol.vbn)
+save v(xcol.aout) v(vbn)
 let band  = 1.2m
 let tpd   = 1u
 let trel  = tpd + 10m
@@ -90,20 +90,20 @@ alterparam trel = $&trel
 alterparam tfast = 0.7u
 reset
 tran 10n $&tend 0 1u
-wrdata wake_warm.dat v(xcol.aout) v(xcol.vbn)
+wrdata wake_warm.dat v(xcol.aout) v(vbn)
 
 * held and final levels
 let a     = v(xcol.aout)
 let last  = length(a) - 1
 let afin  = a[last]
-let vbfin = v(xcol.vbn)[last]
+let vbfin = v(vbn)[last]
 let tact  = tpd - 0.1u
 let thold = tpd + 1u
 let t1us  = trel + 1u
-meas tran vbact find v(xcol.vbn) at=$&tact
-meas tran vbpd  find v(xcol.vbn) at=$&thold
-meas tran vbrel find v(xcol.vbn) at=$&trel
-meas tran vb1us find v(xcol.vbn) at=$&t1us
+meas tran vbact find v(vbn) at=$&tact
+meas tran vbpd  find v(vbn) at=$&thold
+meas tran vbrel find v(vbn) at=$&trel
+meas tran vb1us find v(vbn) at=$&t1us
 
 * last exit from the band
 let out    = (abs(a - afin) gt band) and (time gt trel)
@@ -132,8 +132,8 @@ tran 10n 1.000021 0 100u
 let a     = v(xcol.aout)
 let last  = length(a) - 1
 let afin  = a[last]
-meas tran vbpdl  find v(xcol.vbn) at=2u
-meas tran vbrell find v(xcol.vbn) at=1.000001
+meas tran vbpdl  find v(vbn) at=2u
+meas tran vbrell find v(vbn) at=1.000001
 let out    = (abs(a - afin) gt band) and (time gt 1.000001)
 let i      = vecmax(out*vector(length(a)))
 let e0     = abs(a[i] - afin)

@@ -297,9 +297,41 @@ A record of a test run has one line a read, with the columns
 ``level,swing_v,read,cds_v`` after any lines of comment starting with ``#``.
 ``python3 -m model.reduce RECORD`` reduces it to the gain, as the
 least-squares slope of the level means over the programmed swing, and to the
-read noise at the SF gate, as the temporal sigma at each level over that gain.
-It prints the read noise of each level, their rms, and the worst level. A
-missing, empty or unreadable record stops it with an error.
+read noise at the SF gate. At each level a straight line over the read number
+is removed, so that slow drift of the output does not count as noise, and the
+read noise of the level is the sigma of the rest over the gain. It prints the
+read noise of each level, their rms, and the worst level. A missing, empty or
+unreadable record stops it with an error.
+
+Reads that are not stationary within their level (a source still settling
+after the level change, or disturbed later in the level) are found first and
+left out of the level's mean and sigma. Each read's residual from the level's
+line is scaled by a robust sigma s, which is 1.4826 times the median absolute
+deviation of the differences of successive reads, divided by √2. The rule is
+given in the table below, and the line and s are fitted again without the
+reads found until the set no longer changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Reads found
+   * - Lone read
+     - \|r\| above 6 s
+   * - Run
+     - 3 or more successive reads above 3 s on the same side, widened over
+       the reads beside it that lie above 1 s on that side
+   * - Level refused
+     - more than 10 % of its reads found, or fewer than 2 left
+
+Every read left out is named on the standard error by level and read number,
+and a refused level stops the reduction with an error. For stationary
+Gaussian noise the rule finds a read about once in 5 x 10^8. Random telegraph
+noise above 3 s is found as well. The model's record at tt without the wait
+(``--no-wait``, 1000 reads a level, seed 1) loses the first 12 to 16 reads of
+each level and reduces to 110.5 uV, where the same record read as a whole
+gives 3263 uV.
 
 A tester source that settles with a 10 us time constant is still 83 mV off a
 0.1 V level step at the first signal sample if the sequencer does not wait

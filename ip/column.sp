@@ -1,9 +1,9 @@
 * ==============================================================================
 * column.sp  one readout column: pixels, injection row, sink, core
 * ==============================================================================
-* The listed cells pixel3t, injrow, csink and core are supplied by the
+* The listed cells pixel3t, injrow, csink, clamp and core are supplied by the
 * simulator set-up, so this file includes nothing.
-.subckt column vdda vddl vss ibias tp fd pd bias_fast az shs shr sel rst
+.subckt column vdda vddl vss ibias vbn vcn tp fd pd bias_fast az shs shr sel rst
 + inj_sel inj_rst inj_tg cds_s cds_r
 
 * active row and fifteen load rows in reset
@@ -24,17 +24,19 @@ xrow13 fd13  col vss   vss     vdda vss pixel3t
 xrow14 fd14  col vss   vss     vdda vss pixel3t
 xrow15 fd15  col vss   vss     vdda vss pixel3t
 
-* injection row, sink, core
+* injection row, sink, clamp, core
 xinj  tp col inj_sel_hv inj_rst_n_hv inj_tg_hv inj_tg_hv_n vdda vss injrow
 xsink col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda vss csink
+xclamp col sel_hv pd_hv_n vbn vcn vdda vss clamp
 xcore col vbn vcn aout aout x cds_s cds_r
 + sel_hv rst_n_hv inj_sel_hv inj_rst_n_hv inj_tg_hv inj_tg_hv_n
 + pd_hv pd_hv_n fast_hv fast_hv_n
 + pd bias_fast az shs shr sel rst inj_sel inj_rst inj_tg
 + vdda vddl vss core
 
-* estimated wire loads
-xwcol  col          vss cparasitic c=250f                 $ column line over 16 rows at 10 um pitch
+* Estimated wire loads. col has none, since the drawn pixels and injection
+* row carry its segments. The row lines keep the share that crosses the
+* other columns of the array.
 xwvbn  vbn          vss cparasitic c=20f                  $ bias line from sink to core
 xwsel  sel_hv       vss cparasitic c=100f                 $ row select line across the array
 xwrst  rst_n_hv     vss cparasitic c=100f                 $ row reset line across the array

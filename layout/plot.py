@@ -1,13 +1,15 @@
 # ==============================================================================
-# plot.py  PNG picture of the core layout
+# plot.py  PNG pictures of the drawn layouts
 # ==============================================================================
 import klayout.db as db
 import klayout.lay as lay
 
-GDS    = "build/gds/core.gds"
-PNG    = "doc/core_layout.png"
-WIDTH  = 1000
-HEIGHT = 800
+# gds, png, width, height, shown layers only
+PICTURES = [
+    ("build/gds/core.gds",    "doc/core_layout.png",    1000, 800, False),
+    ("build/gds/pixel3t.gds", "doc/pixel3t_layout.png", 400,  400, True),
+    ("build/gds/injrow.gds",  "doc/injrow_layout.png",  400,  400, True),
+]
 
 # ------------------------------------------------------------------------------
 # Layers shown, drawing purpose only
@@ -18,19 +20,31 @@ SHOWN = {
     (67, 0): 0xff60a0, (36, 0): 0x606060, (126, 0): 0xffd040,
 }
 
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.load_layout(GDS, False)
-view.max_hier()
-for (number, datatype), color in SHOWN.items():
-    props = lay.LayerProperties()
-    props.source = f"{number}/{datatype}@1"
-    props.fill_color = color
-    props.frame_color = color
-    props.dither_pattern = 5 if number in (126, 67, 36) else 1
-    view.insert_layer(view.end_layers(), props)
-view.update_content()
-view.zoom_fit()
-view.save_image_with_options(PNG, WIDTH, HEIGHT, 0, 0, 0, db.DBox(), False)
+
+def picture(gds, png, width, height, only):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds, False)
+    view.max_hier()
+
+    # The small cells drop the file's own layer list, whose thick oxide and
+    # boundary would hide the devices.
+    if only:
+        view.clear_layers()
+    for (number, datatype), color in SHOWN.items():
+        props = lay.LayerProperties()
+        props.source = f"{number}/{datatype}@1"
+        props.fill_color = color
+        props.frame_color = color
+        hatched = number in (126, 67, 36) or (only and number != 44)
+        props.dither_pattern = 5 if hatched else 1
+        view.insert_layer(view.end_layers(), props)
+    view.update_content()
+    view.zoom_fit()
+    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+
+
+for gds, png, width, height, only in PICTURES:
+    picture(gds, png, width, height, only)

@@ -23,6 +23,7 @@ METAL3      = (30, 0)
 METAL4      = (50, 0)
 METAL5      = (67, 0)
 TOPMETAL2   = (134, 0)
+BOUNDARY    = (189, 0)
 
 # ------------------------------------------------------------------------------
 # Rules (sg13g2_tech_default.json, 7_2_latchup.drc, 5_16 to 5_25 decks)
@@ -69,6 +70,21 @@ def load(path):
     if not tops:
         raise LayoutError(f"layout {path} holds no cell")
     return layout, tops
+
+
+def tile(layout, tops, columns, rows):
+    """An array of the top cell abutted at the pitch of its prBoundary."""
+    if len(tops) != 1:
+        raise LayoutError(f"cannot tile {len(tops)} top cells")
+    index = layout.find_layer(*BOUNDARY)
+    boundary = db.Box() if index is None else tops[0].bbox_per_layer(index)
+    if boundary.empty():
+        raise LayoutError(f"cell {tops[0].name} has no prBoundary {BOUNDARY[0]}/{BOUNDARY[1]} to tile by")
+    array = layout.create_cell("array")
+    array.insert(db.CellInstArray(tops[0].cell_index(), db.Trans(),
+                                  db.Vector(boundary.width(), 0), db.Vector(0, boundary.height()),
+                                  columns, rows))
+    return [array]
 
 
 def region(layout, tops, layer):
@@ -175,10 +191,14 @@ def main():
         epilog="Exit status is 1 when a margin is negative and 2 when the "
                "layout cannot be read.")
     parser.add_argument("gds", nargs="?", default="build/gds/core.gds")
+    parser.add_argument("--tile", nargs=2, type=int, metavar=("COLUMNS", "ROWS"),
+                        help="measure an array of the cell, abutted at its prBoundary")
     arguments = parser.parse_args()
 
     try:
         layout, tops = load(arguments.gds)
+        if arguments.tile:
+            tops = tile(layout, tops, *arguments.tile)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 2

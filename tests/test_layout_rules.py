@@ -17,6 +17,7 @@ PSD       = (14, 0)
 NWELL     = (31, 0)
 IND       = (27, 0)
 TOPMETAL2 = (134, 0)
+BOUNDARY  = (189, 0)
 
 # name, layer, space, wider than, run more than, neighbor width
 RULES = [
@@ -204,6 +205,45 @@ def test_inductor_topmetal2_is_not_a_wide_line(tmp_path):
     wide, other = pair(TOPMETAL2, 6.0, 2.0, 4.0, 60)
     figures, result = measure(tmp_path, [wide, other, (IND, (-1, -1, 61, 6.5))])
     assert_not_judged(figures, result, "tm2_br")
+
+
+# ------------------------------------------------------------------------------
+# Tiled arrays
+# ------------------------------------------------------------------------------
+def measure_tiled(tmp_path, shapes, columns, rows):
+    path = write_gds(tmp_path / "cell.gds", shapes)
+    return printed.run([sys.executable, str(SCRIPT), str(path), "--tile", str(columns), str(rows)])
+
+
+def test_tiled_cells_abut_at_the_boundary(tmp_path):
+    # a wide line at the right edge meets the next cell's narrow line 0.2 um away
+    shapes = [(BOUNDARY, (0, 0, 10, 10)), ((8, 0), (9.3, 0, 9.8, 5)), ((8, 0), (0, 0, 0.1, 5))]
+    figures, result = measure_tiled(tmp_path, shapes, 2, 1)
+    assert figures["m1_e_space_margin_um"] == pytest.approx(-0.02, abs=0.002)
+    assert result.returncode == 1
+
+    alone, _ = measure(tmp_path, shapes)
+    assert alone["m1_e_space_margin_um"] == pytest.approx(8.98, abs=0.002)
+
+
+def test_tiled_array_keeps_the_tie_reach_of_one_cell(tmp_path):
+    # the top row has no tie above it, so the far end of its N+ sets the reach
+    shapes = [(BOUNDARY, (0, 0, 10, 10))] + tie(0, 0, 10, 0.3) + nplus(2, 8, 3, 9)
+    figures, result = measure_tiled(tmp_path, shapes, 3, 3)
+    assert figures["lu_b_margin_um"] == pytest.approx(20 - 8.7, abs=0.01)
+    assert result.returncode == 0
+
+
+def test_tiled_cell_without_a_tie_fails(tmp_path):
+    figures, result = measure_tiled(tmp_path, [(BOUNDARY, (0, 0, 10, 10))] + nplus(2, 8, 3, 9), 3, 3)
+    assert figures["lu_b_margin_um"] == -math.inf
+    assert result.returncode == 1
+
+
+def test_tiling_without_a_boundary_fails(tmp_path):
+    _, result = measure_tiled(tmp_path, nplus(0, 0, 1, 1) + tie(2, 0, 3, 1), 2, 2)
+    assert result.returncode == 2
+    assert "no prBoundary" in result.stderr
 
 
 # ------------------------------------------------------------------------------

@@ -8,51 +8,101 @@ from model import reduce
 
 GAIN = 1.6
 OFFSET = 0.01
+NOISE = 150e-6
 SWINGS = [0.1*(level + 1) for level in range(8)]
+READS = 2000
 
 
-def write_record(path, gain=GAIN, noise=None, reads=2000, seed=3):
-    noise = noise or [150e-6]*8
+def settling(reads, first, size, ratio=0.6):
+    """Gate error of a source that is size off at read first and closes by
+    ratio a read, as a 10 us source does over 5.1 us reads."""
+    error = np.zeros(reads)
+    error[first:] = size*ratio**np.arange(reads - first)
+    return error
+
+
+def write_record(path, gain=GAIN, noise=None, reads=READS, seed=3, descending=False,
+                 drift=0.0, error=None):
+    """Synthetic record. drift is the output's drift a read over the whole
+    run, and error(level, step) the gate error of each read of a level after
+    a level step of the given size."""
+    noise = noise or [NOISE]*8
     rng = np.random.default_rng(seed)
+    order = list(range(8))[::-1] if descending else list(range(8))
     lines = ["# synthetic record", "level,swing_v,read,cds_v"]
-    for level, swing in enumerate(SWINGS):
-        values = gain*(swing + rng.normal(0, noise[level], reads)) + OFFSET
+    previous = 0.0
+    for count, level in enumerate(order):
+        swing = SWINGS[level]
+        gate = swing + rng.normal(0, noise[level], reads)
+        if error is not None:
+            gate -= error(level, swing - previous)
+        time = count*reads + np.arange(reads)
+        values = gain*gate + OFFSET + drift*time
         lines += ["%d,%.4f,%d,%.9f" % (level, swing, index, value) for index, value in enumerate(values)]
+        previous = swing
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def reduced(path):
+    return reduce.reduce(reduce.read(path))
 
 
 # ------------------------------------------------------------------------------
 # Known gain and noise
 # ------------------------------------------------------------------------------
 def test_gain_and_noise_come_back(tmp_path):
-    result = reduce.reduce(reduce.read(write_record(tmp_path / "r.csv")))
+    result = reduced(write_record(tmp_path / "r.csv"))
     assert result["gain"] == pytest.approx(GAIN, rel=1e-3)
     assert result["offset_v"] == pytest.approx(OFFSET, abs=1e-5)
     for value in result["noise_v"].values():
-        assert value == pytest.approx(150e-6, rel=0.08)
-    assert result["read_noise_v"] == pytest.approx(150e-6, rel=0.03)
+        assert value == pytest.approx(NOISE, rel=0.08)
+    assert result["read_noise_v"] == pytest.approx(NOISE, rel=0.01)
+    assert result["excluded"] == {}
 
 
 def test_negative_gain_keeps_its_sign(tmp_path):
-    result = reduce.reduce(reduce.read(write_record(tmp_path / "r.csv", gain=-GAIN)))
+    result = reduced(write_record(tmp_path / "r.csv", gain=-GAIN))
     assert result["gain"] == pytest.approx(-GAIN, rel=1e-3)
-    assert result["read_noise_v"] == pytest.approx(150e-6, rel=0.03)
+    assert result["read_noise_v"] == pytest.approx(NOISE, rel=0.01)
 
 
 def test_noise_is_referred_through_the_gain(tmp_path):
-    low = reduce.reduce(reduce.read(write_record(tmp_path / "a.csv", gain=GAIN)))
-    high = reduce.reduce(reduce.read(write_record(tmp_path / "b.csv", gain=2*GAIN)))
+    low = reduced(write_record(tmp_path / "a.csv", gain=GAIN))
+    high = reduced(write_record(tmp_path / "b.csv", gain=2*GAIN))
     assert high["gain"] == pytest.approx(2*low["gain"], rel=1e-3)
     assert high["read_noise_v"] == pytest.approx(low["read_noise_v"], rel=1e-6)
 
 
-def test_levels_in_any_line_order(tmp_path):
+def test_lines_in_any_order(tmp_path):
     path = write_record(tmp_path / "r.csv")
+    before = reduced(path)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:2] + lines[:1:-1]) + "\n")
-    result = reduce.reduce(reduce.read(path))
-    assert result["gain"] == pytest.approx(GAIN, rel=1e-3)
+    after = reduced(path)
+    assert after["gain"] == pytest.approx(before["gain"], rel=1e-9)
+    assert after["read_noise_v"] == pytest.approx(before["read_noise_v"], rel=1e-9)
+
+
+def test_drifting_output(tmp_path):
+    """4 mV of drift over the run, 0.5 mV a level, twice the output noise."""
+    result = reduced(write_record(tmp_path / "r.csv", drift=0.5e-3/READS))
+    assert result["gain"] == pytest.approx(GAIN, rel=0.01)
+    assert result["read_noise_v"] == pytest.approx(NOISE, rel=0.01)
+    assert result["excluded"] == {}
+
+
+def test_descending_levels(tmp_path):
+    result = reduced(write_record(tmp_path / "r.csv", descending=True, drift=0.5e-3/READS))
+    assert result["gain"] == pytest.approx(GAIN, rel=0.01)
+    assert result["read_noise_v"] == pytest.approx(NOISE, rel=0.01)
+    assert result["excluded"] == {}
+
+
+@pytest.mark.parametrize("seed", range(10))
+def test_stationary_records_lose_no_read(tmp_path, seed):
+    result = reduced(write_record(tmp_path / "r.csv", seed=seed))
+    assert result["excluded"] == {}
 
 
 # ------------------------------------------------------------------------------
@@ -61,9 +111,89 @@ def test_levels_in_any_line_order(tmp_path):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_level(tmp_path, order):
     noise = [100e-6 + 40e-6*level for level in range(8)][::order]
-    result = reduce.reduce(reduce.read(write_record(tmp_path / "r.csv", noise=noise)))
+    result = reduced(write_record(tmp_path / "r.csv", noise=noise))
     assert result["worst_level"] == (7 if order == 1 else 0)
     assert result["worst_noise_v"] == pytest.approx(380e-6, rel=0.08)
+
+
+# ------------------------------------------------------------------------------
+# Reads that are not stationary
+# ------------------------------------------------------------------------------
+# The tester source of a level step is still 83 % of the step off at the
+# first signal sample when the sequencer does not wait for ready.
+def unsettled_start(level, step):
+    return settling(READS, 0, 0.83*step)
+
+
+def unsettled_middle(level, step):
+    return settling(READS, 1000, 20e-3)
+
+
+def unsettled_end(level, step):
+    return settling(READS, 0, 30e-3)[::-1]
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_unsettled_start_of_each_level(tmp_path, descending):
+    path = write_record(tmp_path / "r.csv", error=unsettled_start, descending=descending)
+    result = reduced(path)
+    assert result["gain"] == pytest.approx(GAIN, rel=0.01)
+    assert result["read_noise_v"] == pytest.approx(NOISE, rel=0.01)
+    assert sorted(result["excluded"]) == list(range(8))
+    for numbers in result["excluded"].values():
+        assert numbers[0] == 0 and numbers == list(range(len(numbers)))
+        assert 8 <= len(numbers) <= 20
+
+
+def test_unsettled_in_the_middle(tmp_path):
+    result = reduced(write_record(tmp_path / "r.csv", error=unsettled_middle))
+    assert result["gain"] == pytest.approx(GAIN, rel=0.01)
+    assert result["read_noise_v"] == pytest.approx(NOISE, rel=0.01)
+    assert sorted(result["excluded"]) == list(range(8))
+    for numbers in result["excluded"].values():
+        assert 995 <= numbers[0] <= 1000 and numbers == list(range(numbers[0], numbers[0] + len(numbers)))
+        assert 1008 <= numbers[-1] <= 1020
+
+
+def test_unsettled_at_the_end(tmp_path):
+    result = reduced(write_record(tmp_path / "r.csv", error=unsettled_end))
+    assert result["gain"] == pytest.approx(GAIN, rel=0.01)
+    assert result["read_noise_v"] == pytest.approx(NOISE, rel=0.01)
+    for numbers in result["excluded"].values():
+        assert numbers[-1] == READS - 1 and numbers == list(range(READS - len(numbers), READS))
+
+
+def test_unsettled_one_level_drifting(tmp_path):
+    def error(level, step):
+        return settling(READS, 0, 0.83*step) if level == 5 else np.zeros(READS)
+    result = reduced(write_record(tmp_path / "r.csv", error=error, drift=0.5e-3/READS))
+    assert list(result["excluded"]) == [5]
+    assert result["read_noise_v"] == pytest.approx(NOISE, rel=0.01)
+
+
+def test_level_that_never_settles_is_refused(tmp_path):
+    def error(level, step):
+        return settling(READS, 0, 50e-3, ratio=0.999) if level == 3 else np.zeros(READS)
+    with pytest.raises(reduce.RecordError, match="level 3: .* reads not stationary .*refused"):
+        reduced(write_record(tmp_path / "r.csv", error=error))
+
+
+def test_lone_read_far_off(tmp_path):
+    def error(level, step):
+        glitch = np.zeros(READS)
+        glitch[700] = 5e-3 if level == 2 else 0
+        return glitch
+    result = reduced(write_record(tmp_path / "r.csv", error=error))
+    assert result["excluded"] == {2: [700]}
+    assert result["read_noise_v"] == pytest.approx(NOISE, rel=0.01)
+
+
+def test_command_names_the_excluded_reads(tmp_path, capsys):
+    assert reduce.main([str(write_record(tmp_path / "r.csv", error=unsettled_start))]) == 0
+    captured = capsys.readouterr()
+    assert "warning: level 0, reads 0 to " in captured.err
+    assert "not stationary, excluded" in captured.err
+    assert "excluded_reads = " in captured.out
 
 
 # ------------------------------------------------------------------------------
@@ -85,6 +215,13 @@ def test_garbled_line(tmp_path):
     path = write_record(tmp_path / "r.csv")
     path.write_text(path.read_text().replace("3,0.4000,7,", "3,0.4000,seven,", 1))
     with pytest.raises(reduce.RecordError, match="unreadable"):
+        reduce.read(path)
+
+
+def test_read_twice(tmp_path):
+    path = write_record(tmp_path / "r.csv")
+    path.write_text(path.read_text().replace("3,0.4000,7,", "3,0.4000,6,", 1))
+    with pytest.raises(reduce.RecordError, match="read 6 twice"):
         reduce.read(path)
 
 

@@ -131,6 +131,11 @@ is reduced to the gain and the read noise at the SF gate by:
 python3 -m model.reduce RECORD
 ```
 
+Reads that are not stationary within their level, such as the first reads
+after a level change that the tester had not yet settled, are left out and
+named by level and read number, and a level that loses more than 10 % of its
+reads refuses the record. The rule is given in the datasheet (section 6).
+
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core into build/gds/core.gds (layout/core.py in KLayout) |
