@@ -31,8 +31,12 @@ plot: layout
 test: all layout
 	python3 -m pytest -q tests
 	python3 scripts/layout_rules.py $(BUILD)/gds/core.gds
+	python3 scripts/layout_rules.py $(BUILD)/gds/pixel3t.gds --tile 3 3
+	python3 scripts/layout_rules.py $(BUILD)/gds/injrow.gds --tile 3 1
 	signoff run signoff/column.toml
 	signoff run signoff/core.toml
+	signoff run signoff/pixel3t.toml
+	signoff run signoff/injrow.toml
 	@echo "Open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
@@ -45,6 +49,8 @@ frame: all layout
 signoff: all layout
 	signoff run signoff/column.toml
 	signoff run signoff/core.toml
+	signoff run signoff/pixel3t.toml
+	signoff run signoff/injrow.toml
 
 rules: layout
 	python3 scripts/layout_rules.py $(BUILD)/gds/core.gds

@@ -81,33 +81,14 @@ xpdb   fdb 0 photodiode iph={iph}
 * ------------------------------------------------------------------------------
 * Rest of the array on the shared bias lines
 * ------------------------------------------------------------------------------
-* The other columns' bias chains and sinks in eight groups of sixteen, each
-* with its bench current. A group is one instance and takes one draw of
-* channel length, so fewer groups would overstate the shared lines' spread.
-* Their column lines sit at a mid-swing level.
-vcrest colrest 0 1.8
-xbrest1 vdda ibrest1 pd 0 biassrc ibias_value={group*1u}
-xbrest2 vdda ibrest2 pd 0 biassrc ibias_value={group*1u}
-xbrest3 vdda ibrest3 pd 0 biassrc ibias_value={group*1u}
-xbrest4 vdda ibrest4 pd 0 biassrc ibias_value={group*1u}
-xbrest5 vdda ibrest5 pd 0 biassrc ibias_value={group*1u}
-xbrest6 vdda ibrest6 pd 0 biassrc ibias_value={group*1u}
-xbrest7 vdda ibrest7 pd 0 biassrc ibias_value={group*1u}
-xbrest8 vdda ibrest8 pd 0 biassrc ibias_value={group*1u}
-xrest1  colrest ibrest1 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest2  colrest ibrest2 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest3  colrest ibrest3 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest4  colrest ibrest4 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest5  colrest ibrest5 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest6  colrest ibrest6 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest7  colrest ibrest7 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest8  colrest ibrest8 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
+.include bench/array_rest.sp
 
 .control
 set noaskquit
 
-* times follow r0 = 0.5u, ra = 5.6u and rb = 10.7u above
-tran 2n 15.6u
+* times follow r0 = 0.5u, ra = 5.6u and rb = 10.7u above, and run 50 ns past
+* the last sample
+tran 2n 15.65u
 
 * ------------------------------------------------------------------------------
 * Samples of the three reads

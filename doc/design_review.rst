@@ -247,3 +247,155 @@ fix and the run that covers it.
      - One loop over both paths in bench/noise.sp, and one include,
        bench/dut.sp.
      - noise, transfer, inject, offset, wake, power and frame benches
+
+4 Review of the corners, core, model and logic landings
+-------------------------------------------------------
+
+The landings that closed the specification were read as at a design review:
+the netlists, the read and wake waveforms, the failure notes, every figure of
+a clean-clone CI run and decks of the review's own. Every row was met. The
+table gives each finding with its fix and the run that covers it. The figures
+are from the CI run named in the README (Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The offset rows were met only with the pixel reset held through both
+       samples. A dark read as the column runs it gave 4.87 mV sigma at the
+       CDS output, from a vbn spread of 8.6 mV.
+     - blocking
+     - vbn and vcn are ports of the column, tied across the array, so the
+       columns' bias chains act as one reference (architecture, section
+       14.1). A 1 pF capacitor holds vcn against the select step. The offset
+       bench reads two rows of the column as the sequencer runs them, with
+       the other 128 columns in eight groups that follow the column under
+       test, and prints the column offset, the rows' difference and the
+       reset-held read. {W1_RESULT}
+     - offset bench; rows offset_sigma (30 samples at tt) and
+       offset_sigma_corners (15 samples at ss_cold and at ff_hot); failure
+       notes "Column offset set by the per-column bias chain" and "The
+       shared bias lines kicked at every select"
+   * - W2
+     - An overexposed pixel took col below vss and x above vdda, and left a
+       memory of 0.6 to 1.2 mV in the next read.
+     - major
+     - The clamp cell (ip/clamp.sp) holds col at a level from a replica
+       pixel on a replica sink, enabled with row select. The Cs and Cr
+       lines of the drawn core were shielded, which took their coupling from
+       0.155 to 0.049 fF. {W2_RESULT}
+     - overexpose bench at every corner; rows overexposed_col,
+       overexposed_x, overexposed_output, overexposed_memory, clamp_margin
+       (ss, 3.0 V, 85 C) and clamp_inl (transfer bench); failure notes
+       "col below vss on an overexposed pixel" and "Memory of the last read
+       through cds_r to cds_s"
+   * - W3
+     - The test-mode reduction reported 18 times the true read noise, with
+       no warning, for a record whose first reads of each level were still
+       settling.
+     - major
+     - model/reduce.py finds reads that are not stationary within a level
+       by a stated rule (a lone read over 6 sigma, or a run of three or more
+       over 3 sigma on one side, widened over its tail), leaves them out and
+       names them by level and read, and refuses a level that would lose
+       more than 10 % of its reads.
+     - tests/test_reduce.py: unsettled reads at the start of each level, in
+       the middle, at the end, on one drifting level, a level that never
+       settles, a lone read, and stationary records that lose no read
+   * - W4
+     - Two crossings that bit (wake at ss, 3.0 V, 85 C and the Cf
+       output-plate switch at a hot corner) were mended but not kept as rows.
+     - major
+     - Own rows that reach those crossings.
+     - rows wake_ss_hot (ss_cold at 85 C) and cf_plate_hot (ff_hot at
+       3.0 V) in CI
+   * - W5
+     - The README and datasheet gave a stale loop gain (51 dB extracted).
+     - minor
+     - The stale limit is gone, and every figure in the README and the
+       datasheet names the run that made it.
+     - README (Results) and datasheet (Electrical characteristics)
+   * - W6
+     - The dark level was not stated.
+     - minor
+     - The datasheet gives the dark swing at the SF gate at each CI corner,
+       the swing left for light and the pixel fixed-pattern noise.
+     - offset bench (swing_dark_a_mv, swing_dark_b_mv, pixel_diff_mv);
+       datasheet, Electrical characteristics
+   * - W7
+     - CI's critical path was the ten-minute test-mode deck on one thread.
+     - minor
+     - The test-mode deck runs in seven parts (part = 1 to 7), which
+       signoff runs in parallel, and the CI budget was rebuilt from measured
+       CPU times of every bench.
+     - rows testmode_line and testmode_wait at part = 1 to 7; CI time in the
+       README (Results)
+   * - W8
+     - ``make frame`` on a fresh clone stopped at once: the target did not
+       build the core's layout.
+     - major
+     - Every target that the README names depends on the layout and the
+       logic images it needs.
+     - ``make frame`` from a clean clone; ``.ci/run``, which runs
+       ``make test`` on a clean clone
+
+5 Review of the next-stage plan
+-------------------------------
+
+The plan for the offset in operation, the clamp and the drawn pixel was
+read against the specification, the netlists and the kit's mismatch
+constants before design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - One shared reference refreshing N columns' vbn would lose the fast
+       wake.
+     - blocking
+     - Each column keeps its own share of the bias chain, so the current,
+       the refresh and the ready line scale with the column count, and the
+       column's power keeps its share. {X1_RESULT}
+     - wake bench at every corner with its 1 s case; rows wake,
+       wake_after_1s, wake_ss_hot, startup, active_power
+   * - X2
+     - Enlarging one pair of the bias chain cannot meet the vbn budget.
+     - major
+     - The shared reference was chosen: only the sink's own threshold
+       differs from column to column.
+     - offset bench (vbn_mv), offset rows
+   * - X3
+     - A two-row mean sits at the limit if the pixel's part is large.
+     - major
+     - The offset bench prints the rows' difference; its spread over the
+       square root of 2 is the pixel fixed-pattern noise in the datasheet.
+       {X3_RESULT}
+     - offset bench (pixel_diff_mv)
+   * - X4
+     - The clamp's window closes at ss and 3.0 V.
+     - major
+     - A wide clamp in weak inversion, enabled with select, its gate from a
+       replica pixel on a replica sink, with a row for its margin to the
+       sink edge at ss, 3.0 V, 85 C and a row on its INL shift. {X4_RESULT}
+     - rows clamp_margin and clamp_inl; failure note "Clamp level under the
+       sink cascode's edge at ss"
+   * - X5
+     - The CI time budget did not add up.
+     - major
+     - The budget was rebuilt from CPU times of every bench measured with
+       ``signoff sim`` (README, Benches). The offset deck takes about a
+       minute of CPU a sample at tt and 95 s at ss_cold, so the corner
+       offset row takes 15 samples a corner. {X5_RESULT}
+     - CI time in the README (Results)

@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import (CNT_POLY, DRAIN_TOP, MX_WIDTH, NW_NACT, NW_SPACE, SAL_POLY, SAL_SPACE, SD_COLUMN, TGO_ACT,
+from kit import (CNT_POLY, DRAIN_TOP, MX_SPACE, MX_WIDTH, NW_NACT, NW_SPACE, SAL_POLY, SAL_SPACE, SD_COLUMN, TGO_ACT,
                  TGO_SPACE, TM1_SPACE, TM1_WIDTH, TRACK_PITCH, Channel, center, label, layout, middle, mos,
                  pcell, rect, region, shapes_of, tap, via)
 
@@ -176,12 +176,15 @@ def sample_array(cell, x0, y0, s_land, r_land):
     rect(cell, "tm1", mid_x - TM1_WIDTH / 2, first[1] + CH_SIDE / 2, mid_x + TM1_WIDTH / 2, last[1] + CH_SIDE / 2)
     rect(cell, "tm1", first[0] + CH_SIDE / 2, mid_y - TM1_WIDTH / 2, last[0] + CH_SIDE / 2, mid_y + TM1_WIDTH / 2)
 
-    # Cs joined under the bottom row. The upper unit's tab keeps its via pads
-    # clear of the Metal5 bridge above it.
+    # Cs joined under the bottom row. The upper unit drops down the gap
+    # under the shield cross, never under a Cr unit, with Metal5 on vss over
+    # it: a drop under Cr's plate gave 0.155 fF from Cr to Cs, a memory of
+    # the last read in the next one.
     bottom = first[1] + CH_SIDE / 2
-    low, high = tab(1, 1, 2, up=False), tab(2, 2, (CH_SIDE + BRIDGE) / 2 + 1.5, up=True)
+    low, high = tab(1, 1, 2, up=False), tab(2, 2, 2, up=True)
     wire(low, (low[0], bottom), (s_land[0], bottom), s_land)
-    wire(high, (high[0], bottom))
+    wire(high, (mid_x, high[1]), (mid_x, bottom))
+    rect(cell, "m5", mid_x - CAP_GAP_X / 2 - 0.5, bottom, mid_x + CAP_GAP_X / 2 + 0.5, high[1] + 1.5)
 
     # Cr joined over the top row and down the right column
     top = last[1] + CH_SIDE / 2
@@ -428,6 +431,13 @@ def draw_core():
     # vss and vdda shield cds_s from cds_r and from the tracks above it
     channel.span["vss"].append(sp["source"])
     channel.span["vdda"].append(sp["source"])
+
+    # A vss Metal2 between the two switches' drops, up to the aout drop above
+    # it: unshielded, the drops gave 0.076 fF from cds_r to cds_s.
+    mid = (sp["source"] + rp["source"]) / 2
+    via(core, mid, channel.y["vss"], 2, 3)
+    rect(core, "m2", mid - MX_WIDTH / 2, channel.y["vss"] - MX_WIDTH / 2,
+         mid + MX_WIDTH / 2, channel.y["aout"] - MX_WIDTH / 2 - MX_SPACE - 0.1)
 
     # thick oxide over both rows, the resistors left out
     oxide = region(core, "tgo", (LEFT_EDGE - 1.0, vss_rail.bottom - 1.0, ln["g"].right + 0.5, vdda_rail.top + 1.0),
