@@ -8,15 +8,17 @@ amplifies the column step, and a two-capacitor sample-and-hold keeps the signal
 and reset levels for correlated double sampling (CDS). A cascoded NMOS sink
 biases the column, a test-injection row lets a production tester drive an SF
 gate through a transmission gate, and a 1.2 V sequencer drives every switch
-through level shifters. The column powers down between frames. The core
-(amplifier, sampler and level shifters) is drawn, and every bench simulates it
-from its extracted netlist.
+through level shifters. The column powers down between frames. A clamp holds
+the column line of an overexposed pixel. The bias lines vbn and vcn are tied
+across the array, so that the columns' bias chains act as one reference. The
+core (amplifier, sampler and level shifters), the pixel and the injection row
+are drawn, and every bench simulates them from their extracted netlists.
 
 ```
   bench photodiode            tester pin tp
         |                          | hv TG (inj_tg)
   fd -[pixel3t x16]--+---col---+--[injrow]
-                     |         |
+                     |         +--[clamp] (sel, replica on vbn, vcn)
                   [csink]     Cin = 2 Cu               Cf = Cu
                      |         |                 az: plate to v_ref
                     vbn, vcn -> x --[colamp: PMOS CS, cascodes, long-L NMOS load]--> aout
@@ -111,8 +113,8 @@ bench.
 
 ## 2 Use
 
-The tests, as CI runs them (the unit tests, the layout and its rule figures,
-then both sign-off configurations):
+The tests, as CI runs them (the unit tests, the layouts and their rule
+figures, then the four sign-off configurations):
 
 ```
 make test
@@ -138,9 +140,9 @@ reads refuses the record. The rule is given in the datasheet (section 6).
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the core into build/gds/core.gds (layout/core.py in KLayout) |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core |
-| `make plot` | writes doc/core_layout.png |
+| `make layout` | draws the core, the pixel and the injection row into build/gds/ (layout/core.py, layout/pixel3t.py and layout/injrow.py in KLayout) |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, on a 3 x 3 array of pixels and on three injection rows side by side |
+| `make plot` | writes doc/core_layout.png, doc/pixel3t_layout.png and doc/injrow_layout.png |
 | `make logic` | runs the sequencer's Icarus testbench and reset test |
 | `make flow` | places and routes the sequencer with the kit's stock OpenROAD flow (build/flow) |
 | `make testmode` | draws a test-mode record from the model at tt (eight levels, 1000 reads each, seed 1) into build/testmode/record.csv and reduces it |
@@ -161,24 +163,37 @@ The datasheet is doc/datasheet.rst.
 ## 3 Blocks and ports
 
 Each block is one hand-written subcircuit in ip/. The listed leaf cells for
-sign-off are pixel3t, injrow, csink and core. The table gives the ports as
-built.
+sign-off are pixel3t, injrow, csink, clamp and core. The table gives the ports
+as built.
 
 | Block | File | Ports |
 |---|---|---|
 | pixel3t | ip/pixel3t.sp | fd col sel rst_n vdda vss |
 | injrow | ip/injrow.sp | tp col sel rst_n tg tg_n vdda vss |
-| csink | ip/csink.sp | col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda vss |
+| csink | ip/csink.sp | col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda vss, and the parameter ncol |
+| clamp | ip/clamp.sp | col sel_hv pd_hv_n vbn vcn vdda vss |
 | colamp | ip/colamp.sp | col aout afb x vbn vcn az_hv az_hv_n pd_hv pd_hv_n vdda vss |
 | cds | ip/cds.sp | aout cds_s cds_r shs_hv shs_hv_n shr_hv shr_hv_n vdda vss |
 | lvlshift, lvlshift_set | ip/lvlshift.sp | in out out_n vddl vdda vss |
 | core | ip/core.sp | col vbn vcn aout afb x cds_s cds_r, hv outputs (sel_hv rst_n_hv inj_sel_hv inj_rst_n_hv inj_tg_hv inj_tg_hv_n pd_hv pd_hv_n fast_hv fast_hv_n), logic inputs (pd bias_fast az shs shr sel rst inj_sel inj_rst inj_tg), vdda vddl vss |
-| column | ip/column.sp | vdda vddl vss ibias tp fd pd bias_fast az shs shr sel rst inj_sel inj_rst inj_tg cds_s cds_r |
+| column | ip/column.sp | vdda vddl vss ibias vbn vcn tp fd pd bias_fast az shs shr sel rst inj_sel inj_rst inj_tg cds_s cds_r |
 
 The amplifier output aout and the feedback side afb are separate pins of
 colamp and core, joined in column.sp, so that the loop can be broken on the
 core's pins. vcn is the cascode gate line that csink makes from the bias
 current and pulls to vss in power-down.
+
+vbn and vcn are pins of the column and are tied to the same lines of every
+other column of the array. Each column keeps its own bias chain, fed with its
+own 1 uA, so the chains act as one reference with the column count's current,
+refresh and ready drive, and only the sink's own threshold differs from
+column to column. A bench that stands in for the rest of the array uses
+csink with ncol columns merged into one instance.
+
+The clamp (ip/clamp.sp) holds col at a level taken from a replica pixel (fd
+0.1 V under vdda) on a replica sink, through a wide device in weak inversion
+that is enabled with row select. It is off between reads and in power-down,
+and draws the replica's 1 uA while powered.
 
 The sequencer (rtl/sequencer.sv) runs a frame or, with test high at start, the
 eight-level test mode. Its module sequencer_core has the ports clk, rst_n,
