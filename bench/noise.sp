@@ -155,10 +155,8 @@ while const.path < 2
   let part = integ(sampled*cds_weight(frequency, $tcds))
   let plo  = part[length(part)-1]
   set low_v2 = "$&plo"
-  if const.path = 0
-    let sf_fl = sqrt(onoise_n.xrow0.xsf.nsg13_hv_nmos_flicker[150]^2)/$gain_path*1e9
-    echo "flicker_sf_1khz_nv = $&sf_fl"
-  end
+  * The pixel is extracted flat from its layout, so its devices have no
+  * schematic names; the SF's 1/f comes from the model's fit of the spectrum.
 
   ac lin 2000 1e6 101e6
   set hplot = $curplot

@@ -112,6 +112,11 @@ outputs of the same names through kit buffers.
    * - ibias
      - input
      - 1 uA bias current from vdda, off while pd is asserted
+   * - vbn, vcn
+     - analog
+     - sink bias and cascode lines, tied to vbn and vcn of every other
+       column of the array (see Bias distribution below); not driven from
+       outside
    * - fd
      - analog
      - photodiode node of row 0
@@ -159,6 +164,21 @@ outputs of the same names through kit buffers.
    * - done
      - output
      - high from the end of a frame or test run until the next start
+
+Bias distribution
+~~~~~~~~~~~~~~~~~
+
+The column expects its vbn and vcn pins joined to those of every other
+column of the array, and its own 1 uA on ibias. Each column's bias chain
+(input mirror, PMOS gain stage, reference diode, filter and hold) then drives
+the shared lines in parallel with the others, so the array's reference
+carries the column count times 10 uA, its refresh after power-down scales
+with the column count, and every column keeps its own ready line. Only each
+sink's own threshold differs from column to column. A column used alone, as
+in the benches of one column, behaves as one column of such an array: the
+wake and power figures of this datasheet are a column's share. The array
+edge needs nothing more, and the lines need no buffer, since they carry no
+DC current beyond the gates and the hold capacitor of each column.
 
 4 Operating conditions
 ----------------------

@@ -49,6 +49,9 @@ def capacitances():
     netlist = blocks.environment()["SIGNOFF_NETLIST"].read_text()
     instances = [(fit.role(a, b), w, l) for a, b, w, l in fit.cmim(netlist)]
     instances = [item for item in instances if item[0]]
+    unsized = sorted({name for name, w, l in instances if w is None or l is None})
+    if unsized:
+        raise blocks.SimulationError("a MIM of %s has no numeric size in the netlist" % ", ".join(unsized))
     sizes = sorted({(w, l) for _, w, l in instances})
     lines, echoes = [], []
     for index, (w, l) in enumerate(sizes):

@@ -56,7 +56,8 @@ def noise(frequency, density, low=100.0, high=1e9):
 
 
 def cmim(netlist):
-    """MIM capacitors of an extracted netlist as (net a, net b, w, l)."""
+    """MIM capacitors of an extracted netlist as (net a, net b, w, l). A size
+    given by an expression, as csink's scaling by ncol, comes back as None."""
     found = []
     scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3, "": 1.0}
     for line in netlist.splitlines():
@@ -66,8 +67,8 @@ def cmim(netlist):
         size = dict(re.findall(r"(\w+)=([\d.eE+-]+[unm]?)", match.group(3)))
         value = {}
         for key in ("w", "l"):
-            number = re.match(r"([\d.eE+-]+)([unm]?)$", size[key])
-            value[key] = float(number.group(1))*scale[number.group(2)]
+            number = re.match(r"([\d.eE+-]+)([unm]?)$", size.get(key, ""))
+            value[key] = float(number.group(1))*scale[number.group(2)] if number else None
         found.append((match.group(1), match.group(2), value["w"], value["l"]))
     return found
 

@@ -14,7 +14,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "scripts/crossings.toml"
 BENCHES = ["noise", "loop", "lvlshift", "pixelsweep", "power", "transfer",
-           "inject", "wake", "sequence", "powerup"]
+           "inject", "wake", "sequence", "powerup", "overexpose"]
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)")
 
 # ------------------------------------------------------------------------------
@@ -42,6 +42,10 @@ COLUMNS = [
     ("powerup_safe",      "power-up",   "{:.0f}"),
     ("sequence_states",   "states",     "{:.0f}"),
     ("break_before_make", "gap ns",     "{:.1f}"),
+    ("overexposed_col",   "col over V", "{:.3f}"),
+    ("overexposed_x",     "x over V",   "{:.3f}"),
+    ("overexposed_output", "over ratio", "{:.3f}"),
+    ("overexposed_memory", "memory mV", "{:.3f}"),
 ]
 
 

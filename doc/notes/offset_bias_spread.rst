@@ -24,7 +24,17 @@ Column offset set by the per-column bias chain
           keeps its own share of the chain, so current, refresh and the
           ready line scale with the column count, and wake, power and the
           1 s wake stay as they were. Only the sink's own threshold differs
-          from column to column. The offset bench ties the column to 128
-          others in eight groups (csink with ncol = 16), and reads 1.01 mV
-          with 63 others in one group, where the single draw of channel
-          length of a merged instance sets a floor near 1.4 mV of vbn.
+          from column to column.
+:Attempts: the offset row at tt, in the order tried. (1) The per-column
+          chain: 5.79 mV on 10 samples. (2) Tied lines, with the rest of the
+          array as one merged group of 63 columns: 1.01 mV, where the single
+          draw of a merged instance sets a floor near 1.4 mV of vbn. (3) One
+          group of 127 with the clamp: 1.12 mV. (4) Eight groups of 16, each
+          its own draw, whose column lines follow the column under test, so
+          that the shared lines take every column's kick at select: 1.105 mV
+          on 30 samples (vbn 1.03 mV sigma). Held at a fixed column level,
+          the same eight groups read about 0.2 to 0.5 mV on two samples a
+          corner, but they dilute the select kick that every column gives
+          the shared lines (failure note "The shared bias lines kicked at
+          every select"). The row stays open with the figure of the CI run,
+          for the cause that note gives.

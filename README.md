@@ -247,15 +247,44 @@ sampled kT/C of Cs and Cr.
 
 The core (colamp, cds and the ten level shifters) is drawn by layout/core.py,
 one klayout.db script that places the kit's PCells and draws every wire itself.
+The pixel and the injection row are drawn the same way by layout/pixel3t.py
+and layout/injrow.py. The three scripts share one small module of rule
+constants and drawing primitives (layout/kit.py).
 Cin (two units) and Cf (one unit) form one row of a 5 x 3 cap_cmim array in
 common centroid (Cin Cf Cin) with a ring of dummies. Cs and Cr are each two
 half units, cross-coupled in a 2 x 2 centroid inside a 4 x 4 array with a
 dummy ring and a vss cross between the units. cds_s and cds_r run on either
-side of a vss track and are shielded along their length, so the largest
-coupling between the sampled lines is 0.24 fF. The level shifters stand in
-one row of subcells.
+side of a vss track and are shielded along their length; a vss Metal2 line
+runs between the two sample switches' drops, and the drop of the upper Cs
+unit runs down the gap under the vss cross with Metal5 on vss over it, never
+under a Cr unit. The extracted coupling from cds_r to cds_s is 0.049 fF
+(failure note "Memory of the last read through cds_r to cds_s"). The level
+shifters stand in one row of subcells.
 
 ![core layout](doc/core_layout.png)
+
+The pixel is drawn at a square pitch P of 8.9 um (79.2 um²), the smallest at
+which its three hv devices, their thick-oxide and well spacings and a
+photodiode n-well of 25 um² fit. The photodiode n-well is 3.525 by 7.1 um
+(25.03 um², 31.6 % of the pixel) and is tied to fd. The kit's LVS does not
+extract an n-well to substrate diode as a device, so the cell reserves the
+area and the benches keep the photodiode model, the kit's n-well diode of
+25 um² with the photocurrent beside it, on fd. Neighbouring photodiode wells are different nets, so they
+stand NW.b1 apart, and the row lines run in that gap. Each cell carries its
+segment of col (Metal2, top to bottom) and of the row lines sel, rst_n, vdda
+and vss (left to right), so that pixels abut in a column and in a row. The
+substrate tie runs along the bottom edge of every cell; in a 3 x 3 array of
+abutted pixels the farthest N+ area lies 16.35 um inside LU.b's 20 um. The
+injection row is drawn at the pixel's pitch, 8.9 by 8.9 um, with its
+transmission gate in place of the photodiode, and carries the same col
+segment and its row lines (sel, rst_n, vdda, vss, and tp, tg and tg_n of the
+tester).
+
+![pixel layout](doc/pixel3t_layout.png) ![injection row layout](doc/injrow_layout.png)
+
+In the column, col is loaded by the extracted segments of the sixteen pixels
+and the injection row (3.27 fF a pixel), and the row lines keep estimates of
+100 fF (select, reset) and 50 fF (tg, tg_n) for the array's width.
 
 The picture is drawn by layout/plot.py (`make plot`).
 `signoff run signoff/core.toml` (kind analog) checks the kit's DRC, LVS and a
@@ -375,28 +404,35 @@ copy of the parameters that `make model-params` fits, for the tests and
 
 ## 8 Known limits
 
-- The pixel, the injection row and the sink are not drawn, so every row of
-  the column is "met on the schematic" with the core extracted.
+- The sink is not drawn, so the rows of the column are "met on the schematic"
+  with the core, the pixels and the injection row extracted.
+- The column offset in operation misses its 1 mV row (Results; signoff/pending).
+  col rests at 0 V between reads, so the select step kicks the shared vcn and
+  vbn lines, which drift through the CDS window (failure note "The shared
+  bias lines kicked at every select"). The offset bench drives the other
+  columns' lines from the column under test, which repeats that column's
+  mismatch 128 times and is the pessimistic case.
+- At ss, 3.0 V, 85 C the injection read after an overexposed read differs by
+  {SS85_MEMORY} mV from the same read after a dark one, against 0.2 mV at the
+  CI corners, as the clamp_margin row's run at that point prints
+  (next_read_diff_mv). A probe of that run found col equal in both cases
+  to 0.1 mV up to 0.5 us before the end of shr, and 0.2 mV apart at its end,
+  with vbn and vcn equal; the cause has not been found. This point is not a
+  row, so it is listed here.
 - The powerup bench simulates the level-shifter netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.
 - az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
   samples move by about 1 mV when az rises at the start of the next read,
   after the hold window.
-- The loop bench's loop gain at 1 kHz in the amplify phase (loop_dc_amp_db)
-  reads 51 dB on the extracted core against 70 dB on the schematic, while the
-  open-loop gain at 100 Hz (amp_gain_100hz) is 25400 in both, and both meet
-  the phase-margin rows. The cause of the difference in the Tian figure
-  below its crossover has not been found.
 - The select step and the amplifier's own steps couple into vbn, which the
   sink and the amplifier share, so the column line is still about 2 mV from
   its level at the signal sample. That gives the CDS output a nominal offset
   of about 3 mV, common to every column, which the model carries.
-- The testmode bench runs at tt only, because it takes ten CPU minutes. The
-  transfer and inject benches hold linearity and injection gain at every
-  corner.
-- Active power at 3.6 V is 201.7 uW. The specification states active power
-  at typical only, so it is not judged there.
+- The testmode bench runs at tt only, in seven parts. The transfer and inject
+  benches hold linearity and injection gain at every corner.
+- Active power at 3.6 V is {POWER_36} uW. The specification states active
+  power at typical only, so it is not judged there.
 
 ## 9 Open items
 
