@@ -718,22 +718,44 @@ sample, the 1/f part on the clock grid from its fitted spectrum, and the kT/C
 of each sample on its own. The tester source settles with 10 us, and the
 sequencer's wait is modelled cycle for cycle. With the SF drawn at a tenth of
 its gate area (the planted fault tests/faults/sf_tenth_area.patch), the
-model's 1/f figure rises from 55 to 140 uV and its own row catches it, while
-the read noise only reaches 177 uV, well under its 600 uV row.
+model's 1/f figure rises from 56 to 155 uV and its own row catches it, while
+the read noise only reaches 227 uV, well under its 600 uV row (model bench at
+tt on a copy with the fault applied, commit 5950cd6).
 
 10 Layout
 ---------
 
-The core is drawn by one klayout.db script (layout/core.py) with the kit's
-PCells. It occupies 43039 um2 (about 249 by 172 um) and holds 139 devices. Cin
+The core, the pixel and the injection row are each drawn by one klayout.db
+script with the kit's PCells (layout/core.py, layout/pixel3t.py and
+layout/injrow.py), which share one module of rule constants and drawing
+primitives (layout/kit.py).
+
+The core occupies 43039 um2 (about 250 by 172 um) and holds 139 devices. Cin
 and Cf form one row of a 5 by 3 cap_cmim array in common centroid (Cin Cf Cin)
 with a ring of dummies, and Cs and Cr are each two half units cross-coupled in
-a 2 by 2 centroid inside a 4 by 4 array. The sampled lines are shielded, and
-the largest coupling between them is 0.24 fF. The kit's DRC finds no
-violation, LVS matches, and the capacitance-only extraction holds 1041 fF of
-wiring.
+a 2 by 2 centroid inside a 4 by 4 array. The sampled lines are shielded from
+each other along their whole length, and the extracted coupling from cds_r to
+cds_s is 0.049 fF. The kit's DRC finds no violation and LVS matches.
 
 .. image:: core_layout.png
+
+The pixel is drawn at a square pitch P of 8.9 um, 79.2 um2, the smallest at
+which its three hv devices and a photodiode n-well of 25 um2 meet the kit's
+rules. The photodiode n-well is 3.525 by 7.1 um, 25.03 um2 or 31.6 % of the
+pixel, and is tied to fd. The kit's LVS does not extract the n-well to
+substrate diode as a device, so the cell reserves its area and the benches
+keep the photodiode model on fd. The injection row is drawn at the same
+pitch, with its transmission gate in place of the photodiode. Each cell
+carries its segment of col and of its row lines, so that cells abut in a
+column and in a row, and the substrate ties along their bottom edges keep a
+3 by 3 array of pixels 16.35 um inside LU.b's 20 um. Both cells are signed
+off alone (DRC, LVS and a capacitance-only extraction) with one row each: the
+pixel's follower gain, fd to col with an 8 uA sink, and the injection row's
+gate level reached from tp through the transmission gate.
+
+.. image:: pixel3t_layout.png
+
+.. image:: injrow_layout.png
 
 The sequencer core, placed and routed by the kit's stock OpenROAD flow at
 10 MHz, holds 338 standard cells (43 flip-flops) in 4902.5 um2 of cell area,
@@ -742,23 +764,29 @@ on a 150 by 150 um die at 37.7 % utilisation.
 11 Known limits and open items
 ------------------------------
 
-- The pixel, the injection row and the sink are not drawn. Their figures come
-  from schematics with estimated wire loads, and signoff labels every row of
-  the column "met on the schematic" for that reason.
+- The sink is not drawn. Its figures come from its schematic, and signoff
+  labels every row of the column "met on the schematic" for that reason,
+  with the core, the pixels and the injection row extracted.
+- The column offset in operation is {OFF_TT} mV sigma at tt, {OFF_SS} mV at
+  ss_cold and {OFF_FF} mV at ff_hot, against 1 mV. Both offset rows stay open
+  after four recorded attempts. col rests at 0 V between reads, so the select
+  step kicks the shared vcn and vbn lines, which drift through the CDS window.
+  The offset bench drives the other columns' lines from the column under
+  test, the pessimistic case. A hold on vcn brought the figure to 0.83 to
+  0.90 mV but broke or nearly broke the wake rows, and is not built.
+- At ss, 3.0 V, 85 C the injection read after an overexposed read differs by
+  {SS85_MEMORY} mV from the same read after a dark one, against 0.2 mV at the
+  CI corners. The cause has not been found. The point is not a row.
 - The powerup bench simulates the level shifters' netlists, not the extracted
-  core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the safe
-  state with 10 fF added on det.
+  core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
+  safe state with 10 fF added on det.
 - az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
   samples move by about 1 mV when az rises at the start of the next read,
   after the hold window.
-- The loop bench's Tian loop gain at 1 kHz in the amplify phase reads 51 dB on
-  the extracted core against 70 dB on the schematic, while the open-loop gain
-  at 100 Hz is 25400 in both and both phase-margin rows are met. The cause of
-  the difference has not been found.
 - The select step and the amplifier's steps couple into vbn, which the sink
   and the amplifier share, so the column line is still about 2 mV from its
   final level at the signal sample. This puts a nominal offset of about 3 mV
   on the CDS output, common to every column, and the model carries it.
-- Active power at 3.6 V reaches 201.7 uW. The specification states active
-  power at typical only, so this is not judged.
-- Every row of the specification is built and met, and no item is open.
+- Active power at 3.6 V reaches {POWER_36} uW. The specification states
+  active power at typical only, so this is not judged.
+- The open items are the two offset rows, listed in signoff/pending.

@@ -104,8 +104,9 @@ covers it. A bench named here prints its figure at every corner of
      - No planted circuit fault could move a figure of the model.
      - minor
      - The SF drawn at a tenth of its area raises the 1/f coefficient that
-       the model fits, from 55 to 140 uV of CDS-filtered noise at tt, while
-       read noise only reaches 177 uV.
+       the model fits, from 56 to 155 uV of CDS-filtered noise at tt, while
+       read noise only reaches 227 uV (model bench at tt on a copy with
+       the fault applied, commit 5950cd6).
      - planted fault tests/faults/sf_tenth_area.patch, caught by the own row
        sf_flicker (model bench, flicker_uv, at most 100 uV)
    * - R12

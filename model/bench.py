@@ -1,6 +1,7 @@
 # ==============================================================================
 # bench.py  model fit from block runs, checked on the chain
 # ==============================================================================
+import concurrent.futures
 import json
 import math
 import os
@@ -114,12 +115,17 @@ def parameters():
 # Chain comparison
 # ------------------------------------------------------------------------------
 def main():
-    try:
-        p, extra = parameters()
-        log = blocks.run_deck("bench/transfer.sp")
-    except (blocks.SimulationError, ValueError, KeyError) as error:
-        print("model bench failed: %s" % error, file=sys.stderr)
-        return 1
+    # The chain run is the longest deck and needs none of the fitted
+    # parameters, so it runs beside the block runs.
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        chain_run = pool.submit(blocks.run_deck, "bench/transfer.sp")
+        try:
+            p, extra = parameters()
+            log = chain_run.result()
+        except (blocks.SimulationError, ValueError, KeyError) as error:
+            chain_run.cancel()
+            print("model bench failed: %s" % error, file=sys.stderr)
+            return 1
     chain = [(float(swing), cds) for swing, cds in points(log)]
     if len(chain) != 9:
         print("model bench failed: the chain run gave %d levels, not 9" % len(chain), file=sys.stderr)
