@@ -278,7 +278,11 @@ are from the CI run named in the README (Results).
        bench reads two rows of the column as the sequencer runs them, with
        the other 128 columns in eight groups that follow the column under
        test, and prints the column offset, the rows' difference and the
-       reset-held read. {W1_RESULT}
+       reset-held read. In the CI run the column offset is 1.105 mV sigma at tt (30
+       samples), 1.088 mV at ss_cold and 1.553 mV at ff_hot (10 samples
+       each), against 1 mV: both rows stay open after four recorded
+       attempts, for the cause in the failure note on the select kick.
+       The reset-held read gives 0.024 mV sigma.
      - offset bench; rows offset_sigma (30 samples at tt) and
        offset_sigma_corners (15 samples at ss_cold and at ff_hot); failure
        notes "Column offset set by the per-column bias chain" and "The
@@ -290,7 +294,11 @@ are from the CI run named in the README (Results).
      - The clamp cell (ip/clamp.sp) holds col at a level from a replica
        pixel on a replica sink, enabled with row select. The Cs and Cr
        lines of the drawn core were shielded, which took their coupling from
-       0.155 to 0.049 fF. {W2_RESULT}
+       0.155 to 0.049 fF. In the CI run col stays at or above 0.55 V, x at most 0.26 V
+       above vdda, the overexposed output is at least 1.36 times the
+       full-swing output, and the next read differs by at most 0.18 mV
+       at the CI corners. At ss, 3.0 V, 85 C that difference is 0.55 mV,
+       which is listed in the README's known limits.
      - overexpose bench at every corner; rows overexposed_col,
        overexposed_x, overexposed_output, overexposed_memory, clamp_margin
        (ss, 3.0 V, 85 C) and clamp_inl (transfer bench); failure notes
@@ -368,7 +376,8 @@ constants before design.
      - blocking
      - Each column keeps its own share of the bias chain, so the current,
        the refresh and the ready line scale with the column count, and the
-       column's power keeps its share. {X1_RESULT}
+       column's power keeps its share. In the CI run wake is 246 to 293 ns, the 1 s wake 332 to 622 ns
+       and wake at ss, 3.0 V, 85 C 285 ns, against 1000 ns.
      - wake bench at every corner with its 1 s case; rows wake,
        wake_after_1s, wake_ss_hot, startup, active_power
    * - X2
@@ -382,21 +391,25 @@ constants before design.
      - major
      - The offset bench prints the rows' difference; its spread over the
        square root of 2 is the pixel fixed-pattern noise in the datasheet.
-       {X3_RESULT}
+       The pixel fixed-pattern noise is 0.93 mV at the CDS output at tt
+       (0.56 mV at the SF gate), against a column offset of 1.105 mV.
      - offset bench (pixel_diff_mv)
    * - X4
      - The clamp's window closes at ss and 3.0 V.
      - major
      - A wide clamp in weak inversion, enabled with select, its gate from a
        replica pixel on a replica sink, with a row for its margin to the
-       sink edge at ss, 3.0 V, 85 C and a row on its INL shift. {X4_RESULT}
+       sink edge at ss, 3.0 V, 85 C and a row on its INL shift. The clamp level stands 52 mV above the sink edge at ss, 3.0 V,
+       85 C, and moves INL by at most 0.0087 % of full scale.
      - rows clamp_margin and clamp_inl; failure note "Clamp level under the
        sink cascode's edge at ss"
    * - X5
      - The CI time budget did not add up.
      - major
-     - The budget was rebuilt from CPU times of every bench measured with
-       ``signoff sim`` (README, Benches). The offset deck takes about a
-       minute of CPU a sample at tt and 95 s at ss_cold, so the corner
-       offset row takes 15 samples a corner. {X5_RESULT}
+     - The budget was rebuilt from the time of every run in a clean-clone
+       CI run (README, Benches). An offset sample takes about 58 s at tt and
+       124 s at ss_cold, half of all CPU time, so the corner offset row
+       takes 10 samples a corner. The own rows are ordered with the longest
+       runs first, and the model bench runs its chain read beside its block
+       runs. The CI run took {CI_TIME} s on 8 cores.
      - CI time in the README (Results)

@@ -13,8 +13,8 @@ Memory of the last read through cds_r to cds_s
 :Cause:   the extracted core held 0.155 fF from cds_r to cds_s. cds_s is
           sampled first and held; when shr closes, cds_r moves from the
           level of the previous read to the new one, and the held cds_s
-          takes 0.155 fF / 1.25 pF, about 1.2e-4, of that step. The 1.74 V
-          step after an overexposed read gives 0.21 mV. A trace of the two
+          takes 0.155 fF / 1.0 pF, about 1.5e-4, of that step. The 1.74 V
+          step after an overexposed read gives 0.27 mV. A trace of the two
           nets in the drawn core, cut at their vias and extracted piece by
           piece with Magic, put 0.076 fF on the two Metal2 drops from the
           sample switches to the channel (4.7 um apart, nothing between
@@ -24,6 +24,5 @@ Memory of the last read through cds_r to cds_s
           drop above it, and the Cs drop of the upper unit moved into the
           column gap under the shield cross, with Metal5 on vss over it.
           cds_r to cds_s is now 0.049 fF, and the overexposed read leaves
-          0.111 mV in the next read at tt (0.211 mV at tt, 85 C, where
-          the rest grows with temperature; see the overexposure rows of
-          the CI run for every corner).
+          0.11 mV in the next read at tt (overexposure rows of the CI run
+          in the README, Results, for every corner).

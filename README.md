@@ -232,13 +232,13 @@ the amplify state at mid-swing.
 | gm4 (mS) | 0.112 | 0.119 | 0.103 |
 | gm4/gm1 | 0.233 | 0.223 | 0.243 |
 | β = Cf/(Cin + Cf + Cx) | 0.306 | 0.309 | 0.303 |
-| A at 100 Hz | 25400 | 31700 | 14600 |
+| A at 100 Hz | 25390 | 31680 | 14640 |
 | thermal term at x, formula with γ = 2/3 (nV/√Hz) | 5.32 | 4.63 | 6.20 |
 | thermal term at x, M1 and M4 from .noise (nV/√Hz) | 5.16 | 4.51 | 6.05 |
 | 1/f term at x at 1 kHz, M1 and M4 from .noise (nV/√Hz) | 44.1 | 41.8 | 46.7 |
-| pixel SF 1/f at 1 kHz, referred to its gate (nV/√Hz) | 464 | 435 | 495 |
-| sampled kT/C of Cs and Cr, at the SF gate (uV) | 54.9 | 50.9 | 59.4 |
-| injection-path read noise (uV) | 116.3 | 105.3 | 131.0 |
+| sampled kT/C of Cs and Cr, at the SF gate (uV) | 54.8 | 50.8 | 59.4 |
+| injection-path read noise (uV) | 115.9 | 103.9 | 130.8 |
+| loop gain at 1 kHz, amplify phase, Tian probe (dB) | 67.8 | 69.0 | 65.3 |
 
 The read noise is dominated by the SF's own thermal and 1/f noise and by the
 sampled kT/C of Cs and Cr.
@@ -386,12 +386,12 @@ from the CI run of section 1.
 
 | Figure | Value |
 |---|---|
-| Largest model error against the chain (mV) | 0.96 |
-| G, a2, a3 | 1.6363, 0.0352 /V, -0.0257 /V² |
-| Offset at zero swing (mV) | 3.14 |
-| Read noise: thermal, 1/f, kT/C, total (uV) | 77.3, 55.2, 55.6, 110.1 |
-| Read noise of the noise bench for the same column (uV) | 112.7 |
-| Photodiode reset noise, 13.2 fF at fd (uV) | 560 |
+| Largest model error against the chain (mV) | 0.97 |
+| G, a2, a3 | 1.6482, 0.0235 /V, -0.0189 /V² |
+| Offset at zero swing (mV) | 2.91 |
+| Read noise: thermal, 1/f, kT/C, total (uV) | 74.9, 55.8, 55.2, 108.4 |
+| Read noise of the noise bench for the same column (uV) | 111.9 |
+| Photodiode reset noise, 14.7 fF at fd (uV) | 532 |
 
 The model draws the test-mode records that the transistors cannot run in CI:
 eight levels of 1000 reads, seeded, with the tester's 10 us source and the
