@@ -18,21 +18,25 @@ drive an SF gate in the dark, so that gain and read noise can be measured
 without light. A 1.2 V sequencer on sg13g2_stdcell runs every phase through
 level shifters, and the column powers down between frames.
 
-Its headline figure is a read noise of 113 uV rms at the SF gate after CDS at
+Its headline figure is a read noise of 112 uV rms at the SF gate after CDS at
 typical conditions, against a limit of 600 uV. The gain from the SF gate to
-the CDS output is 1.66 and stays within 2.2 % of that value over the whole
-specified range of process, supply and temperature. Active power is 182 uW,
-and the column draws 1.7 nA of its own in power-down.
+the CDS output is 1.66 and stays within 2.2 % of that value over the
+whole specified range of process, supply and temperature. Active power is
+186 uW, and the column draws 0.3 nA of its own in power-down at typical. A
+clamp holds the column line of an overexposed pixel. The column offset in
+operation, 1.105 mV sigma at typical against 1 mV, is the one row of the
+specification that is not met (section 11).
 
 Every analog device is an sg13_hv MOS transistor, a cap_cmim capacitor or an
 rppd resistor of the kit. The core (amplifier, sampler and the ten level
-shifters) is drawn, and every figure that holds it comes from its extracted
-netlist. The pixel, the injection row and the sink are schematics with
-estimated wire loads.
+shifters), the pixel and the injection row are drawn, and every figure comes
+from their extracted netlists. The sink and the clamp are schematics.
 
-The plots of this datasheet are drawn by ``make datasheet``
+The figures of this datasheet are from one run of ``.ci/run`` on a clean
+clone at commit 39ea5c0 and from ``make crossings`` at commit beca2e7, whose
+circuits are the same. The plots are drawn by ``make datasheet``
 (scripts/datasheet_plots.py) from runs of the model, wake and frame benches
-at tt, made at commit 150b998, and the layout plot by ``make plot``.
+at tt at commit beca2e7, and the layout plots by ``make plot``.
 
 2 Block diagram
 ---------------
@@ -350,8 +354,8 @@ and a refused level stops the reduction with an error. For stationary
 Gaussian noise the rule finds a read about once in 5 x 10^8. Random telegraph
 noise above 3 s is found as well. The model's record at tt without the wait
 (``--no-wait``, 1000 reads a level, seed 1) loses the first 12 to 16 reads of
-each level and reduces to 110.5 uV, where the same record read as a whole
-gives 3263 uV.
+each level and reduces to 109.0 uV, where the same record read as a whole
+gives 3245 uV (parameters of model/params_tt.json, fitted at commit beca2e7).
 
 A tester source that settles with a 10 us time constant is still 83 mV off a
 0.1 V level step at the first signal sample if the sequencer does not wait
@@ -411,8 +415,8 @@ Level 0 is set before the test starts, so its first read waits only the
 guard.
 
 The model's own record at tt (``make testmode``: eight levels, 1000 reads
-each, seed 1) reduces to a gain of 1.6587 and a read noise of 111.7 uV, against
-the model's read noise of 110.1 uV. The worst level reads 114.3 uV.
+each, seed 1) reduces to a gain of 1.6612 and a read noise of 110.3 uV, against
+the model's read noise of 108.4 uV. The worst level reads 113.0 uV.
 
 7 Electrical characteristics
 ----------------------------
@@ -426,11 +430,12 @@ and both temperature limits, and tt with the passives at bcs and at wcs. A
 crossing is named by process, supply and temperature (ss_3v0_p85 is
 ss, 3.0 V, 85 C).
 
-Unless marked, a figure comes from transistors with the core extracted from
-its layout and the pixel, injection row and sink as schematics. The CI
-figures are from ``.ci/run`` on a clean clone at commit 150b998 and the
-crossings from ``make crossings`` at commit a334cf5, whose circuits are the
-ones described here. Figures marked model come from the model bench of the
+Unless marked, a figure comes from transistors with the core, the pixels and
+the injection row extracted from their layouts and the sink and the clamp as
+schematics. The CI
+figures are from ``.ci/run`` on a clean clone at commit 39ea5c0 and the
+crossings from ``make crossings`` at commit beca2e7, whose circuits are the
+same. Figures marked model come from the model bench of the
 same CI run.
 
 .. list-table::
@@ -444,84 +449,85 @@ same CI run.
      - Limit
      - Where min and max lie, notes
    * - Read noise at the SF gate after CDS, photodiode reset excluded (uV rms)
-     - 99.0
-     - 112.7
-     - 128.0
+     - 98.5
+     - 111.9
+     - 126.8
      - 600
-     - ss_3v0_m20, ff_3v6_p85. Estimate from .noise with the CDS transfer
-       applied, plus the sampled kT/C of Cs and Cr. Stretch limit 400.
+     - ss_cold, ff_hot. Estimate from .noise with the CDS transfer applied,
+       plus the sampled kT/C of Cs and Cr. Stretch limit 400.
    * - Gain, SF gate to CDS output (V/V)
-     - 1.6239
-     - 1.6597
-     - 1.6887
+     - 1.6252
+     - 1.6616
+     - 1.6908
      - within 3 % of typical
-     - ss_3v0_p85 (-2.16 %), ff_3v6_m20 (+1.75 %). Slope over nine reads.
-       Mismatch: 0.052 % sigma over 10 samples at tt.
+     - ss_3v0_p85 (-2.19 %), ff_3v6_m20 (+1.76 %). Slope over nine reads.
+       Mismatch: 0.045 % sigma over 10 samples at tt.
    * - INL over the 0.8 V swing (% of full scale)
-     - 0.020
-     - 0.041
-     - 0.069
+     - 0.029
+     - 0.056
+     - 0.287
      - 1
-     - ff_hot, ff_3v0_m20
+     - fs_3v6_p85, ff_3v0_p85
    * - Wake, pd release to aout within 1.2 mV, after 10 ms of power-down (ns)
-     - 231
+     - 246
      - 256
-     - 299
+     - 302
      - 1000
-     - ss_3v0_m20, fs_3v0_p85. Stretch limit 500.
+     - ss_cold, fs_3v0_p85. Stretch limit 500.
    * - First power-up, bias nets from 0 V, to aout within 1.2 mV (ns)
-     - 1028
-     - 1217
-     - 1455
+     - 1042
+     - 1233
+     - 1471
      - 10000
      - ff_3v0_m20, ss_3v6_p85
-   * - Column offset sigma at the CDS output, no trim (mV)
-     - 0.130
-     -
-     - 0.147
+   * - Column offset sigma at the CDS output, dark reads of two rows as in
+       operation, no trim (mV)
+     - 1.088
+     - 1.105
+     - 1.553
      - 1
-     - 30 fixed-seed mismatch samples each at tt, ss_cold (0.137) and
-       ff_hot (0.147)
+     - Open. Fixed-seed mismatch samples: 30 at tt, 10 each at ss_cold and
+       ff_hot. See Offset and dark level below.
    * - Gain through injection against pixel-path gain (%)
      - 0.001
      - 0.005
-     - 0.032
+     - 0.033
      - 1
-     - fs_3v6_p85, ss_3v0_p85
+     - sf_3v6_m20, ss_3v0_p85
    * - Active power from vdda, bias included (uW)
-     - 163.5
-     - 182.3
-     - 201.7
+     - 166.5
+     - 185.6
+     - 205.4
      - 200 at typical
      - ss_3v0_m20, ff_3v6_m20. The limit holds at typical only.
    * - Power-down current from vdda at ff, 3.6 V, 85 C (nA)
      -
-     - 32.7
+     - 32.9
      -
      - 100
-     - of which 31.0 nA is the bench bias source's 100 Mohm and 1.7 nA the
+     - of which 31.0 nA is the bench bias source's 100 Mohm and 1.9 nA the
        column's own
    * - Phase margin, amplify phase (deg)
-     - 98.9
-     - 107.7
-     - 113.6
+     - 100.8
+     - 109.6
+     - 114.3
      - 60
-     - ss_3v0_m20, ff_3v6_p85
+     - ss_cold, ff_3v6_p85
    * - Phase margin, auto-zero phase (deg)
-     - 87.9
-     - 94.0
-     - 99.4
+     - 88.8
+     - 94.7
+     - 99.5
      - 45
-     - ss_3v0_m20, ff_3v6_p85
+     - ss_cold, sf_3v6_p85
    * - Frame gain, whole column under the sequencer (V/V)
-     - 1.598
-     - 1.641
-     - 1.674
+     - 1.600
+     - 1.644
+     - 1.677
      - 1.3 to 2.1 (1.4 to 2.0 at typical)
      - ss_3v0_p85, ff_3v6_m20 (frame bench at the two hardest crossings)
    * - Model against transistors, CDS output across the swing (mV)
      -
-     - 0.96
+     - 0.97
      -
      - 2 at typical
      - model, compared with the nine-level chain run; section 9
@@ -542,8 +548,8 @@ same CI run.
      - 4.716
      -
      - 0
-     - set by the 5 ns limit on ready into its synchroniser; every other
-       path has about 67 ns
+     - set by the 5 ns limit on ready into its synchroniser; every other path
+       has about 67 ns
    * - Worst hold slack, slow and fast corners, 5 % derate (ns)
      -
      - 0.135
@@ -551,14 +557,129 @@ same CI run.
      - 0
      - fast corner
 
+Offset and dark level
+~~~~~~~~~~~~~~~~~~~~~
+
+The offset bench reads two dark rows of the column as the sequencer runs
+them: both rows reset to vdda at a global reset release, then each read with
+its reset open at the signal sample, row a 2.6 us and row b 7.7 us after the
+release. The other 128 columns of the array stand in eight groups on the
+shared vbn and vcn lines, their column lines following the column under
+test. The table gives the figures of the CI run at each corner over the
+fixed-seed mismatch samples (30 at tt, 10 at ss_cold and at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Column offset, sigma of the two rows' mean at the CDS output (mV);
+       limit 1, open
+     - 1.105
+     - 1.088
+     - 1.553
+   * - Dark level at the CDS output, mean of the two rows (mV)
+     - 141.1
+     - 132.1
+     - 162.8
+   * - Amplifier and sampler offset, pixel reset held through both
+       samples, sigma (mV)
+     - 0.024
+     - 0.016
+     - 0.023
+   * - Pixel fixed-pattern noise, sigma of the rows' difference over √2,
+       at the CDS output (mV)
+     - 0.93
+     - 0.54
+     - 1.40
+   * - Dark swing at the SF gate, row a and row b (mV)
+     - 75.3, 94.7
+     - 68.2, 91.5
+     - 88.5, 106.3
+   * - Swing left for light at the SF gate, 0.8 V less the larger dark
+       swing (mV)
+     - 705
+     - 708
+     - 694
+   * - vbn sigma over the samples (mV)
+     - 1.03
+     - 0.87
+     - 0.92
+
+The dark swing is the drop of fd from vdda between the reset release and the
+signal sample: the reset device's charge at its opening and the follower's
+channel charge drawn at select. It grows with the time since the release, so
+rows read later in the frame start lower. The column offset rows stay open:
+col rests at 0 V between reads, so the select step kicks the shared vcn and
+vbn lines, which drift through the CDS window, and the bench, whose other
+columns repeat the column under test, takes that kick at its largest.
+
+Overexposed pixel
+~~~~~~~~~~~~~~~~~
+
+The clamp holds col at a level taken from a replica pixel on a replica sink
+while the row is selected. The overexposure bench reads a pixel whose fd
+starts at 0.2 V and is discharged by 1 nA, then an injection read, and
+compares that read with the same read after a dark read and after a
+full-swing read. The table gives the CI run's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Clamp level, col at the signal sample of the overexposed read (V)
+     - 1.001
+     - 0.670
+     - 1.355
+   * - Lowest col in the overexposed read (V); at least 0
+     - 0.880
+     - 0.549
+     - 1.238
+   * - x above vdda in that read (V); at most 0.4
+     - 0.000
+     - 0.000
+     - 0.257
+   * - Overexposed CDS output over the full-swing output; at least 1
+     - 1.434
+     - 1.487
+     - 1.358
+   * - Next read after the overexposed read against after a dark read
+       (mV); at most 0.2
+     - 0.114
+     - 0.179
+     - 0.108
+   * - The same after a full-swing read (mV)
+     - 0.074
+     - 0.086
+     - 0.066
+   * - INL with the clamp against without (% of full scale); at most 0.01
+     - 0.0049
+     - 0.0019
+     - 0.0087
+
+At ss, 3.0 V, 85 C the clamp level stands 52 mV above the col level where
+the sink leaves saturation (0.747 V against 0.695 V; row clamp_margin, at
+least 50 mV), and the next read after an overexposed one differs by 0.55 mV
+from the same after a dark read, a crossing that the CI corners do not
+reach (section 11).
+
 The photodiode's reset noise is not part of the read-noise row. It is frozen
 once at the global reset release and lands in the signal sample of the pixel
-path only. The model gives it as the kT/C of the 13.2 fF at fd, 560 uV rms at
+path only. The model gives it as the kT/C of the 14.7 fF at fd, 532 uV rms at
 tt. The injection path drives both samples and does not see it, and its read
-noise is 116.3 uV at tt (noise bench, vn_inj_uv).
+noise is 115.9 uV at tt (noise bench, vn_inj_uv).
 
-The project holds further rows of its own, from the design review, at every
-CI corner. Their figures over the same runs are in the table below.
+The project holds further rows of its own, from the design review. Their
+figures over the CI corners and the crossings are in the table below; the
+wake at ss, 3.0 V, 85 C (285 ns, at most 1000) and the saturation margin at
+ff, 3.0 V, 85 C (0.130 V, at least 0.1) are own rows at those crossings.
 
 .. list-table::
    :header-rows: 1
@@ -573,59 +694,97 @@ CI corner. Their figures over the same runs are in the table below.
    * - Select in triode (col slope at the reset level over that at the
        lowest signal)
      - at least 0.9
-     - 0.980
-     - 0.985
-     - 0.989
-     - schematic
+     - 0.986
+     - 0.992
+     - 1.024
+     - extracted
    * - Wake after 1 s of power-down (ns)
      - at most 1000
-     - 248
-     - 326
-     - 706
-     - extracted core
+     - 277
+     - 332
+     - 707
+     - extracted
    * - Least saturation margin of M1 to M4 over the swing (V)
      - at least 0.1
      - 0.130
      - 0.158
      - 0.186
-     - extracted core
+     - extracted
    * - x above vdda over a frame (V)
      - at most 0.4
      - 0.000
-     - 0.018
-     - 0.263
-     - extracted core
+     - 0.052
+     - 0.318
+     - extracted
    * - shs opening to inj_tg opening at the hv outputs (ns)
      - at least 99
      - 99.78
      - 99.89
-     - 100.2
+     - 100.20
      - schematic shifters
-   * - Level shifter pull-down over latch current, ss, -20 C, 3.6 V
+   * - Level shifter pull-down over latch current, 3.6 V
      - at least 2
-     -
      - 4.96
      -
+     - 8.30
      - schematic
+   * - Lowest col in an overexposed read (V)
+     - at least 0
+     - 0.549
+     - 0.880
+     - 1.238
+     - extracted
+   * - x above vdda in an overexposed read (V)
+     - at most 0.4
+     - 0.000
+     - 0.000
+     - 0.257
+     - extracted
+   * - Overexposed CDS output over the full-swing output
+     - at least 1
+     - 1.236
+     - 1.434
+     - 1.618
+     - extracted
+   * - Next read after an overexposed read against after a dark read (mV)
+     - at most 0.2
+     - 0.052
+     - 0.114
+     - 0.550
+     - extracted; missed at six crossings at 85 C
+   * - Clamp level over the sink edge, ss, 3.0 V, 85 C, and every
+       crossing (V)
+     - at least 0.05
+     - 0.052
+     -
+     - 0.705
+     - schematic clamp and sink
+   * - INL shift by the clamp (% of full scale)
+     - at most 0.01
+     - 0.0008
+     - 0.0049
+     - 0.2217
+     - extracted; missed at four crossings at 3.0 V, 85 C
    * - 1/f noise at the SF gate after CDS (uV rms)
      - at most 100
      -
-     - 55.2
+     - 55.8
      -
      - model, tt
-   * - Test mode, largest step of the eight CDS outputs from their line (mV)
+   * - Test mode, CDS outputs at levels p - 1 and p off the line through
+       the end levels, worst of seven parts (mV)
      - at most 2
      -
-     - 0.685
+     - 0.894
      -
-     - extracted core, tt
-   * - Test mode, tester source off its level at each first signal
+     - extracted, tt
+   * - Test mode, tester source off its level at each counted signal
        sample (mV)
      - at most 1
      -
-     - 0.42
+     - 0.421
      -
-     - extracted core, tt
+     - extracted, tt
 
 8 Power-down and power-up
 -------------------------
@@ -639,7 +798,7 @@ from the reference diode, and droops by 0.1 mV over 10 ms at tt and by about
 At the release the reference mirror conducts again before a ready line joins
 the held vbn to it, and bias_fast bypasses the bias filter for 700 ns. The
 amplifier output settles within 1.2 mV (0.1 % of the smallest full swing at
-aout) 256 ns after the release at tt, and within 299 ns at every crossing. The
+aout) 256 ns after the release at tt, and within 302 ns at every crossing. The
 figure shows the wake of the wake bench at tt after 10 ms of power-down.
 
 .. image:: wake.png
@@ -676,32 +835,33 @@ netlists as every other bench:
      - Value at tt
    * - Follower shape (s1, s2, s3 of the column step over dV)
      - DC sweep of a pixel with the sink (bench/pixelsweep.sp)
-     - 0.8193, 0.0296 /V, -0.0210 /V2
+     - 0.8252, 0.0201 /V, -0.0156 /V2
    * - Follower output resistance
      - AC at mid-swing (model/decks/rout.sp)
      - 16.4 kohm
    * - Core gain, second-order term, offset
      - five reads of the extracted core with the sink, its column driven
        through the follower's resistance (model/decks/coreread.sp)
-     - 1.9972, -0.0010 /V, 3.14 mV
+     - 1.9973, -0.0010 /V, 2.91 mV
    * - Cin, Cf, Cs, Cr
      - the MIM instances of the extracted core, each size on an AC source
      - 2.005, 1.003, 1.003, 1.003 pF
    * - C at fd
      - AC of a pixel with its photodiode at the reset release
-     - 13.2 fF
+     - 14.7 fF
    * - White floor, 1/f coefficient, corner of the SF gate's noise
      - .noise of the column in the amplify state (bench/noise.sp), fitted
        from 100 Hz to 1 GHz
-     - 22.1 nV/rtHz, 18.5 uV/rtHz at 1 Hz, 3.89 MHz
+     - 20.7 nV/rtHz, 18.5 uV/rtHz at 1 Hz, 4.17 MHz
 
-From these the model derives G = 1.6363, a gain error of the core against its
-capacitor ratio of -0.14 %, a2 = 0.0352 /V and a3 = -0.0257 /V2. Its read
-noise at tt is 110.1 uV: 77.3 uV of thermal noise, 55.2 uV of 1/f noise and
-55.6 uV of sampled kT/C. The noise bench gives 112.7 uV for the same column.
+From these the model derives G = 1.6482, a gain error of the core against its
+capacitor ratio of -0.13 %, a2 = 0.0235 /V and a3 = -0.0189 /V2. Its read
+noise at tt is 108.4 uV: 74.9 uV of thermal noise, 55.8 uV of 1/f noise and
+55.2 uV of sampled kT/C. The noise bench gives 111.9 uV for the same column.
+The figures are those of the model bench in the CI run.
 
 The model is compared with a run of the whole chain (the nine reads of the
-transfer bench), which it was not fitted to. It agrees within 0.96 mV of CDS
+transfer bench), which it was not fitted to. It agrees within 0.97 mV of CDS
 output at tt against the 2 mV row. The figure shows both, with the chain's INL
 and the model's error.
 
@@ -767,16 +927,20 @@ on a 150 by 150 um die at 37.7 % utilisation.
 - The sink is not drawn. Its figures come from its schematic, and signoff
   labels every row of the column "met on the schematic" for that reason,
   with the core, the pixels and the injection row extracted.
-- The column offset in operation is {OFF_TT} mV sigma at tt, {OFF_SS} mV at
-  ss_cold and {OFF_FF} mV at ff_hot, against 1 mV. Both offset rows stay open
+- The column offset in operation is 1.105 mV sigma at tt, 1.088 mV at
+  ss_cold and 1.553 mV at ff_hot, against 1 mV. Both offset rows stay open
   after four recorded attempts. col rests at 0 V between reads, so the select
   step kicks the shared vcn and vbn lines, which drift through the CDS window.
   The offset bench drives the other columns' lines from the column under
   test, the pessimistic case. A hold on vcn brought the figure to 0.83 to
   0.90 mV but broke or nearly broke the wake rows, and is not built.
-- At ss, 3.0 V, 85 C the injection read after an overexposed read differs by
-  {SS85_MEMORY} mV from the same read after a dark one, against 0.2 mV at the
-  CI corners. The cause has not been found. The point is not a row.
+- Two rows of the clamp miss at crossings between the CI corners, which are
+  listed and not mended. The read after an overexposed read differs from the
+  same read after a dark one by more than 0.2 mV at six points, all at 85 C,
+  at most 0.55 mV at ss_3v0_p85; the cause has not been found. At four
+  points at 3.0 V and 85 C the clamp starts to conduct at the lowest
+  full-swing col and moves INL by up to 0.222 % of full scale (ff_3v0_p85),
+  against 0.01 %; the INL of the read there is 0.287 %, within its 1 %.
 - The powerup bench simulates the level shifters' netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.
@@ -787,6 +951,6 @@ on a 150 by 150 um die at 37.7 % utilisation.
   and the amplifier share, so the column line is still about 2 mV from its
   final level at the signal sample. This puts a nominal offset of about 3 mV
   on the CDS output, common to every column, and the model carries it.
-- Active power at 3.6 V reaches {POWER_36} uW. The specification states
+- Active power at 3.6 V reaches 205.4 uW. The specification states
   active power at typical only, so this is not judged.
 - The open items are the two offset rows, listed in signoff/pending.

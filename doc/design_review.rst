@@ -297,8 +297,11 @@ are from the CI run named in the README (Results).
        0.155 to 0.049 fF. In the CI run col stays at or above 0.55 V, x at most 0.26 V
        above vdda, the overexposed output is at least 1.36 times the
        full-swing output, and the next read differs by at most 0.18 mV
-       at the CI corners. At ss, 3.0 V, 85 C that difference is 0.55 mV,
-       which is listed in the README's known limits.
+       at the CI corners. The crossings find the next-read difference
+       above 0.2 mV at six points at 85 C (at most 0.55 mV at ss, 3.0 V)
+       and the clamp's INL shift above 0.01 % at four points at 3.0 V and
+       85 C (at most 0.22 %); both are listed in the README's known
+       limits and in the table of corner crossings.
      - overexpose bench at every corner; rows overexposed_col,
        overexposed_x, overexposed_output, overexposed_memory, clamp_margin
        (ss, 3.0 V, 85 C) and clamp_inl (transfer bench); failure notes
@@ -351,8 +354,9 @@ are from the CI run named in the README (Results).
      - major
      - Every target that the README names depends on the layout and the
        logic images it needs.
-     - ``make frame`` from a clean clone; ``.ci/run``, which runs
-       ``make test`` on a clean clone
+     - ``make frame`` on a fresh clone of commit beca2e7 built the logic
+       images and the layouts and ran the frame at tt in 114 s (function
+       1.644); ``.ci/run``, which runs ``make test`` on a clean clone
 
 5 Review of the next-stage plan
 -------------------------------
@@ -411,5 +415,5 @@ constants before design.
        124 s at ss_cold, half of all CPU time, so the corner offset row
        takes 10 samples a corner. The own rows are ordered with the longest
        runs first, and the model bench runs its chain read beside its block
-       runs. The CI run took {CI_TIME} s on 8 cores.
+       runs. The CI run took 1399 s on 8 cores (commit 39ea5c0).
      - CI time in the README (Results)

@@ -46,6 +46,7 @@ COLUMNS = [
     ("overexposed_x",     "x over V",   "{:.3f}"),
     ("overexposed_output", "over ratio", "{:.3f}"),
     ("overexposed_memory", "memory mV", "{:.3f}"),
+    ("clamp_inl",         "clamp INL %", "{:.4f}"),
 ]
 
 
@@ -169,8 +170,9 @@ def main():
         + (f" --frame {args.frame}" if args.frame else "") + "``, which runs",
         "``signoff sim scripts/crossings.toml`` with the benches "
         + ", ".join(BENCHES) + " at each point.",
-        "Every figure comes from the core extracted from its layout and the other",
-        "blocks as schematics, as signoff/column.toml simulates them.",
+        "Every figure comes from the core, the pixels and the injection row extracted",
+        "from their layouts and the sink and the clamp as schematics, as",
+        "signoff/column.toml simulates them.",
         "A figure that misses its row is marked (missed), and a row that gave no",
         "figure says so. The last column is the gain spread against the tt line.",
         "Columns marked with * hold a row that the specification states at one",

@@ -23,6 +23,9 @@ Memory of the last read through cds_r to cds_s
 :Fix:     a vss Metal2 line between the two switch drops, up to the aout
           drop above it, and the Cs drop of the upper unit moved into the
           column gap under the shield cross, with Metal5 on vss over it.
+          A first Metal5 strip 3 um wide left slots of under 0.21 um to the
+          bottom plates beside it, which the kit's DRC reported as M5.b;
+          the strip now fills the gap and overlaps both plates.
           cds_r to cds_s is now 0.049 fF, and the overexposed read leaves
           0.11 mV in the next read at tt (overexposure rows of the CI run
           in the README, Results, for every corner).

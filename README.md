@@ -38,35 +38,35 @@ V(cds_s) - V(cds_r) is the SF gate swing times A_sf x 2, about 1.66.
 The table below gives each row of the specification with its limit, the
 figure at each CI corner and the worst figure over the 18 crossings of
 process, supply and temperature with the point where it lies. The CI figures
-are from one run of `.ci/run` on a clean clone at commit 150b998
+are from one run of `.ci/run` on a clean clone at commit 39ea5c0
 (`signoff run signoff/column.toml`), and the crossing figures from
-`make crossings` at commit a334cf5, whose circuits are the same. Every bench
-that holds the core simulates it from its extracted layout. signoff labels
-such a row "met on the schematic", because the pixel, injection row and sink
-of the same bench have no layout, and its notes list those cells. The model,
-logic and flow rows are judged at one corner, as the specification states
-them. The crossings are named by process, supply and temperature (ss_3v0_p85
-is ss, 3.0 V, 85 C), and every figure at every point is in the table of
-corner crossings (Corner crossings, section 1).
+`make crossings` at commit beca2e7, whose circuits are the same. Every bench
+simulates the core, the pixels and the injection row from their extracted
+layouts, and the sink and the clamp from their schematics; signoff labels
+such a row "met on the schematic" and lists those two cells in its notes.
+The model, logic and flow rows are judged at one corner, as the
+specification states them. The crossings are named by process, supply and
+temperature (ss_3v0_p85 is ss, 3.0 V, 85 C), and every figure at every point
+is in the table of corner crossings (Corner crossings, section 1).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst crossing | Status |
 |---|---|---|---|---|---|---|
-| read_noise (uV rms at the SF gate) | at most 600 | 112.7 | 99.2 | 127.7 | 127.7 (ff_3v6_p85) | met |
-| read_noise_stretch (uV) | at most 400 | 112.7 | 99.2 | 127.7 | 127.7 (ff_3v6_p85) | met, stretch |
-| gain_typ, gain_highest, gain_lowest (V/V) | spread within 3 % | 1.6597 | 1.6408 | 1.6756 | 1.624 (ss_3v0_p85), 1.689 (ff_3v6_m20) | met, spread +0.96 % and -1.14 %, crossings +1.8 % and -2.2 % |
-| inl (% of full scale) | at most 1 | 0.041 | 0.044 | 0.020 | 0.069 (ff_3v0_m20) | met |
-| wake (ns) | at most 1000 | 256 | 231 | 293 | 299 (fs_3v0_p85) | met |
-| wake_stretch (ns) | at most 500 | 256 | 231 | 293 | 299 (fs_3v0_p85) | met, stretch |
-| startup (ns) | at most 10000 | 1217 | 1218 | 1234 | 1455 (ss_3v6_p85) | met |
-| offset_sigma (mV, 30 samples) | at most 1 | 0.130 | - | - | - | met |
-| inject_match (%) | at most 1 | 0.005 | 0.010 | 0.001 | 0.032 (ss_3v0_p85) | met |
-| active_power (uW) | at most 200 at tt | 182.3 | - | - | 201.7 (ff_3v6_m20, not judged there) | met |
-| pd_current (nA) | at most 100 at ff_hot | - | - | 32.7 | 32.7 (ff_3v6_p85) | met |
-| stability_amp (deg) | at least 60 | 107.7 | 98.9 | 113.6 | 98.9 (ss_3v0_m20) | met |
-| stability_az (deg) | at least 45 | 94.0 | 87.9 | 99.4 | 87.9 (ss_3v0_m20) | met |
-| function_typ (V/V) | 1.4 to 2.0 | 1.641 | - | - | - | met |
-| function (V/V) | 1.3 to 2.1 | 1.641 | 1.621 | 1.656 | 1.598 (ss_3v0_p85), 1.674 (ff_3v6_m20) | met |
-| model_agreement (mV, model against the nine-level chain run) | at most 2 at tt | 0.96 | - | - | - | met |
+| read_noise (uV rms at the SF gate) | at most 600 | 111.9 | 98.5 | 126.8 | 126.8 (ff_3v6_p85) | met |
+| read_noise_stretch (uV) | at most 400 | 111.9 | 98.5 | 126.8 | 126.8 (ff_3v6_p85) | met, stretch |
+| gain_typ, gain_highest, gain_lowest (V/V) | spread within 3 % | 1.6616 | 1.6439 | 1.6761 | 1.6252 (ss_3v0_p85), 1.6908 (ff_3v6_m20) | met, spread +0.88 % and -1.06 %, crossings +1.8 % and -2.2 % |
+| inl (% of full scale) | at most 1 | 0.056 | 0.069 | 0.041 | 0.287 (ff_3v0_p85) | met |
+| wake (ns) | at most 1000 | 256 | 246 | 293 | 302 (fs_3v0_p85) | met |
+| wake_stretch (ns) | at most 500 | 256 | 246 | 293 | 302 (fs_3v0_p85) | met, stretch |
+| startup (ns) | at most 10000 | 1233 | 1227 | 1256 | 1471 (ss_3v6_p85) | met |
+| offset_sigma (mV, dark reads of two rows, 30 samples) | at most 1 | 1.105 | - | - | - | open after four attempts |
+| inject_match (%) | at most 1 | 0.005 | 0.013 | 0.005 | 0.033 (ss_3v0_p85) | met |
+| active_power (uW) | at most 200 at tt | 185.6 | - | - | 205.4 (ff_3v6_m20, not judged there) | met |
+| pd_current (nA) | at most 100 at ff_hot | - | - | 32.9 | 32.9 (ff_3v6_p85) | met |
+| stability_amp (deg) | at least 60 | 109.6 | 100.8 | 114.3 | 100.8 (ss_3v0_m20) | met |
+| stability_az (deg) | at least 45 | 94.7 | 88.8 | 99.4 | 88.8 (ss_3v0_m20) | met |
+| function_typ (V/V) | 1.4 to 2.0 | 1.644 | - | - | - | met |
+| function (V/V) | 1.3 to 2.1 | 1.644 | 1.627 | 1.656 | 1.600 (ss_3v0_p85, frame), 1.677 (ff_3v6_m20, frame) | met |
+| model_agreement (mV, model against the nine-level chain run) | at most 2 at tt | 0.97 | - | - | - | met |
 | logic_bench (failures of the Icarus bench and reset test) | 0 | 0 | - | - | - | met |
 | flow_violations (routing and DRC violations) | 0 | 0 | - | - | - | met |
 | slack_setup (ns, worst of slow and fast, 5 % derate) | at least 0 | 4.716 | - | - | - | met |
@@ -74,42 +74,77 @@ corner crossings (Corner crossings, section 1).
 
 The frame bench ran at the two crossings that the grid shows hardest for the
 whole column (lowest and highest gain). Of the power-down current at ff_hot,
-31.0 nA is the bench bias source's 100 Mohm output resistance and 1.7 nA the
-column's own share (pd_column_na). At 3.6 V the active power reaches 201.7 uW,
-which the specification does not bound, since it states active power at
-typical.
+31.0 nA is the bench bias source's 100 Mohm output resistance and 1.9 nA the
+column's own share (pd_column_na). At 3.6 V the active power reaches 205.4 uW (ff_3v6_m20), which the specification does not bound, since it states active power at typical.
+
+Ten fixed-seed mismatch samples of the transfer bench at tt give a
+column-to-column gain sigma of 0.045 % of the mean (`make crossings`, corner
+crossings, section 3).
 
 The project adds rows of its own for findings of the design review.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst crossing |
 |---|---|---|---|---|---|
-| select_triode (col slope at reset level over slope at lowest signal) | at least 0.9 | 0.985 | 0.983 | 0.985 | 0.980 (ss_3v6_p85) |
-| wake_after_1s (ns, release after 1 s of power-down) | at most 1000 | 326 | 329 | 617 | 706 (ff_3v0_p85) |
+| select_triode (col slope at reset level over slope at lowest signal) | at least 0.9 | 0.992 | 0.995 | 0.992 | 0.986 (ss_3v6_p85) |
+| wake_after_1s (ns, release after 1 s of power-down) | at most 1000 | 332 | 340 | 622 | 707 (ff_3v0_p85) |
+| wake_ss_hot (ns, wake at ss, 3.0 V, 85 C) | at most 1000 | - | 285 | - | - |
 | sequence_states (hv outputs off their expected state) | 0 | 0 | 0 | 0 | 0 |
 | break_before_make (ns, shs to inj_tg) | at least 99 | 99.89 | 99.85 | 99.99 | 99.78 (ss_3v0_p85) |
 | amp_saturation (V, least margin of M1 to M4 over the swing) | at least 0.1 | 0.158 | 0.179 | 0.136 | 0.130 (ff_3v0_p85) |
-| x_kick (V, x above vdda over a frame) | at most 0.4 | 0.018 | 0.000 | 0.243 | 0.263 (ff_3v6_m20) |
-| offset_sigma_corners (mV, 30 samples) | at most 1 | - | 0.137 | 0.147 | - |
-| level_shift_hard (pull-down over latch current, vdd 3.6 V) | at least 2 | - | 4.96 | - | 4.96 (ss, -20 C, 3.6 V) |
+| cf_plate_hot (V, the same margin at ff, 3.0 V, 85 C) | at least 0.1 | - | - | 0.130 | - |
+| x_kick (V, x above vdda over a frame) | at most 0.4 | 0.052 | 0.000 | 0.318 | 0.319 (ff_3v6_m20, frame) |
+| offset_sigma_corners (mV, 10 samples a corner) | at most 1 | - | 1.088 | 1.553 | - (open after four attempts) |
+| level_shift_hard (pull-down over latch current, vdd 3.6 V) | at least 2 | - | 4.96 | - | 4.96 (ss_3v0_m20) |
 | powerup_safe (shifter outputs off their safe state without vddl) | 0 | 0 | 0 | 0 | 0 |
-| testmode_line (mV, largest step of eight test-mode CDS outputs from their line) | at most 2 | 0.685 | - | - | - |
-| testmode_wait (mV, tester source off its level at each first counted read) | at most 1 | 0.421 | - | - | - |
-| sf_flicker (uV, 1/f noise at the SF gate after CDS, model) | at most 100 | 55.2 | - | - | - |
+| testmode_line (mV, CDS outputs at levels p - 1 and p off the line through the end levels 0 and 7, worst of the seven parts p) | at most 2 | 0.894 | - | - | - |
+| testmode_wait (mV, tester source off its level at each counted signal sample, worst of the seven parts) | at most 1 | 0.421 | - | - | - |
+| sf_flicker (uV, 1/f noise at the SF gate after CDS, model) | at most 100 | 55.8 | - | - | - |
+| overexposed_col (V, col at its lowest in an overexposed read) | at least 0 | 0.880 | 0.549 | 1.238 | 0.549 (ss_3v0_m20) |
+| overexposed_x (V, x above vdda in that read) | at most 0.4 | 0.000 | 0.000 | 0.257 | 0.257 (ff_3v6_p85) |
+| overexposed_output (overexposed CDS output over the full-swing one) | at least 1 | 1.434 | 1.487 | 1.358 | 1.236 (ff_3v0_p85) |
+| overexposed_memory (mV, next read after an overexposed one against after a dark one) | at most 0.2 | 0.114 | 0.179 | 0.108 | 0.550 (ss_3v0_p85), missed at six points at 85 C |
+| clamp_margin (V, clamp level over the sink edge, ss, 3.0 V, 85 C) | at least 0.05 | - | 0.052 | - | - |
+| clamp_inl (% of full scale, INL with the clamp against without) | at most 0.01 | 0.0049 | 0.0019 | 0.0087 | 0.2217 (ff_3v0_p85), missed at four points at 3.0 V, 85 C |
 
-Ten fixed-seed mismatch samples of the transfer bench at tt give a
-column-to-column gain sigma of 0.052 % of the mean (`make crossings`, corner
-crossings, section 3).
+The drawn cells are signed off alone as well, each with DRC, LVS and a
+capacitance-only extraction (`signoff run signoff/pixel3t.toml` and
+`signoff run signoff/injrow.toml`, same CI run).
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pixel_gain (V/V, follower gain of the extracted pixel, fd to col, 8 uA sink) | 0.78 to 0.90 | 0.8329 | 0.8241 | 0.8405 |
+| injrow_gate (mV, gate of the extracted injection row against tp, 1.1 us after the gate closes) | at most 1 | 4.4e-13 | 4.4e-13 | 4.4e-13 |
+| core_gain (V/V, the core alone, col to aout, signoff/core.toml) | 1.95 to 2.02 | 1.993 | 1.994 | 1.988 |
+
+The offset bench reads two dark rows of the column as the sequencer runs
+them, with the other 128 columns in eight groups on the shared bias lines,
+their column lines following the column under test. The column offset (the
+mean of the two rows) is 1.105 mV sigma at tt, 1.088 mV at ss_cold and
+1.553 mV at ff_hot, against 1 mV. Both offset rows are open in signoff/pending
+after four recorded attempts; the cause is the select step that every column
+gives the shared vcn and vbn lines (failure note "The shared bias lines
+kicked at every select"). The same samples give a pixel fixed-pattern noise
+(the spread of the two rows' difference over √2) of 0.93 mV at the CDS output
+at tt (0.54 mV at ss_cold, 1.40 mV at ff_hot), and a reset-held read, the
+amplifier and sampler alone, of 0.024 mV sigma at tt.
+
+The injrow_gate figure is zero to the simulator's resolution: the
+transmission gate drives only the follower's gate, so the gate reaches tp
+exactly well before the signal sample.
 
 The planted faults are each caught: a v_ref cascode gate on the rail (netlist
-and layout) by pd_current, the SF at a tenth of its area by sf_flicker, a Cf
-plate joined to col by LVS of the core, and a level wait on the first
-synchroniser flop by logic_bench.
+and layout) by pd_current, the SF at a tenth of its area (schematic and
+layout) by sf_flicker, a Cf plate joined to col by LVS of the core, and a
+level wait on the first synchroniser flop by logic_bench.
 
-Both `signoff run signoff/column.toml` and `signoff run signoff/core.toml`
-end with SIGNOFF PASS, and only a last line of SIGNOFF PASS is signed off.
-signoff/pending, which CI prints, is empty. The whole `.ci/run` took 1247 s of
-wall time on a clean clone with 8 cores, most of it in the ten-minute testmode
-bench.
+`signoff run signoff/column.toml` ends with SIGNOFF OPEN, its only open items
+the two offset rows in signoff/pending, and `signoff run` of signoff/core.toml,
+signoff/pixel3t.toml and signoff/injrow.toml each end with SIGNOFF PASS. Only
+a last line of SIGNOFF PASS is signed off, so the column is not signed off
+while the offset rows are open. The whole `.ci/run` took 1399 s of wall time
+on a clean clone with 8 cores (1040 s of it the column's specification rows
+and 298 s its planted faults), within the 30 minutes of CI but above the 20
+that the budget aims at.
 
 ## 2 Use
 
@@ -148,7 +183,7 @@ reads refuses the record. The rule is given in the datasheet (section 6).
 | `make testmode` | draws a test-mode record from the model at tt (eight levels, 1000 reads each, seed 1) into build/testmode/record.csv and reduces it |
 | `make model-params` | runs the model bench at tt and copies its fitted parameters to model/params_tt.json |
 | `make datasheet` | runs the model, wake and frame benches at tt and writes the datasheet's plots into doc/ |
-| `make crossings` | runs the short benches at every crossing, the frame bench at two of them and the mismatch run, and writes doc/corners.rst (about 33 min on 8 cores) |
+| `make crossings` | runs the short benches at every crossing, the frame bench at two of them and the mismatch run, and writes doc/corners.rst (70 min on 8 cores at commit beca2e7, with other runs beside it part of the time) |
 | `make mismatch` | 10 fixed-seed mismatch samples of the transfer bench at tt |
 
 The project needs these tools on the path: `signoff` (the sign-off command,
@@ -286,7 +321,7 @@ In the column, col is loaded by the extracted segments of the sixteen pixels
 and the injection row (3.27 fF a pixel), and the row lines keep estimates of
 100 fF (select, reset) and 50 fF (tg, tg_n) for the array's width.
 
-The picture is drawn by layout/plot.py (`make plot`).
+The pictures are drawn by layout/plot.py (`make plot`).
 `signoff run signoff/core.toml` (kind analog) checks the kit's DRC, LVS and a
 capacitance-only extraction, and holds one row on the core alone, its
 closed-loop gain from col to aout in the amplify state. A planted layout fault
@@ -297,7 +332,7 @@ CI run of section 1.
 |---|---|
 | DRC (kit deck) | no violation |
 | LVS | 139 devices and 31 ports match |
-| Extraction | capacitance only, 1041 fF of wiring |
+| Extraction | capacitance only, 1044 fF of wiring |
 | Area | 43039 um² (about 249 x 172 um) |
 | core_gain (V/V, limits 1.95 to 2.02) | 1.988 to 1.994 over tt, ss_cold and ff_hot |
 | Planted fault (Cf plate on col) | caught by LVS |
@@ -312,9 +347,14 @@ with no qualifying pair of shapes prints so, and has no figure.
 | M1.e, Metal1 beside a line wider than 0.3 um (0.22 um) | 0.070 |
 | M1.f, Metal1 beside a line wider than 10 um (0.6 um) | no qualifying pair |
 | Mn.e, Metal2 to Metal4 beside a line wider than 0.39 um (0.24 um) | no qualifying pair |
-| Mn.e, Metal5 beside a line wider than 0.39 um (0.24 um) | 2.160 |
+| Mn.e, Metal5 beside a line wider than 0.39 um (0.24 um) | 0.660 |
 | Mn.f, Metal5 beside a line wider than 10 um (0.6 um) | 2.530 |
 | TM2.bR, TopMetal2 beside a line wider than 5 um (5 um) | no qualifying pair |
+
+On a 3 x 3 array of abutted pixels and on three injection rows side by side,
+the same script finds LU.b's least margin at 16.350 um and M1.e's at 0.450 um
+in both, and no qualifying pair for the other rules. The Metal5 margin of the
+core is the vss Metal5 over the Cs drop in the sample array.
 
 The sequencer core goes through the kit's stock OpenROAD flow (flow/run.py,
 flow/config.mk and flow/constraint.sdc) at 10 MHz, with the slow
@@ -338,32 +378,36 @@ Each bench is a plain ngspice deck in bench/, and each prints its figures as
 `name = number`. The column under test with its bench sources and loads is
 bench/dut.sp, the bench models (photodiode, tester pin, bias source, ADC load)
 are in bench/models.sp, and the shared measurement functions in
-bench/measure.sp. The CPU times below were measured with `signoff sim` at tt on
-one thread, with the extracted core.
+bench/measure.sp.
 
-The table lists each bench with what it runs, its main figures and its CPU
-time at tt, measured with `signoff sim signoff/column.toml BENCH --corner tt
--j 1` with four benches running at once.
+The table lists each bench with what it runs, its main figures and the time
+of its runs in the CI run of section 1, taken from the times of the files in
+each run's folder. Each ngspice run takes one thread, and signoff ran eight
+at once, so a run's time is close to its CPU time. The runs of the column's
+rows took 8160 s in all, of which the offset samples took 3730 s.
 
-| Bench | What it runs | Figures | CPU (s) |
+| Bench | What it runs | Figures | Time of a run (s): tt, ss_cold, ff_hot |
 |---|---|---|---|
-| noise | .noise in the amplify state, pixel and injection paths, CDS weighting | vn_sfg_uv, vn_inj_uv, gm1, gm4, β, saturation margins | 24 |
-| loop | Tian probe between aout and afb, auto-zero and amplify phases | pm_az_deg, pm_amp_deg, amp_gain_100hz, β | 9 |
-| transfer | nine reads over the 0.8 V swing | gain, inl_pct, a_sf, sat_margin_min_v | 165 |
-| frame | whole column with the sequencer in d_cosim, one cold frame | gain, x_above_vdda_v | 105 |
-| wake | release after 10 ms and 1 s of power-down, cold start | settle_ns, settle_1s_ns, startup_ns, vbn_pd_step_mv | 123 |
-| offset | one read with the reset held | cds_offset_mv | 15 a sample |
-| inject | two pixel and two injection reads | gain_match_pct | 78 |
-| power | one read, then power-down | active_uw, pd_na, pd_column_na | 14 |
-| pixelsweep | DC sweep of a pixel with the sink | slope_ratio | 2 |
-| lvlshift | both shifter variants: flips, idle current, contention | pull_ratio, flip delays | 9 |
-| powerup | ten shifters, vdda ramped in 1 us and 1 ms without vddl | bad_states, idle_na | 3 |
-| sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 36 |
-| core_gain | the core alone, closed-loop gain (signoff/core.toml) | gain | 3 |
-| testmode | whole column in test mode against a tester whose source settles with 10 us, eight levels, one read each | cds_mv_k, gain, max_dev_mv, source_error_mv | 583 |
-| model (command) | block runs (pixel sweep, follower resistance, core reads, noise, capacitances), fit, nine-level chain run | max_err_mv, gain, a2, a3, flicker_uv, vn_sfg_uv | 220 |
-| logic (command) | sequencer testbench and reset test in Icarus | failures | 3 |
-| flow (command) | stock OpenROAD flow of the sequencer core and timing at both corners | violations, setup_slack_ns, hold_slack_ns | 120 |
+| noise | .noise in the amplify state, pixel and injection paths, CDS weighting | vn_sfg_uv, vn_inj_uv, gm1, gm4, β, saturation margins | 41, 51, 31 |
+| loop | Tian probe between aout and afb, auto-zero and amplify phases | pm_az_deg, pm_amp_deg, amp_gain_100hz, β | 10, 17, 8 |
+| transfer | nine reads over the 0.8 V swing, with and without the clamp | gain, inl_pct, inl_clamp_shift_pct, sat_margin_min_v | 288, 460, 285 (307 at ff, 3.0 V) |
+| frame | whole column with the sequencer in d_cosim, one cold frame | gain, x_above_vdda_v | 116, 115, 114 |
+| wake | release after 10 ms and 1 s of power-down, cold start | settle_ns, settle_1s_ns, startup_ns | 112, 176, 114 (114 at ss, 85 C) |
+| offset | two dark rows read as in operation, a reset-held read, the array's other columns on the shared lines | cds_offset_mv, pixel_diff_mv, amp_offset_mv, swing_dark_a_mv, swing_dark_b_mv | 63, 119, 67 a sample |
+| overexpose | an overexposed read, then an injection read, against the same after a dark and a full-swing read; the sink's edge | col_lowest_v, x_above_vdda_v, overexposed_ratio, next_read_diff_mv, clamp_margin_v | 78, 117, 73 (71 at ss, 85 C) |
+| inject | two pixel and two injection reads | gain_match_pct | 73, 142, 78 |
+| power | one read, then power-down | active_uw, pd_na, pd_column_na | 10, -, 10 |
+| pixelsweep | DC sweep of a pixel with the sink | slope_ratio | 1, 1, 0 |
+| lvlshift | both shifter variants: flips, idle current, contention | pull_ratio, flip delays | 6 at ss, 3.6 V |
+| powerup | ten shifters, vdda ramped in 1 us and 1 ms without vddl | bad_states, idle_na | 2, 2, 1 |
+| sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 30, 29, 31 |
+| testmode | whole column in test mode against a tester whose source settles with 10 us, in seven parts: part p reads levels 0 and 7, then p - 1 and p, one read each | max_dev_mv, source_error_mv | 122 a part, at tt |
+| pixel_gain | the extracted pixel alone, fd to col at 10 kHz (signoff/pixel3t.toml) | gain | about 1 |
+| injrow_gate | the extracted injection row alone, tp through the gate (signoff/injrow.toml) | gate_error_mv | about 1 |
+| core_gain | the core alone, closed-loop gain (signoff/core.toml) | gain | about 1 |
+| model (command) | block runs (pixel sweep, follower resistance, core reads, noise, capacitances) beside the nine-level chain run, fit | max_err_mv, gain, a2, a3, flicker_uv, vn_sfg_uv | 323 at tt |
+| logic (command) | sequencer testbench and reset test in Icarus | failures | 4 |
+| flow (command) | stock OpenROAD flow of the sequencer core and timing at both corners | violations, setup_slack_ns, hold_slack_ns | 136 |
 
 The wake bench steps the power-down hold at 1 us (100 us for the 1 s hold)
 with a breakpoint at the release, and sets gmin to 1e-15 S so that the held
@@ -397,10 +441,10 @@ The model draws the test-mode records that the transistors cannot run in CI:
 eight levels of 1000 reads, seeded, with the tester's 10 us source and the
 sequencer's wait. model/reduce.py is the product code that reduces a record.
 The reduction of the model's own record at tt (`make testmode`) gives a gain
-of 1.6587 and a read noise of 111.7 uV, within 1.5 % of the model's 110.1 uV,
+of 1.6612 and a read noise of 110.3 uV, within 1.8 % of the model's 108.4 uV,
 and tests/test_model.py holds the two within 10 %. model/params_tt.json is a
 copy of the parameters that `make model-params` fits, for the tests and
-`make testmode`.
+`make testmode`; the copy in the repository was made at commit beca2e7.
 
 ## 8 Known limits
 
@@ -412,13 +456,20 @@ copy of the parameters that `make model-params` fits, for the tests and
   bias lines kicked at every select"). The offset bench drives the other
   columns' lines from the column under test, which repeats that column's
   mismatch 128 times and is the pessimistic case.
-- At ss, 3.0 V, 85 C the injection read after an overexposed read differs by
-  {SS85_MEMORY} mV from the same read after a dark one, against 0.2 mV at the
-  CI corners, as the clamp_margin row's run at that point prints
-  (next_read_diff_mv). A probe of that run found col equal in both cases
-  to 0.1 mV up to 0.5 us before the end of shr, and 0.2 mV apart at its end,
-  with vbn and vcn equal; the cause has not been found. This point is not a
-  row, so it is listed here.
+- The crossings (`make crossings` at commit beca2e7) find two rows of the
+  clamp missed between the CI corners, which are listed here and not mended.
+  overexposed_memory misses its 0.2 mV at six points, all at 85 C: 0.550 mV
+  at ss_3v0_p85, 0.449 at ss_3v6_p85, 0.247 at sf_3v0_p85, 0.222 at
+  fs_3v0_p85, 0.216 at sf_3v6_p85 and 0.209 at fs_3v6_p85. A probe at
+  ss_3v0_p85 found col equal in both cases to 0.1 mV up to 0.5 us before
+  the end of shr and 0.2 mV apart at its end, with vbn and vcn equal; the
+  cause has not been found. clamp_inl misses its 0.01 % at four points, all
+  at 3.0 V and 85 C: 0.222 % at ff_3v0_p85, 0.101 at fs_3v0_p85, 0.034 at
+  sf_3v0_p85 and 0.016 at ss_3v0_p85. There the clamp, whose level tracks
+  the replica pixel, starts to conduct at the lowest full-swing col, and the
+  INL of the whole read reaches 0.287 % at ff_3v0_p85, within its 1 % row.
+  The clamp's window between the sink edge (52 mV margin at ss, 3.0 V, 85 C)
+  and the lowest full-swing col is narrowest at 3.0 V and 85 C.
 - The powerup bench simulates the level-shifter netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.
@@ -431,12 +482,16 @@ copy of the parameters that `make model-params` fits, for the tests and
   of about 3 mV, common to every column, which the model carries.
 - The testmode bench runs at tt only, in seven parts. The transfer and inject
   benches hold linearity and injection gain at every corner.
-- Active power at 3.6 V is {POWER_36} uW. The specification states active
+- Active power at 3.6 V is 205.4 uW. The specification states active
   power at typical only, so it is not judged there.
 
 ## 9 Open items
 
-Every row of the specification is built and met, every part is built, and
-signoff/pending is empty. Design failures met so far and their fixes are in
-doc/notes/, and the review findings with the runs that cover them are in the
-design review (Design review of the column readout, sections 1 to 3).
+signoff/pending, which CI prints, holds the two offset rows (offset_sigma and
+offset_sigma_corners), each with its best figure, its four recorded attempts
+and its cause; they are the column's only open items. Every other row of the
+specification and of the project is met. The sink drawn, the core fitted into
+the column strip and the active power cut are the next stage. Design
+failures met so far and their fixes are in doc/notes/, and the review
+findings with the runs that cover them are in the design review (Design
+review of the column readout, sections 1 to 5).
