@@ -87,11 +87,11 @@ The project adds rows of its own for findings of the design review.
 |---|---|---|---|---|---|
 | select_triode (col slope at reset level over slope at lowest signal) | at least 0.9 | 0.992 | 0.995 | 0.992 | 0.986 (ss_3v6_p85) |
 | wake_after_1s (ns, release after 1 s of power-down) | at most 1000 | 332 | 340 | 622 | 707 (ff_3v0_p85) |
-| wake_ss_hot (ns, wake at ss, 3.0 V, 85 C) | at most 1000 | - | 285 | - | - |
+| wake_ss_hot (ns, wake at ss, 3.0 V, 85 C) | at most 1000 | - | 285 | - | 302 (fs_3v0_p85; the row runs at 85 C at every point) |
 | sequence_states (hv outputs off their expected state) | 0 | 0 | 0 | 0 | 0 |
 | break_before_make (ns, shs to inj_tg) | at least 99 | 99.89 | 99.85 | 99.99 | 99.78 (ss_3v0_p85) |
 | amp_saturation (V, least margin of M1 to M4 over the swing) | at least 0.1 | 0.158 | 0.179 | 0.136 | 0.130 (ff_3v0_p85) |
-| cf_plate_hot (V, the same margin at ff, 3.0 V, 85 C) | at least 0.1 | - | - | 0.130 | - |
+| cf_plate_hot (V, the same margin at ff, 3.0 V, 85 C) | at least 0.1 | - | - | 0.130 | 0.130 (ff_3v0_p85; the row runs at 3.0 V at every point) |
 | x_kick (V, x above vdda over a frame) | at most 0.4 | 0.052 | 0.000 | 0.318 | 0.319 (ff_3v6_m20, frame) |
 | offset_sigma_corners (mV, 10 samples a corner) | at most 1 | - | 1.088 | 1.553 | - (open after four attempts) |
 | level_shift_hard (pull-down over latch current, vdd 3.6 V) | at least 2 | - | 4.96 | - | 4.96 (ss_3v0_m20) |
@@ -103,7 +103,7 @@ The project adds rows of its own for findings of the design review.
 | overexposed_x (V, x above vdda in that read) | at most 0.4 | 0.000 | 0.000 | 0.257 | 0.257 (ff_3v6_p85) |
 | overexposed_output (overexposed CDS output over the full-swing one) | at least 1 | 1.434 | 1.487 | 1.358 | 1.236 (ff_3v0_p85) |
 | overexposed_memory (mV, next read after an overexposed one against after a dark one) | at most 0.2 | 0.114 | 0.179 | 0.108 | 0.550 (ss_3v0_p85), missed at six points at 85 C |
-| clamp_margin (V, clamp level over the sink edge, ss, 3.0 V, 85 C) | at least 0.05 | - | 0.052 | - | - |
+| clamp_margin (V, clamp level over the sink edge, ss, 3.0 V, 85 C) | at least 0.05 | - | 0.052 | - | 0.052 (ss_3v0_p85; the row runs at 85 C at every point) |
 | clamp_inl (% of full scale, INL with the clamp against without) | at most 0.01 | 0.0049 | 0.0019 | 0.0087 | 0.2217 (ff_3v0_p85), missed at four points at 3.0 V, 85 C |
 
 The drawn cells are signed off alone as well, each with DRC, LVS and a
@@ -144,7 +144,9 @@ a last line of SIGNOFF PASS is signed off, so the column is not signed off
 while the offset rows are open. The whole `.ci/run` took 1399 s of wall time
 on a clean clone with 8 cores (1040 s of it the column's specification rows
 and 298 s its planted faults), within the 30 minutes of CI but above the 20
-that the budget aims at.
+that the budget aims at. A second clean-clone run at commit 6082eb7, after
+the documents, plots and model parameters were remade, gave the same figures
+and verdicts in 1499 s.
 
 ## 2 Use
 
