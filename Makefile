@@ -24,6 +24,17 @@ layout:
 	$(KLAYOUT) layout/core.py
 	$(KLAYOUT) layout/pixel3t.py
 	$(KLAYOUT) layout/injrow.py
+	$(MAKE) -s $(BUILD)/bench/pixel3t_ref.sp
+
+# The offset bench reads rows that are the drawn pixel without mismatch
+# draws: its extraction, renamed, with mm_ok=0 on every device.
+$(BUILD)/bench/pixel3t_ref.sp: $(BUILD)/gds/pixel3t.gds
+	signoff extract signoff/pixel3t.toml pixel3t
+	mkdir -p $(BUILD)/bench
+	sed -e 's/^\.subckt pixel3t /.subckt pixel3t_ref /' -e 's/^\.ends pixel3t/.ends pixel3t_ref/' \
+	    -e '/^X/s/$$/ mm_ok=0/' -e '1s/.*/* pixel3t_ref: drawn pixel without mismatch draws, made by make from the extraction/' \
+	    build/extracted/pixel3t.spice > $@
+	grep -q 'mm_ok=0' $@
 
 plot: layout
 	$(KLAYOUT) layout/plot.py

@@ -1,17 +1,15 @@
 * ==============================================================================
 * array_rest.sp  the other columns of the array on the shared bias lines
 * ==============================================================================
-* Included by bench/offset.sp, which sets group, the columns a group stands
-* for, after bench/dut.sp, whose column xcol gives the power-down and
-* fast-bias lines that the groups share.
-* The other columns' bias chains and sinks in eight groups of sixteen, each
-* with its bench current. A group is one instance and takes one draw of
-* mismatch, so fewer groups would overstate the shared lines' spread: a DC
-* run at tt gave vbn 0.75 mV sigma with eight groups and 1.40 mV with one.
-* Every column selects the same row at once, so their column lines follow
-* the one under test, and the shared lines take every column's kick at the
-* select edge, as in the array.
-ecrest colrest 0 xcol.col 0 1
+* Included by bench/offset.sp after bench/dut.sp and bench/array_group.sp.
+* The deck sets group, the columns a group stands for, and the row line
+* sources g_sela, g_rsta, g_selb and g_rstb at vdda levels. Each group takes
+* them through its own 1 kohm driver and line, and its bias current from its
+* own source. The power-down and fast-bias lines are the column's.
+
+* ------------------------------------------------------------------------------
+* Bias currents
+* ------------------------------------------------------------------------------
 xbrest1 vdda ibrest1 pd 0 biassrc ibias_value={group*1u}
 xbrest2 vdda ibrest2 pd 0 biassrc ibias_value={group*1u}
 xbrest3 vdda ibrest3 pd 0 biassrc ibias_value={group*1u}
@@ -20,11 +18,38 @@ xbrest5 vdda ibrest5 pd 0 biassrc ibias_value={group*1u}
 xbrest6 vdda ibrest6 pd 0 biassrc ibias_value={group*1u}
 xbrest7 vdda ibrest7 pd 0 biassrc ibias_value={group*1u}
 xbrest8 vdda ibrest8 pd 0 biassrc ibias_value={group*1u}
-xrest1  colrest ibrest1 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest2  colrest ibrest2 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest3  colrest ibrest3 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest4  colrest ibrest4 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest5  colrest ibrest5 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest6  colrest ibrest6 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest7  colrest ibrest7 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
-xrest8  colrest ibrest8 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n vdda 0 csink ncol={group}
+
+* ------------------------------------------------------------------------------
+* Row drivers
+* ------------------------------------------------------------------------------
+.subckt rowdrive sela rsta selb rstb g_sela g_rsta g_selb g_rstb vss
+rsa g_sela sela 1k
+rra g_rsta rsta 1k
+rsb g_selb selb 1k
+rrb g_rstb rstb 1k
+csa sela vss 100f
+cra rsta vss 100f
+csb selb vss 100f
+crb rstb vss 100f
+.ends rowdrive
+
+xdrv1 sa1 ra1 sb1 rb1 g_sela g_rsta g_selb g_rstb 0 rowdrive
+xdrv2 sa2 ra2 sb2 rb2 g_sela g_rsta g_selb g_rstb 0 rowdrive
+xdrv3 sa3 ra3 sb3 rb3 g_sela g_rsta g_selb g_rstb 0 rowdrive
+xdrv4 sa4 ra4 sb4 rb4 g_sela g_rsta g_selb g_rstb 0 rowdrive
+xdrv5 sa5 ra5 sb5 rb5 g_sela g_rsta g_selb g_rstb 0 rowdrive
+xdrv6 sa6 ra6 sb6 rb6 g_sela g_rsta g_selb g_rstb 0 rowdrive
+xdrv7 sa7 ra7 sb7 rb7 g_sela g_rsta g_selb g_rstb 0 rowdrive
+xdrv8 sa8 ra8 sb8 rb8 g_sela g_rsta g_selb g_rstb 0 rowdrive
+
+* ------------------------------------------------------------------------------
+* Groups
+* ------------------------------------------------------------------------------
+xrest1 ibrest1 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa1 ra1 sb1 rb1 vdda 0 colgroup n={group}
+xrest2 ibrest2 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa2 ra2 sb2 rb2 vdda 0 colgroup n={group}
+xrest3 ibrest3 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa3 ra3 sb3 rb3 vdda 0 colgroup n={group}
+xrest4 ibrest4 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa4 ra4 sb4 rb4 vdda 0 colgroup n={group}
+xrest5 ibrest5 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa5 ra5 sb5 rb5 vdda 0 colgroup n={group}
+xrest6 ibrest6 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa6 ra6 sb6 rb6 vdda 0 colgroup n={group}
+xrest7 ibrest7 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa7 ra7 sb7 rb7 vdda 0 colgroup n={group}
+xrest8 ibrest8 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa8 ra8 sb8 rb8 vdda 0 colgroup n={group}

@@ -54,7 +54,7 @@ xrow15 fd15 col 0 0 vdda 0 pixel3t
 xinj  tp col inj_sel_hv inj_rst_n_hv inj_tg_hv inj_tg_hv_n vdda 0 injrow
 xtp   tp 0 testerpin level=3.0
 xsink col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda 0 csink
-xclamp col sel_hv pd_hv_n vbn vcn vdda 0 clamp
+xclamp col pd_hv pd_hv_n vbn vcn vdda 0 clamp
 xcore col vbn vcn aout afb x cds_s cds_r
 + sel_hv rst_n_hv inj_sel_hv inj_rst_n_hv inj_tg_hv inj_tg_hv_n
 + pd_hv pd_hv_n fast_hv fast_hv_n

@@ -72,7 +72,7 @@ xbtg    inj_tg     l_tg    vddl  0  sg13g2_buf_1
 * Cycle 0 is the clock edge at 550 ns. Cold wake 10 us, integration 2 us, pixel
 * read from 12.55 us, injection read from 17.55 us, power-down at 22.55 us.
 .save v(fd) v(cds_s) v(cds_r) v(xcol.aout) v(xcol.col) v(xcol.x) v(xcol.xinj.gate) v(done) v(vdda)
-+     v(sel) v(rst) v(az) v(shs) v(shr)
++     v(sel) v(rst) v(az) v(shs) v(shr) v(vbn) v(vcn)
 .tran 2n 23u 0 10n uic
 
 .control
@@ -98,6 +98,31 @@ let xover   = vecmax((v(xcol.x) - v(vdda))*after)
 let aover   = vecmax((v(xcol.aout) - v(vdda))*after)
 echo "x_above_vdda_v = $&xover"
 echo "aout_above_vdda_v = $&aover"
+
+* ------------------------------------------------------------------------------
+* Shared bias lines at the select edges, aout between reads
+* ------------------------------------------------------------------------------
+* Edges of sel and inj_sel at cycles 120, 155, 170 and 205. Each excursion is
+* taken over the 1 us after the edge from the level 20 ns before it.
+let vcnexc = 0
+let vbnexc = 0
+foreach edge 12.55e-6 16.05e-6 17.55e-6 21.05e-6
+  let before = $edge - 20e-9
+  meas tran vcnref find v(vcn) at=$&before
+  meas tran vbnref find v(vbn) at=$&before
+  let after  = (time ge $edge) and (time le $edge + 1e-6)
+  let vcnexc = max(vcnexc, 1000*vecmax(abs(v(vcn) - vcnref)*after))
+  let vbnexc = max(vbnexc, 1000*vecmax(abs(v(vbn) - vbnref)*after))
+end
+echo "vcn_kick_mv = $&vcnexc"
+echo "vbn_kick_mv = $&vbnexc"
+
+* From 100 ns after each select opens to the next read or power-down
+let idle    = ((time ge 16.15e-6) and (time le 17.5e-6)) or ((time ge 21.15e-6) and (time le 22.5e-6))
+let railgap = vecmin(abs(v(vdda) - v(xcol.aout))*idle + 10*(1 - idle))
+let floorgap = vecmin(v(xcol.aout)*idle + 10*(1 - idle))
+let restrail = min(railgap, floorgap)
+echo "aout_rest_margin_v = $&restrail"
 let fd_low  = 1000*(vtop - fd_rel)
 let cds_pix = vs_pix - vr_pix
 let cds_inj = vs_inj - vr_inj

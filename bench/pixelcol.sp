@@ -34,4 +34,4 @@ vfastn fast_hv_n 0 {vdd}
 vpdl   pdl       0 0
 xbias  vdda ibias pdl 0 biassrc
 xsink  col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda 0 csink
-xclamp col sel0 pd_hv_n vbn vcn vdda 0 clamp
+xclamp col pd_hv pd_hv_n vbn vcn vdda 0 clamp

@@ -22,10 +22,11 @@ vddl  vddl 0 {vdd_logic}
 * ------------------------------------------------------------------------------
 * Logic drive
 * ------------------------------------------------------------------------------
-* One pixel read from tpix, then pd asserted at tpd with every other input
-* at its reset value (az and rst asserted, the rest released).
+* One pixel read from tpix, az closed again as select opens, then pd asserted
+* at tpd with every other input at its reset value (az and rst asserted, the
+* rest released).
 vlpd   l_pd   0 pwl(0 0 {tpd} 0 {tpd+tedge} {vl})
-vlaz   l_az   0 pwl(0 {vl} {tpix+1u} {vl} {tpix+1u+tedge} 0 {tpd} 0 {tpd+tedge} {vl})
+vlaz   l_az   0 pwl(0 {vl} {tpix+1u} {vl} {tpix+1u+tedge} 0 {tpix+3.5u} 0 {tpix+3.5u+tedge} {vl})
 vlshs  l_shs  0 pwl(0 0 {tpix+1.1u} 0 {tpix+1.1u+tedge} {vl} {tpix+1.4u} {vl} {tpix+1.4u+tedge} 0)
 vlshr  l_shr  0 pwl(0 0 {tpix+3u} 0 {tpix+3u+tedge} {vl} {tpix+3.4u} {vl} {tpix+3.4u+tedge} 0)
 vlsel  l_sel  0 pwl(0 0 {tpix} 0 {tpix+tedge} {vl} {tpix+3.5u} {vl} {tpix+3.5u+tedge} 0)
@@ -69,6 +70,9 @@ tran 1n $&tend 0 20n
 let vsup = v(vdda)[0]
 meas tran iread avg i(vdda) from=$&tpix to=$&tpd
 let active_uw = -1e6*vsup*iread
+let trest = tpix + 3.6u
+meas tran irest avg i(vdda) from=$&trest to=$&tpd
+let rest_uw = -1e6*vsup*irest
 
 * ------------------------------------------------------------------------------
 * Power-down, last 1 us of the hold
@@ -81,8 +85,23 @@ let pd_bias_na   = 1e9*ibhold
 let pd_column_na = pd_na - pd_bias_na
 
 echo "active_uw = $&active_uw"
+echo "rest_uw = $&rest_uw"
 echo "pd_na = $&pd_na"
 echo "pd_bias_na = $&pd_bias_na"
 echo "pd_column_na = $&pd_column_na"
+
+* ------------------------------------------------------------------------------
+* Same read with the clamp scaled to nothing
+* ------------------------------------------------------------------------------
+* col then falls to vss between reads, so the difference is what the rest
+* level costs.
+set readpower = $&active_uw
+set supply    = $&vsup
+reset
+alter @n.xcol.xclamp.xcl.nsg13_hv_nmos[mult] = 1e-9
+tran 1n $&tpd 0 20n
+meas tran iopen avg i(vdda) from=$&tpix to=$&tpd
+let rest_cost_uw = $readpower + 1e6*$supply*iopen
+echo "rest_cost_uw = $&rest_cost_uw"
 .endc
 .end

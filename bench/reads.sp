@@ -1,11 +1,12 @@
 * ==============================================================================
 * reads.sp  logic drive for one pixel read and one injection read
 * ==============================================================================
-* Times follow the read table of the architecture: tpix and tinj are the starts
-* of the pixel read and of the injection read. A bench that needs one read only
-* sets the other start past its stop time. With rst_hold = 1 the pixel reset
-* stays closed through the read, so both samples see fd at vdda. Levels are vdd_logic with 2 ns edges
-* through 1 kohm, as from a logic driver.
+* Times follow the sequencer: tpix and tinj are the starts of the pixel read
+* and of the injection read, and az closes again as each select opens. A bench
+* that needs one read only sets the other start past its stop time. With
+* rst_hold = 1 the pixel reset stays closed through the read, so both samples
+* see fd at vdda. Levels are vdd_logic with 2 ns edges through 1 kohm, as from
+* a logic driver.
 .param tpix = 0.5u tinj = 100u tedge = 2n vl = {vdd_logic} rst_hold = 0
 
 * ------------------------------------------------------------------------------
@@ -14,8 +15,8 @@
 vlpd   l_pd    0 0
 vlfast l_fast  0 0
 vlaz   l_az    0 pwl(0 {vl}
-+ {tpix+1u} {vl} {tpix+1u+tedge} 0
-+ {tinj} 0 {tinj+tedge} {vl} {tinj+1u} {vl} {tinj+1u+tedge} 0)
++ {tpix+1u} {vl} {tpix+1u+tedge} 0 {tpix+3.5u} 0 {tpix+3.5u+tedge} {vl}
++ {tinj+1u} {vl} {tinj+1u+tedge} 0 {tinj+3.5u} 0 {tinj+3.5u+tedge} {vl})
 vlshs  l_shs   0 pwl(0 0
 + {tpix+1.1u} 0 {tpix+1.1u+tedge} {vl} {tpix+1.4u} {vl} {tpix+1.4u+tedge} 0
 + {tinj+1.1u} 0 {tinj+1.1u+tedge} {vl} {tinj+1.4u} {vl} {tinj+1.4u+tedge} 0)

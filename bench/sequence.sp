@@ -125,6 +125,10 @@ meas tran t_shr   when v(shr_hv)=$&hv      rise=1  td=12u
 meas tran t_shs2  when v(shs_hv)=$&hv      fall=1  td=17u
 meas tran t_tg    when v(inj_tg_hv)=$&hv   fall=1  td=17u
 meas tran t_irst  when v(inj_rst_hv)=$&hv  rise=1  td=18u
+meas tran t_shr2  when v(shr_hv)=$&hv      fall=1  td=12u
+meas tran t_azr   when v(az_hv)=$&hv       rise=1  td=14u
+meas tran t_shr3  when v(shr_hv)=$&hv      fall=1  td=20u
+meas tran t_azr2  when v(az_hv)=$&hv       rise=1  td=20u
 meas tran t_done  when v(done)=0.5         rise=1  td=0.3u
 let t_pd_fall_ns     = 1e9 * t_pd
 let t_az_fall_ns     = 1e9 * t_az
@@ -132,10 +136,15 @@ let gap_rst_shr_ns   = 1e9 * (t_shr - t_rst)
 let gap_shs_tg_ns    = 1e9 * (t_tg - t_shs2)
 let gap_tg_injrst_ns = 1e9 * (t_irst - t_tg)
 let t_done_ns        = 1e9 * t_done
+let gap_shr_az_ns    = 1e9 * (t_azr - t_shr2)
+let gap_inj_ns       = 1e9 * (t_azr2 - t_shr3)
+if gap_inj_ns < gap_shr_az_ns
+  let gap_shr_az_ns = gap_inj_ns
+end
 
 * samples midway between clock edges
-* idle, wake, integ, r7, r12, r31, j0, j16, power-down
-compose ts  values 0.40u 5.00u 11.50u 13.30u 13.80u 15.70u 17.60u 19.20u 23.00u
+* idle, wake, integ, r7, r12, r31, r40, j0, j16, j40, power-down
+compose ts  values 0.40u 5.00u 11.50u 13.30u 13.80u 15.70u 16.60u 17.60u 19.20u 21.60u 23.00u
 * pd fast az shs shr sel rst inj_sel inj_rst inj_tg
 compose ex  values 1 0 1 0 0 0 1 0 0 0
 +                  0 1 1 0 0 0 1 0 1 0
@@ -143,8 +152,10 @@ compose ex  values 1 0 1 0 0 0 1 0 0 0
 +                  0 0 1 0 0 1 0 0 1 0
 +                  0 0 0 1 0 1 0 0 1 0
 +                  0 0 0 0 1 1 1 0 1 0
++                  0 0 1 0 0 0 1 0 1 0
 +                  0 0 1 0 0 0 1 1 0 1
 +                  0 0 0 0 0 0 1 1 1 0
++                  0 0 1 0 0 0 1 0 1 0
 +                  1 0 1 0 0 0 1 0 0 0
 let bad_levels = 0
 let bad_values = 0
@@ -172,6 +183,7 @@ echo "t_az_fall_ns = $&t_az_fall_ns"
 echo "gap_rst_shr_ns = $&gap_rst_shr_ns"
 echo "gap_shs_tg_ns = $&gap_shs_tg_ns"
 echo "gap_tg_injrst_ns = $&gap_tg_injrst_ns"
+echo "gap_shr_az_ns = $&gap_shr_az_ns"
 echo "t_done_ns = $&t_done_ns"
 echo "bad_levels = $&bad_levels"
 echo "bad_values = $&bad_values"

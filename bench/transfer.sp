@@ -122,7 +122,7 @@ end
 * ------------------------------------------------------------------------------
 * Same reads with the clamp disabled
 * ------------------------------------------------------------------------------
-* The clamp's enable device is scaled to nothing after every reset, so these
+* The clamp device is scaled to nothing after every reset, so these
 * reads differ from those above by the clamp alone.
 let k = 0
 while k < 9
@@ -130,7 +130,7 @@ while k < 9
   let lev = const.vtop - (target - const.drop)/0.95
   alterparam fd0 = $&lev
   reset
-  alter @n.xcol.xclamp.xcen.nsg13_hv_nmos[mult] = 1e-9
+  alter @n.xcol.xclamp.xcl.nsg13_hv_nmos[mult] = 1e-9
   tran 2n 5.3u
   meas tran fds find v(fd) at=1.7u
   meas tran fdr find v(fd) at=3.7u

@@ -27,7 +27,7 @@ xrow15 fd15  col vss   vss     vdda vss pixel3t
 * injection row, sink, clamp, core
 xinj  tp col inj_sel_hv inj_rst_n_hv inj_tg_hv inj_tg_hv_n vdda vss injrow
 xsink col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda vss csink
-xclamp col sel_hv pd_hv_n vbn vcn vdda vss clamp
+xclamp col pd_hv pd_hv_n vbn vcn vdda vss clamp
 xcore col vbn vcn aout aout x cds_s cds_r
 + sel_hv rst_n_hv inj_sel_hv inj_rst_n_hv inj_tg_hv inj_tg_hv_n
 + pd_hv pd_hv_n fast_hv fast_hv_n

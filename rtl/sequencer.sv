@@ -46,6 +46,9 @@ module sequencer_core #(
   // Read timing, cycles from the start of a read
   // ----------------------------------------------------------------------------
   // Dependent edges are derived from each other, one clock apart or more.
+  // az closes again on the deselect edge, so the amplifier sits in auto-zero
+  // between reads instead of railing. That edge is safe because shr opened
+  // one clock earlier and the reset sample is already held.
   localparam int READ       = 50;           // row time, 5 us
   localparam int AZ_OFF     = 10;           // az opens
   localparam int SHS_ON     = AZ_OFF + 1;   // signal sample closes
@@ -55,6 +58,7 @@ module sequencer_core #(
   localparam int SHR_ON     = 30;           // reset sample closes
   localparam int SHR_OFF    = SHR_ON + 4;   // reset sample taken
   localparam int SEL_OFF    = SHR_OFF + 1;  // row deselected
+  localparam int AZ_ON      = SEL_OFF;      // az closes until the next AZ_OFF
   localparam int INJRST_OFF = READ - 1;     // inj_rst opens, cycle j-1
 
   // bias_fast opens 3 cycles before the wake ends, so the kick of the bypass
@@ -220,7 +224,7 @@ module sequencer_core #(
       S_ROW: begin
         pd_d    = 1'b0;
         sel_d   = (cnt_d < CW'(SEL_OFF));
-        az_d    = (cnt_d < CW'(AZ_OFF));
+        az_d    = (cnt_d < CW'(AZ_OFF)) || (cnt_d >= CW'(AZ_ON));
         shs_d   = (cnt_d >= CW'(SHS_ON)) && (cnt_d < CW'(SHS_OFF));
         rst_d   = (cnt_d >= CW'(RST_ON));
         shr_d   = (cnt_d >= CW'(SHR_ON)) && (cnt_d < CW'(SHR_OFF));
@@ -230,7 +234,7 @@ module sequencer_core #(
         pd_d     = 1'b0;
         isel_d   = (cnt_d < CW'(SEL_OFF));
         tg_d     = (cnt_d < CW'(TG_OFF));
-        az_d     = (cnt_d < CW'(AZ_OFF));
+        az_d     = (cnt_d < CW'(AZ_OFF)) || (cnt_d >= CW'(AZ_ON));
         shs_d    = (cnt_d >= CW'(SHS_ON)) && (cnt_d < CW'(SHS_OFF));
         irst_d   = (cnt_d >= CW'(RST_ON));
         shr_d    = (cnt_d >= CW'(SHR_ON)) && (cnt_d < CW'(SHR_OFF));

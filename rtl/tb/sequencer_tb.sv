@@ -22,6 +22,7 @@ package sequencer_tb_pkg;
   localparam int SHR_ON    = 30;
   localparam int SHR_OFF   = 34;
   localparam int SEL_OFF   = 35;
+  localparam int AZ_ON     = 35;
 
   // wake and test mode
   localparam int FAST_TAIL = 3;
@@ -158,7 +159,7 @@ module sequencer_model
     outputs_t v;
     v         = '0;
     v.sel     = c < SEL_OFF;
-    v.az      = c < AZ_OFF;
+    v.az      = c < AZ_OFF || c >= AZ_ON;
     v.shs     = c >= SHS_ON && c < SHS_OFF;
     v.rst     = c >= RST_ON;
     v.shr     = c >= SHR_ON && c < SHR_OFF;
@@ -171,7 +172,7 @@ module sequencer_model
     v           = '0;
     v.inj_sel   = c < SEL_OFF;
     v.inj_tg    = c < TG_OFF;
-    v.az        = c < AZ_OFF;
+    v.az        = c < AZ_OFF || c >= AZ_ON;
     v.shs       = c >= SHS_ON && c < SHS_OFF;
     v.inj_rst   = c >= RST_ON;
     v.shr       = c >= SHR_ON && c < SHR_OFF;
@@ -495,12 +496,14 @@ module sequencer_monitor
         fail("rst", $sformatf("released after a wake of %0d cycles", wake_length), "closed");
       if (o.bias_fast && in_run && cycle >= pd_fall + wake_length - FAST_TAIL)
         fail("bias_fast", $sformatf("open %0d cycles before the wake ends", FAST_TAIL), "closed");
+      if (!o.az && !o.sel && !o.inj_sel) fail("az", "closed whenever no read is in progress", "open");
     end
   endtask
 
   task rules;
     input outputs_t p, o;
-    int n;
+    int   n;
+    logic deselect;
     begin
     n = cycle;
     held(o);
@@ -569,6 +572,14 @@ module sequencer_monitor
       read_start = n;
     end
 
+    // auto-zero from the deselect to the next read's AZ_OFF
+    deselect = (p.sel && !o.sel) || (p.inj_sel && !o.inj_sel);
+    if (deselect && !o.az) fail("az", "closing as sel or inj_sel falls", "open");
+    if (!p.az && o.az && !deselect) fail("az", "closing only as sel or inj_sel falls", "closing elsewhere");
+    if (p.az && !o.az && n != read_start + AZ_OFF)
+      fail("az", $sformatf("opening %0d cycles after the read starts", AZ_OFF),
+           $sformatf("opening after %0d", n - read_start));
+
     // break-before-make, one clock at least
     if (p.inj_tg && !o.inj_tg && (p.shs || o.shs)) fail("inj_tg", "opening a clock after shs opens", "opening with shs");
     if (!p.inj_rst && o.inj_rst && (p.inj_tg || o.inj_tg))
@@ -576,6 +587,8 @@ module sequencer_monitor
     if (!p.inj_tg && o.inj_tg && (p.inj_rst || o.inj_rst))
       fail("inj_tg", "closing a clock after inj_rst opens", "closing with inj_rst");
     if (!p.shs && o.shs && (p.az || o.az)) fail("shs", "closing a clock after az opens", "closing with az");
+    if (!p.az && o.az && (p.shs || o.shs || p.shr || o.shr))
+      fail("az", "closing a clock after shs and shr open", "closing with a sample switch");
     if (!p.shr && o.shr) begin
       if (o.sel && !(p.rst && o.rst)) fail("shr", "closing a clock after rst closes", "closing with rst");
       if (o.inj_sel && !(p.inj_rst && o.inj_rst)) fail("shr", "closing a clock after inj_rst closes", "closing with inj_rst");
