@@ -68,14 +68,16 @@ rules: layout
 	python3 scripts/layout_rules.py $(BUILD)/gds/pixel3t.gds --tile 3 3
 	python3 scripts/layout_rules.py $(BUILD)/gds/injrow.gds --tile 3 1
 
-# Outside CI: the short benches at every crossing, and gain mismatch at tt.
-FRAME_POINTS ?= ss_3v0_p85,ff_3v6_m20
+# Outside CI: the short benches at every crossing, gain mismatch and the
+# dark-read spread of a two-row image at tt.
+FRAME_POINTS ?= ss_3v0_p85,ff_3v6_m20,ff_3v0_p85
 
 crossings: all layout
 	python3 scripts/crossings.py --frame $(FRAME_POINTS)
 
 mismatch: all layout
 	signoff sim scripts/mismatch.toml transfer --corner tt --samples 10 --out $(BUILD)/mismatch
+	signoff sim scripts/mismatch.toml darkread --corner tt --samples 30 --out $(BUILD)/darkread
 
 clean:
 	rm -rf $(BUILD)

@@ -102,19 +102,30 @@ echo "aout_above_vdda_v = $&aover"
 * ------------------------------------------------------------------------------
 * Shared bias lines at the select edges, aout between reads
 * ------------------------------------------------------------------------------
-* Edges of sel and inj_sel at cycles 120, 155, 170 and 205. Each excursion is
-* taken over the 1 us after the edge from the level 20 ns before it.
-let vcnexc = 0
-let vbnexc = 0
-foreach edge 12.55e-6 16.05e-6 17.55e-6 21.05e-6
+* Select edges at cycles 120 and 170 (sel and inj_sel close) and 155 and 205
+* (they open, and az closes with them). Each excursion is taken over the 1 us
+* after the edge from the level 20 ns before it.
+let vcnrise = 0
+let vcnfall = 0
+let vbnexc  = 0
+foreach edge 12.55e-6 17.55e-6
   let before = $edge - 20e-9
   meas tran vcnref find v(vcn) at=$&before
   meas tran vbnref find v(vbn) at=$&before
-  let after  = (time ge $edge) and (time le $edge + 1e-6)
-  let vcnexc = max(vcnexc, 1000*vecmax(abs(v(vcn) - vcnref)*after))
-  let vbnexc = max(vbnexc, 1000*vecmax(abs(v(vbn) - vbnref)*after))
+  let after   = (time ge $edge) and (time le $edge + 1e-6)
+  let vcnrise = max(vcnrise, 1000*vecmax(abs(v(vcn) - vcnref)*after))
+  let vbnexc  = max(vbnexc, 1000*vecmax(abs(v(vbn) - vbnref)*after))
 end
-echo "vcn_kick_mv = $&vcnexc"
+foreach edge 16.05e-6 21.05e-6
+  let before = $edge - 20e-9
+  meas tran vcnref find v(vcn) at=$&before
+  meas tran vbnref find v(vbn) at=$&before
+  let after   = (time ge $edge) and (time le $edge + 1e-6)
+  let vcnfall = max(vcnfall, 1000*vecmax(abs(v(vcn) - vcnref)*after))
+  let vbnexc  = max(vbnexc, 1000*vecmax(abs(v(vbn) - vbnref)*after))
+end
+echo "vcn_kick_mv = $&vcnrise"
+echo "vcn_kick_az_mv = $&vcnfall"
 echo "vbn_kick_mv = $&vbnexc"
 
 * From 100 ns after each select opens to the next read or power-down

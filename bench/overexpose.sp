@@ -1,6 +1,6 @@
 overexpose: overexposed pixel read and the injection read after it
 * ==============================================================================
-* overexpose.sp  overexposed read, its memory, clamp margin to the sink
+* overexpose.sp  overexposed and brightest reads, memory, clamp margin
 * ==============================================================================
 .include bench/reads.sp
 .param tpix = 0.3u
@@ -14,8 +14,20 @@ overexpose: overexposed pixel read and the injection read after it
 * ------------------------------------------------------------------------------
 vdda  vdda 0 {vdd}
 vddl  vddl 0 {vdd_logic}
-.param iph = 1n tp_level = {vdd - 0.4}
-.include bench/dut.sp
+
+* bench/dut.sp with the photodiode that carries forward bias
+.include bench/models.sp
+.include ip/column.sp
+
+.param iph = 1n
+vmbias vdda  vdda_bias 0
+xbias  vdda_bias ibias pd 0 biassrc
+xpd    fd    0 photodiode_fwd iph={iph}
+xtp    tp    0 testerpin level={vdd - 0.4}
+xcol   vdda vddl 0 ibias vbn vcn tp fd pd bias_fast az shs shr sel rst
++      inj_sel inj_rst inj_tg cds_s cds_r column
+xadcs  cds_s 0 adcload
+xadcr  cds_r 0 adcload
 
 * ------------------------------------------------------------------------------
 * Pixel preset to fd0 until tpre
@@ -40,7 +52,7 @@ xsref  cref ibref vbref vcnref rpd rpdn rfast rfastn vdda 0 csink
 
 .control
 set noaskquit
-save v(xcol.col) v(xcol.x) v(vdda) v(cds_s) v(cds_r)
+save v(xcol.col) v(xcol.x) v(vdda) v(cds_s) v(cds_r) v(fd)
 let vtop = 0
 let colread = 0
 let colrun = 0
@@ -52,6 +64,11 @@ let cdsfull = 0
 let inj1 = 0
 let inj2 = 0
 let edge = 0
+let cdsbright = 0
+let brightfd = 0
+let brightcol = 0
+let brightx = 0
+let brightna = 0
 
 * ------------------------------------------------------------------------------
 * Overexposed read, then the injection read
@@ -107,6 +124,28 @@ let const.cdsfull = vsf - vrf
 let const.inj3 = vsi3 - vri3
 
 * ------------------------------------------------------------------------------
+* Brightest pixel, at the photodiode's forward limit
+* ------------------------------------------------------------------------------
+* fd starts at 0 V and ten times the overexposed photocurrent drives it below
+* vss, until the photodiode's forward current takes the whole photocurrent.
+let ibright = 10n
+let const.brightna = 1e9*ibright
+alterparam fd0 = 0
+alterparam iph = $&ibright
+alterparam tpre = 0.1u
+reset
+tran 2n 5.3u
+let lowbright = vecmin(v(xcol.col) + 10*((time lt 0.35u) + (time gt 3.8u)))
+let xbright = vecmax(v(xcol.x) - v(vdda))
+meas tran fdb find v(fd) at=1.7u
+meas tran vsb find v(cds_s) at=5.15u
+meas tran vrb find v(cds_r) at=5.15u
+let const.cdsbright = vsb - vrb
+let const.brightfd = fdb
+let const.brightcol = lowbright
+let const.brightx = max(xbright, 0)
+
+* ------------------------------------------------------------------------------
 * Sink saturation edge
 * ------------------------------------------------------------------------------
 * The edge is the higher of the col level where the current falls by 1 % from
@@ -143,5 +182,14 @@ echo "next_read_diff_full_swing_mv = $&difffull"
 echo "clamp_level_v = $&clamplevel"
 echo "sink_edge_v = $&edge"
 echo "clamp_margin_v = $&margin"
+let brightratio = cdsbright/cdsfull
+let pastswing = vtop - 0.8 - brightfd
+echo "bright_photocurrent_na = $&brightna"
+echo "bright_fd_v = $&brightfd"
+echo "bright_past_swing_v = $&pastswing"
+echo "bright_col_lowest_v = $&brightcol"
+echo "bright_x_above_vdda_v = $&brightx"
+echo "cds_bright_v = $&cdsbright"
+echo "bright_ratio = $&brightratio"
 .endc
 .end

@@ -123,11 +123,25 @@ end
 * Same reads with the clamp disabled
 * ------------------------------------------------------------------------------
 * The clamp device is scaled to nothing after every reset, so these
-* reads differ from those above by the clamp alone.
+* reads differ from those above by the clamp alone. Without the clamp col
+* rests at 0 V, and the larger select step lifts fd further through the
+* follower. A first read at the top level measures that lift, and every level
+* is preset lower by it, so that both loops read the same nine swings.
+setplot const
+let shift = 0
+let lev = vtop
+alterparam fd0 = $&lev
+reset
+alter @n.xcol.xclamp.xcl.nsg13_hv_nmos[mult] = 1e-9
+tran 2n 3.75u
+meas tran fds find v(fd) at=1.7u
+meas tran fdr find v(fd) at=3.7u
+let const.shift = const.swing[0] - (fdr - fds)
+
 let k = 0
 while k < 9
   let target = const.drop + (0.8 - const.drop)*k/8
-  let lev = const.vtop - (target - const.drop)/0.95
+  let lev = const.vtop - (target - const.drop)/0.95 - const.shift
   alterparam fd0 = $&lev
   reset
   alter @n.xcol.xclamp.xcl.nsg13_hv_nmos[mult] = 1e-9
@@ -165,6 +179,10 @@ let inloff = inl_pct(swingoff, cdsoutoff, 0.8)
 let inlshift = abs(inl - inloff)
 echo "inl_noclamp_pct = $&inloff"
 echo "inl_clamp_shift_pct = $&inlshift"
+let liftoff = 1000*shift
+let swingerr = 1000*vecmax(abs(swingoff - swing))
+echo "clamp_off_fd_lift_mv = $&liftoff"
+echo "clamp_off_swing_error_mv = $&swingerr"
 echo "a_sf = $&asf"
 echo "last_step_slope_ratio = $&lastr"
 let margin = alo - aoutfloor

@@ -357,6 +357,31 @@ noise above 3 s is found as well. The model's record at tt without the wait
 each level and reduces to 109.0 uV, where the same record read as a whole
 gives 3245 uV (parameters of model/params_tt.json, fitted at commit beca2e7).
 
+A level can also hold a step of its mean, as a range change of the tester
+gives. Each level is then modelled as a line over the read number plus an
+offset that starts at each step. The score of a step before read k is the
+least-squares size of a unit step added there over its standard error, and
+the best place of a level of n reads is taken as a step where that score
+exceeds c, with n erfc(c/√2) = 10^-8 (c is 6.81 at 1000 reads and 6.91 at
+2000). A step lies at least 20 reads from another step and from either end of
+its level, and only where fewer than 3 of the 40 reads on either side are left
+out. Steps are searched first over all reads with s, the reads that are not
+stationary are then found with the steps in the model, and a step with reads
+left out beside it, or whose score falls to c or below, is dropped before a
+second search among the kept reads. A settling source therefore ends as reads
+left out, and a step is never left out as a run of reads. A level with a step
+is split and not refused, because a range change moves the tester's offset
+and not the noise of the reads. Its mean stays the mean of all kept reads,
+each step is named on the standard error by level, first read after it and
+size at the CDS output, and a level with more than two steps stops the
+reduction with an error. For stationary Gaussian noise a false step comes in
+at most one level in 10^8 (10^5 stationary levels of 1000 reads and 2 x 10^4
+of 2000 reads gave none), and a step too small to be found widens its level's
+sigma by less than c²/(2n), 2.3 % at 1000 reads. In tests/test_reduce.py, a
+1 mV step half-way through a level of 2000 reads with 150 uV of read noise
+comes back within 1 % of the true read noise, where the reduction without the
+step rule read that level 43 % high.
+
 A tester source that settles with a 10 us time constant is still 83 mV off a
 0.1 V level step at the first signal sample if the sequencer does not wait
 (the model's schedule). The whole-column

@@ -14,7 +14,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "scripts/crossings.toml"
 BENCHES = ["noise", "loop", "lvlshift", "pixelsweep", "power", "transfer",
-           "inject", "wake", "sequence", "powerup", "overexpose"]
+           "inject", "wake", "sequence", "powerup", "overexpose", "dark_hold"]
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)")
 
 # ------------------------------------------------------------------------------
@@ -47,6 +47,18 @@ COLUMNS = [
     ("overexposed_output", "over ratio", "{:.3f}"),
     ("overexposed_memory", "memory mV", "{:.3f}"),
     ("clamp_inl",         "clamp INL %", "{:.4f}"),
+    ("dark_hold",         "dark fall mV", "{:.2f}"),
+]
+
+# Frame rows, at the points given by --frame
+FRAME_COLUMNS = [
+    ("function",          "function (V/V)",  "{:.3f}"),
+    ("x_kick",            "x above vdda (V)", "{:.3f}"),
+    ("aout_over",         "aout above vdda (V)", "{:.3f}"),
+    ("aout_rest",         "aout rest margin (V)", "{:.3f}"),
+    ("vcn_kick",          "vcn at select (mV)", "{:.1f}"),
+    ("vcn_kick_az",       "vcn at az (mV)", "{:.1f}"),
+    ("vbn_kick",          "vbn at select (mV)", "{:.2f}"),
 ]
 
 
@@ -195,11 +207,10 @@ def main():
         text += ["", "2 Whole column", "--------------", "",
                  "The frame bench ran at the points below.", "",
                  ".. list-table::", "   :header-rows: 1", "",
-                 "   * - Point", "     - function (V/V)", "     - x above vdda (V)"]
+                 "   * - Point"] + ["     - " + title for _, title, _ in FRAME_COLUMNS]
         for name, (values, status) in frames.items():
-            text += [f"   * - {name}",
-                     "     - " + cell("function", values, status, "{:.3f}"),
-                     "     - " + cell("x_kick", values, status, "{:.3f}")]
+            text += [f"   * - {name}"] + ["     - " + cell(key, values, status, form)
+                                         for key, _, form in FRAME_COLUMNS]
     text += ["", "3 Mismatch", "----------", "",
              "Ten fixed-seed mismatch samples of the transfer bench at tt"
              " (``signoff sim scripts/mismatch.toml transfer --corner tt --samples 10``)",

@@ -9,7 +9,9 @@ and reset levels for correlated double sampling (CDS). A cascoded NMOS sink
 biases the column, a test-injection row lets a production tester drive an SF
 gate through a transmission gate, and a 1.2 V sequencer drives every switch
 through level shifters. The column powers down between frames. A clamp holds
-the column line of an overexposed pixel. The bias lines vbn and vcn are tied
+the column line at a rest level between reads and under an overexposed pixel,
+and the amplifier stays in auto-zero whenever no read is in progress. The bias
+lines vbn and vcn are tied
 across the array, so that the columns' bias chains act as one reference. The
 core (amplifier, sampler and level shifters), the pixel and the injection row
 are drawn, and every bench simulates them from their extracted netlists.
@@ -18,7 +20,7 @@ are drawn, and every bench simulates them from their extracted netlists.
   bench photodiode            tester pin tp
         |                          | hv TG (inj_tg)
   fd -[pixel3t x16]--+---col---+--[injrow]
-                     |         +--[clamp] (sel, replica on vbn, vcn)
+                     |         +--[clamp] (powered, replica on vbn, vcn)
                   [csink]     Cin = 2 Cu               Cf = Cu
                      |         |                 az: plate to v_ref
                     vbn, vcn -> x --[colamp: PMOS CS, cascodes, long-L NMOS load]--> aout
@@ -173,7 +175,10 @@ python3 -m model.reduce RECORD
 Reads that are not stationary within their level, such as the first reads
 after a level change that the tester had not yet settled, are left out and
 named by level and read number, and a level that loses more than 10 % of its
-reads refuses the record. The rule is given in the datasheet (section 6).
+reads refuses the record. A step of the mean inside a level, as a range change
+of the tester gives, splits the level at that read and is named with its size,
+and a level with more than two steps refuses the record. The rules are given
+in the datasheet (section 6).
 
 | Target | What it does |
 |---|---|
@@ -207,8 +212,8 @@ as built.
 |---|---|---|
 | pixel3t | ip/pixel3t.sp | fd col sel rst_n vdda vss |
 | injrow | ip/injrow.sp | tp col sel rst_n tg tg_n vdda vss |
-| csink | ip/csink.sp | col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda vss, and the parameter ncol |
-| clamp | ip/clamp.sp | col sel_hv pd_hv_n vbn vcn vdda vss |
+| csink | ip/csink.sp | col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda vss |
+| clamp | ip/clamp.sp | col pd_hv pd_hv_n vbn vcn vdda vss |
 | colamp | ip/colamp.sp | col aout afb x vbn vcn az_hv az_hv_n pd_hv pd_hv_n vdda vss |
 | cds | ip/cds.sp | aout cds_s cds_r shs_hv shs_hv_n shr_hv shr_hv_n vdda vss |
 | lvlshift, lvlshift_set | ip/lvlshift.sp | in out out_n vddl vdda vss |
@@ -224,20 +229,26 @@ vbn and vcn are pins of the column and are tied to the same lines of every
 other column of the array. Each column keeps its own bias chain, fed with its
 own 1 uA, so the chains act as one reference with the column count's current,
 refresh and ready drive, and only the sink's own threshold differs from
-column to column. A bench that stands in for the rest of the array uses
-csink with ncol columns merged into one instance.
+column to column. The offset bench stands in for the rest of the array with
+eight merged groups of sixteen columns (bench/array_group.sp), each carrying
+every device of a column that sits on vbn or vcn.
 
 The clamp (ip/clamp.sp) holds col at a level taken from a replica pixel (fd
-0.1 V under vdda) on a replica sink, through a wide device in weak inversion
-that is enabled with row select. It is off between reads and in power-down,
-and draws the replica's 1 uA while powered.
+0.1 V under vdda) on a replica sink, through a wide device in weak inversion.
+It is on whenever the column is powered, so col rests at the clamp level
+between reads and the sink cascode stays in saturation, and it is off through
+a read as long as the pixel holds col above that level. In power-down its gate
+is held at vss, so at the release col comes to rest from below. It draws the
+replica's 1 uA while powered.
 
 The sequencer (rtl/sequencer.sv) runs a frame or, with test high at start, the
 eight-level test mode. Its module sequencer_core has the ports clk, rst_n,
 start, test and ready (the tester's ready, through two flops) in, and the ten
 switch controls, inj_level[2:0], strobe and done out. The wrapper sequencer
 packs them into one input and one output vector for d_cosim, and its
-parameter N_READS (1000) sets the reads a level.
+parameter N_READS (1000) sets the reads a level. az closes again on the clock
+where the select opens, one clock after the reset sample, so the amplifier
+rests in auto-zero between reads instead of railing.
 
 The bias line vbn is held on 1 pF through power-down. A ready line in csink
 keeps it apart from the reference until the reference mirror conducts again
