@@ -37,11 +37,18 @@ xcas    col   vcn     ncas vss  sg13_hv_nmos w={n*32u}   l=1u    ng={n*4}
 * ------------------------------------------------------------------------------
 * Clamp, as clamp
 * ------------------------------------------------------------------------------
-xrtop   vdda  vfr     vss  rppd w={n*0.5u} l=192u
+xrtop   vdda  vfr     vss  rppd w={n*0.5u} l=120u
 xrsf    vfr   vfr     nrs  vss  sg13_hv_nmos w={n*2u}    l=9.6u  ng={n}
 xrsel   nrs   vdda    rcl  vss  sg13_hv_nmos w={n*6u}    l=3.6u  ng={n}
 xrcasc  rcl   vcn     nrc  vss  sg13_hv_nmos w={n*4u}    l=1u    ng={n}
 xrsnk   nrc   vbn     vss  vss  sg13_hv_nmos w={n*1u}    l=8u    ng={n}
+xmr     ncd   rcl     nr   vss  sg13_hv_nmos w={n*20u}   l=1u    ng={n*2}
+xmrc    nr    vcn     nmrc vss  sg13_hv_nmos w={n*4u}    l=1u    ng={n}
+xmrs    nmrc  vbn     vss  vss  sg13_hv_nmos w={n*1u}    l=8u    ng={n}
+xda     rcl   col     ntl  vss  sg13_hv_nmos w={n*2u}    l=1u    ng={n}
+xdb     ncd   nr      ntl  vss  sg13_hv_nmos w={n*8u}    l=1u    ng={n}
+xdtc    ntl   vcn     ndt  vss  sg13_hv_nmos w={n*4u}    l=1u    ng={n}
+xdts    ndt   vbn     vss  vss  sg13_hv_nmos w={n*1u}    l=8u    ng={n}
 xrpd    rcl   pd_hv   vss  vss  sg13_hv_nmos w={n*0.5u}  l=0.45u ng={n}
 xcpd    ncd   pd_hv_n vdda vss  sg13_hv_nmos w={n*8u}    l=0.45u ng={n}
 xcl     ncd   rcl     col  vss  sg13_hv_nmos w={n*160u}  l=1u    ng={n*16}

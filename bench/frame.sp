@@ -134,6 +134,8 @@ let railgap = vecmin(abs(v(vdda) - v(xcol.aout))*idle + 10*(1 - idle))
 let floorgap = vecmin(v(xcol.aout)*idle + 10*(1 - idle))
 let restrail = min(railgap, floorgap)
 echo "aout_rest_margin_v = $&restrail"
+meas tran col_rest find v(xcol.col) at=12.5u
+echo "col_rest_v = $&col_rest"
 let fd_low  = 1000*(vtop - fd_rel)
 let cds_pix = vs_pix - vr_pix
 let cds_inj = vs_inj - vr_inj

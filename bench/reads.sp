@@ -21,8 +21,8 @@ vlshs  l_shs   0 pwl(0 0
 + {tpix+1.1u} 0 {tpix+1.1u+tedge} {vl} {tpix+1.4u} {vl} {tpix+1.4u+tedge} 0
 + {tinj+1.1u} 0 {tinj+1.1u+tedge} {vl} {tinj+1.4u} {vl} {tinj+1.4u+tedge} 0)
 vlshr  l_shr   0 pwl(0 0
-+ {tpix+3u} 0 {tpix+3u+tedge} {vl} {tpix+3.4u} {vl} {tpix+3.4u+tedge} 0
-+ {tinj+3u} 0 {tinj+3u+tedge} {vl} {tinj+3.4u} {vl} {tinj+3.4u+tedge} 0)
++ {tpix+2.2u} 0 {tpix+2.2u+tedge} {vl} {tpix+3.4u} {vl} {tpix+3.4u+tedge} 0
++ {tinj+2.2u} 0 {tinj+2.2u+tedge} {vl} {tinj+3.4u} {vl} {tinj+3.4u+tedge} 0)
 vlsel  l_sel   0 pwl(0 0 {tpix} 0 {tpix+tedge} {vl} {tpix+3.5u} {vl} {tpix+3.5u+tedge} 0)
 vlrst  l_rst   0 pwl(0 {vl*rst_hold} {tpix+1.6u} {vl*rst_hold} {tpix+1.6u+tedge} {vl})
 vlisel l_isel  0 pwl(0 0 {tinj} 0 {tinj+tedge} {vl} {tinj+3.5u} {vl} {tinj+3.5u+tedge} 0)

@@ -55,8 +55,8 @@ module sequencer_core #(
   localparam int SHS_OFF    = SHS_ON + 3;   // signal sample taken
   localparam int TG_OFF     = SHS_OFF + 1;  // inj_tg opens after shs
   localparam int RST_ON     = TG_OFF + 1;   // rst, inj_rst close after inj_tg
-  localparam int SHR_ON     = 30;           // reset sample closes
-  localparam int SHR_OFF    = SHR_ON + 4;   // reset sample taken
+  localparam int SHR_ON     = 22;           // reset sample closes, 1.2 us to forget the last read
+  localparam int SHR_OFF    = SHS_OFF + 20; // reset sample taken, 2 us after the signal
   localparam int SEL_OFF    = SHR_OFF + 1;  // row deselected
   localparam int AZ_ON      = SEL_OFF;      // az closes until the next AZ_OFF
   localparam int INJRST_OFF = READ - 1;     // inj_rst opens, cycle j-1

@@ -19,7 +19,7 @@ package sequencer_tb_pkg;
   localparam int SHS_OFF   = 14;
   localparam int TG_OFF    = 15;
   localparam int RST_ON    = 16;
-  localparam int SHR_ON    = 30;
+  localparam int SHR_ON    = 22;
   localparam int SHR_OFF   = 34;
   localparam int SEL_OFF   = 35;
   localparam int AZ_ON     = 35;
