@@ -39,7 +39,7 @@ xcas    col   vcn     ncas vss  sg13_hv_nmos w={n*32u}   l=1u    ng={n*4}
 * ------------------------------------------------------------------------------
 xrtop   vdda  vfr     vss  rppd w={n*0.5u} l=120u
 xrsf    vfr   vfr     nrs  vss  sg13_hv_nmos w={n*2u}    l=9.6u  ng={n}
-xrsel   nrs   vdda    rcl  vss  sg13_hv_nmos w={n*6u}    l=3.6u  ng={n}
+xrsel   nrs   pd_hv_n rcl  vss  sg13_hv_nmos w={n*6u}    l=3.6u  ng={n}
 xrcasc  rcl   vcn     nrc  vss  sg13_hv_nmos w={n*4u}    l=1u    ng={n}
 xrsnk   nrc   vbn     vss  vss  sg13_hv_nmos w={n*1u}    l=8u    ng={n}
 xmr     ncd   rcl     nr   vss  sg13_hv_nmos w={n*20u}   l=1u    ng={n*2}

@@ -14,10 +14,6 @@ xbrest1 vdda ibrest1 pd 0 biassrc ibias_value={group*1u}
 xbrest2 vdda ibrest2 pd 0 biassrc ibias_value={group*1u}
 xbrest3 vdda ibrest3 pd 0 biassrc ibias_value={group*1u}
 xbrest4 vdda ibrest4 pd 0 biassrc ibias_value={group*1u}
-xbrest5 vdda ibrest5 pd 0 biassrc ibias_value={group*1u}
-xbrest6 vdda ibrest6 pd 0 biassrc ibias_value={group*1u}
-xbrest7 vdda ibrest7 pd 0 biassrc ibias_value={group*1u}
-xbrest8 vdda ibrest8 pd 0 biassrc ibias_value={group*1u}
 
 * ------------------------------------------------------------------------------
 * Row drivers
@@ -37,10 +33,6 @@ xdrv1 sa1 ra1 sb1 rb1 g_sela g_rsta g_selb g_rstb 0 rowdrive
 xdrv2 sa2 ra2 sb2 rb2 g_sela g_rsta g_selb g_rstb 0 rowdrive
 xdrv3 sa3 ra3 sb3 rb3 g_sela g_rsta g_selb g_rstb 0 rowdrive
 xdrv4 sa4 ra4 sb4 rb4 g_sela g_rsta g_selb g_rstb 0 rowdrive
-xdrv5 sa5 ra5 sb5 rb5 g_sela g_rsta g_selb g_rstb 0 rowdrive
-xdrv6 sa6 ra6 sb6 rb6 g_sela g_rsta g_selb g_rstb 0 rowdrive
-xdrv7 sa7 ra7 sb7 rb7 g_sela g_rsta g_selb g_rstb 0 rowdrive
-xdrv8 sa8 ra8 sb8 rb8 g_sela g_rsta g_selb g_rstb 0 rowdrive
 
 * ------------------------------------------------------------------------------
 * Groups
@@ -49,7 +41,3 @@ xrest1 ibrest1 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa1 r
 xrest2 ibrest2 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa2 ra2 sb2 rb2 vdda 0 colgroup n={group}
 xrest3 ibrest3 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa3 ra3 sb3 rb3 vdda 0 colgroup n={group}
 xrest4 ibrest4 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa4 ra4 sb4 rb4 vdda 0 colgroup n={group}
-xrest5 ibrest5 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa5 ra5 sb5 rb5 vdda 0 colgroup n={group}
-xrest6 ibrest6 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa6 ra6 sb6 rb6 vdda 0 colgroup n={group}
-xrest7 ibrest7 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa7 ra7 sb7 rb7 vdda 0 colgroup n={group}
-xrest8 ibrest8 vbn vcn xcol.pd_hv xcol.pd_hv_n xcol.fast_hv xcol.fast_hv_n sa8 ra8 sb8 rb8 vdda 0 colgroup n={group}

@@ -21,7 +21,7 @@
 .param tedge = 2n
 .param trow  = 10n
 .param vl    = {vdd_logic}
-.param group = 16
+.param group = 32
 
 * ------------------------------------------------------------------------------
 * Supplies and logic drive
@@ -89,10 +89,11 @@ xpdb   fdb 0 photodiode iph={iph}
 * ------------------------------------------------------------------------------
 * Rest of the array
 * ------------------------------------------------------------------------------
-* 128 more columns in eight merged groups of sixteen, each on its own bias
-* current and row drivers, reading the same rows at the same time. Eight
-* groups keep the shared lines' spread: one group of 128 takes one draw
-* where the array takes 128.
+* 128 more columns in four merged groups of 32, each on its own bias current
+* and row drivers, reading the same rows at the same time. A device's draw
+* scales with its area, so a group takes the mean draw of its 32 columns and
+* the four groups give the shared lines the spread of 128 columns, as eight
+* groups of 16 do, with half the devices.
 vgsela g_sela 0 pwl(0 0 {ra} 0 {ra+trow} {vdd} {ra+3.5u} {vdd} {ra+3.5u+trow} 0)
 vgrsta g_rsta 0 pwl(0 0 {trel} 0 {trel+trow} {vdd} {ra+1.6u} {vdd} {ra+1.6u+trow} 0)
 vgselb g_selb 0 pwl(0 0 {rb} 0 {rb+trow} {vdd} {rb+3.5u} {vdd} {rb+3.5u+trow} 0)

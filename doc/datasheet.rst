@@ -260,8 +260,8 @@ below, in microseconds from the start of the read (5 us a row).
      -
      - inj_rst opens
    * - 0.0
-     - sel and az rise
-     - inj_sel, inj_tg and az rise
+     - sel rises, az already high
+     - inj_sel and inj_tg rise, az already high
    * - 1.0
      - az falls, aout steps to v_ref
      - same
@@ -274,15 +274,19 @@ below, in microseconds from the start of the read (5 us a row).
    * - 1.6
      - rst closes
      - inj_rst closes
-   * - 3.0 to 3.4
+   * - 2.2 to 3.4
      - shr closed, reset sample at 3.4
      - same
    * - 3.5
-     - sel falls, CDS output held until 5.0
-     - inj_sel falls
+     - sel falls and az rises, CDS output held until 5.0
+     - inj_sel falls and az rises
 
 Every pair of dependent switch edges (shs and inj_tg, inj_tg and inj_rst, rst
-and shr) is at least one clock apart. The figure shows a pixel read of the
+and shr, shr and az) is at least one clock apart. Between reads the clamp holds
+col at its rest level and the amplifier stays in auto-zero, so aout rests at
+its auto-zero level. The reset sample window of 1.2 us lets Cr forget the
+level of the previous read, and az rising one clock after it moves the held
+samples by about 1 mV, the same in every read. The figure shows a pixel read of the
 frame bench at tt, from the extracted core.
 
 .. image:: read.png

@@ -393,11 +393,10 @@ constants before design.
    * - X3
      - A two-row mean sits at the limit if the pixel's part is large.
      - major
-     - The offset bench prints the rows' difference; its spread over the
-       square root of 2 is the pixel fixed-pattern noise in the datasheet.
-       The pixel fixed-pattern noise is 0.93 mV at the CDS output at tt
-       (0.56 mV at the SF gate), against a column offset of 1.105 mV.
-     - offset bench (pixel_diff_mv)
+     - The pixel fixed-pattern noise is judged apart from the column's own
+       offset, by a bench of two drawn pixels on one column line (finding
+       Y1).
+     - row pixel_fpn
    * - X4
      - The clamp's window closes at ss and 3.0 V.
      - major
@@ -417,3 +416,153 @@ constants before design.
        runs first, and the model bench runs its chain read beside its block
        runs. The CI run took 1399 s on 8 cores (commit 39ea5c0).
      - CI time in the README (Results)
+
+6 Review of the offset, clamp and drawn-pixel landing
+-----------------------------------------------------
+
+The landing that built the clamp, the offset bench in operation and the drawn
+pixel and injection row was read with the frame waveforms of its CI run and
+with decks run on copies of the project. The table gives each finding with
+its fix and the run that covers it. The figures are from the CI run named in
+the README (Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The offset figure was mostly the read pixels' own spread, and the
+       rest of the array was a controlled source copying col.
+     - blocking
+     - The offset rows judge the column's own offset, what every pixel of
+       the column shares: the two read rows are copies of the drawn pixel
+       whose devices take no draw (mm_ok = 0), and the sink, clamp, core,
+       injection row, fifteen load rows and the rest of the array keep
+       theirs. The rest of the array is four merged groups of 32 columns in
+       bench/array_group.sp, each with its own sink, clamp, amplifier
+       devices on vbn and vcn, two read rows on their own drivers and 32
+       columns' line and Cin. The pixels' own spread is its own row.
+     - rows offset_sigma and offset_sigma_corners (30 samples a corner),
+       pixel_fpn (30 samples a corner)
+   * - Y2
+     - The column rested at 0 V between reads, and the amplifier railed.
+     - major
+     - The clamp is on whenever the column is powered, so col rests at the
+       clamp level, and az closes again as the select opens. The clamp's
+       gate is held at vss in power-down, so col comes to rest from below
+       at the release (failure note "Rest clamp lifting col at the
+       release").
+     - rows aout_over, aout_rest, vbn_kick, vcn_kick and vcn_kick_az (the
+       last two in signoff/pending, failure note "vcn kicked as aout
+       returns to auto-zero"), x_kick, wake rows
+   * - Y3
+     - ngspice's GMIN discharged the photodiode by about 1 mV/us.
+     - major
+     - Every configuration sets gmin to 1e-15, and every figure was remade.
+       The 19.4 mV by which row b read under row a came 14.7 mV from the
+       reset-held read before the release, whose SF source level coupled
+       into fd of row a, and 4.9 mV from GMIN; with both removed and both
+       rows on identical drivers the rows agree within 0.013 mV (datasheet,
+       section 7).
+     - row dark_hold at ff_hot
+   * - Y4
+     - overexposed_memory and clamp_inl missed at hot crossings.
+     - major
+     - The reset sample closes at cycle 22 in place of 30, so Cr has 1.2 us
+       to forget the last read (failure note "Memory of the last read in
+       the reset sample at 85 C"). The clamp carries a replica clamp and a
+       detector that turns it off once col stands above its level (failure
+       note "Clamp current at the lowest full-swing col at 85 C"), and the
+       clamp-off reads of the transfer bench are taken at the same swings
+       (failure note "Clamp INL judged against reads of another swing").
+     - rows overexposed_memory_hot (ss, 3.0 V, 85 C), clamp_inl_hot
+       (ff, 3.0 V, 85 C), the table of corner crossings
+   * - Y5
+     - The single-cell benches use an ideal sink, and injrow_gate cannot
+       fail.
+     - major
+     - Next stage, with the sink and the clamp drawn.
+     - the next stage
+   * - Y6
+     - offset_sigma_corners had gone from 30 to 10 samples a corner.
+     - major
+     - 30 samples a corner again, the bench made cheaper (trtol = 1 with a
+       10 ns step, failure note "Offset samples that moved with the time
+       step", and no reset-held read).
+     - row offset_sigma_corners
+   * - Y7
+     - A step of the mean inside a level went unnoticed by the reduction.
+     - minor
+     - The reduction finds steps by a stated rule, splits the level and
+       names the level, read and size (datasheet, section 6).
+     - tests/test_reduce.py, steps at 10, 50 and 90 % of a level, 0.3, 1
+       and 5 mV, both signs, two levels, both orders
+   * - Y8
+     - The power margin is thin for the next stage.
+     - major
+     - Next stage. The rest level costs about 5 uW and the clamp's detector
+       2 uA, so active power is close to its 200 uW row (Results).
+     - the next stage; row active_power
+   * - Y9
+     - A pixel brighter than the bench's stopped the overexposure run.
+     - major
+     - ngspice's sidewall charge of the kit's n-well diode steps under
+       forward bias, so no time step crosses it (failure note "Transient
+       stopped where the photodiode forward-biases"). The bench photodiode
+       for overexposure is the kit diode rebuilt with each sidewall in its
+       own element, and the bench reads a pixel discharged at 10 nA from
+       0 V to its forward limit at every corner.
+     - rows bright_col and bright_output
+
+7 Review of the plan for the column at rest
+-------------------------------------------
+
+The plan for the column at rest, the offset as the specification means it
+and the photodiode's leak was read before design. The table gives each
+finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - A rest clamp enabled at release costs the wake.
+     - blocking
+     - The clamp's gate is held at vss in power-down, and the replica's
+       select opens there so that the hold draws no current (failure
+       notes "Rest clamp lifting col at the release" and "Replica current
+       through the rcl pull-down in power-down").
+     - rows wake, wake_after_1s, wake_ss_hot, pd_current
+   * - Z2
+     - The offset bench's array would still kick, on too little load.
+     - major
+     - Each group carries a merged clamp, the amplifier devices on vbn and
+       vcn, and its columns' line and Cin.
+     - rows offset_sigma, offset_sigma_corners
+   * - Z3
+     - 160 uW cannot come from the bias reference.
+     - major
+     - Next stage.
+     - the next stage
+   * - Z4
+     - gmin explains only a quarter of row b's drop.
+     - minor
+     - Separated by runs: 14.7 mV from the reset-held read, 4.9 mV from
+       gmin (finding Y3).
+     - datasheet, section 7
+   * - Z5
+     - The CI budget's 40 CPU-s a sample was out of reach.
+     - major
+     - The budget is set from the times of every run of the CI run, which
+       the README gives bench by bench.
+     - CI time in the README (Results, Benches)

@@ -11,7 +11,7 @@
 * the sink cascode stays saturated.
 xrtop vdda  vfr   vss  rppd w=0.5u l=120u                         $ 62.5 kohm, sets the clamp level with the detector's rest share
 xrsf  vfr   vfr   nrs  vss  sg13_hv_nmos w=2u  l=9.6u             $ pixel SF at 1/8 of its current, L x8 keeps its Vov
-xrsel nrs   vdda  rcl  vss  sg13_hv_nmos w=6u  l=3.6u             $ pixel select at L x8, same triode drop
+xrsel nrs   pd_hv_n rcl vss  sg13_hv_nmos w=6u  l=3.6u             $ pixel select at L x8, same triode drop; pd: cuts the replica, which xrpd would short
 xrcas rcl   vcn   nrc  vss  sg13_hv_nmos w=4u  l=1u               $ 1/8 of the sink cascode
 xrsnk nrc   vbn   vss  vss  sg13_hv_nmos w=1u  l=8u               $ one sink unit, 1 uA
 

@@ -28,7 +28,9 @@ Clamp current at the lowest full-swing col at 85 C
           resistor went from 100 to 62.5 kohm to keep the level. The tail
           is switched by pd_hv_n rather than cascoded from vcn, because a
           cascode's drain follows col at every select and raised the
-          frame's vcn kick at tt from 17.6 to 23.2 mV. The same
-          DC run gives at most 0.067 mV on col (ff, 3.0 V, 85 C), the
-          transfer bench 0.0049 % there, and the clamp stands 61 mV above
-          the sink edge at ss, 3.0 V, 85 C. The column draws 2 uA more.
+          frame's vcn kick at tt from 17.6 to 23.2 mV. The same DC run
+          gives at most 0.066 mV on col (ff, 3.0 V, 85 C), and the transfer
+          bench 0.0054 % FS there and at most 0.0031 % at the other
+          crossings and corners. The clamp stands 61 mV above the sink edge
+          at ss, 3.0 V, 85 C. The column draws 2 uA more, and active power
+          is 198.3 uW at tt.

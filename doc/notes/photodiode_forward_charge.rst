@@ -30,6 +30,7 @@ Transient stopped where the photodiode forward-biases
           matches the kit's from -0.7 V to 3.6 V at -20, 27 and 85 C to one
           gmin (1e-15 S), and its charge matches to 3 fA of displacement
           current below the step. bench/overexpose.sp uses it in every
-          case, and its brightest case runs at every corner, where fd
-          settles at the photodiode's forward limit by the signal sample
-          (-0.45 V at tt, -0.57 V at ss_cold, -0.29 V at ff_hot).
+          case, and its brightest case runs at every corner. By the signal
+          sample fd stands at the photodiode's forward limit, -0.45 V at tt
+          and -0.29 V at ff_hot, and 17 mV short of it at ss_cold
+          (-0.56 V).
