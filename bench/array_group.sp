@@ -47,7 +47,7 @@ xmrc    nr    vcn     nmrc vss  sg13_hv_nmos w={n*4u}    l=1u    ng={n}
 xmrs    nmrc  vbn     vss  vss  sg13_hv_nmos w={n*1u}    l=8u    ng={n}
 xda     rcl   col     ntl  vss  sg13_hv_nmos w={n*2u}    l=1u    ng={n}
 xdb     ncd   nr      ntl  vss  sg13_hv_nmos w={n*8u}    l=1u    ng={n}
-xdtc    ntl   vcn     ndt  vss  sg13_hv_nmos w={n*4u}    l=1u    ng={n}
+xdtc    ntl   pd_hv_n ndt  vss  sg13_hv_nmos w={n*4u}    l=1u    ng={n}
 xdts    ndt   vbn     vss  vss  sg13_hv_nmos w={n*1u}    l=8u    ng={n}
 xrpd    rcl   pd_hv   vss  vss  sg13_hv_nmos w={n*0.5u}  l=0.45u ng={n}
 xcpd    ncd   pd_hv_n vdda vss  sg13_hv_nmos w={n*8u}    l=0.45u ng={n}

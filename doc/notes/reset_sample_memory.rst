@@ -23,8 +23,9 @@ Memory of the last read in the reset sample at 85 C
           0.12 mV (0.22 to 0.12 mV at ss_cold). Holding v_ref with a source
           took 0.40 mV off both samples and left the difference at
           0.61 mV, and four times wider sample switches gave 0.37 mV.
-:Fix:     shr closes 22 cycles into the read (SHR_ON in rtl/sequencer.sv),
-          1.2 us before the reset sample is taken, and bench/reads.sp
-          follows it. The difference is now 0.114 mV at ss, 3.0 V, 85 C,
-          0.115 mV at ss_cold, 0.078 mV at tt and 0.074 mV at ff_hot, and at
-          most 0.09 mV at the other crossings at 85 C.
+:Fix:     the reset sample closes 22 cycles into the read (SHR_ON in
+          rtl/sequencer.sv) in place of 30, and every bench that drives shr
+          by its own source follows it. The sample is still taken at 3.4 us,
+          2 us after the signal sample. The memory is then 0.116 mV at
+          ss_cold and 0.115 mV at ss, 3.0 V, 85 C, and the row
+          overexposed_memory_hot holds it at that crossing.
