@@ -18,14 +18,16 @@ drive an SF gate in the dark, so that gain and read noise can be measured
 without light. A 1.2 V sequencer on sg13g2_stdcell runs every phase through
 level shifters, and the column powers down between frames.
 
-Its headline figure is a read noise of 112 uV rms at the SF gate after CDS at
-typical conditions, against a limit of 600 uV. The gain from the SF gate to
-the CDS output is 1.66 and stays within 2.2 % of that value over the
-whole specified range of process, supply and temperature. Active power is
-186 uW, and the column draws 0.3 nA of its own in power-down at typical. A
-clamp holds the column line of an overexposed pixel. The column offset in
-operation, 1.105 mV sigma at typical against 1 mV, is the one row of the
-specification that is not met (section 11).
+Its headline figure is a read noise of {RN_TT} uV rms at the SF gate after
+CDS at typical conditions, against a limit of 600 uV. The gain from the SF
+gate to the CDS output is {GAIN_TT} and stays within {GSPREAD} % of that
+value over the whole specified range of process, supply and temperature.
+Active power is {PWR_TT} uW, and the column draws {PDCOL} nA of its own in
+power-down at typical. The column offset, the part of the dark level that a
+column's pixels share, is {OFF_TT} mV sigma at typical against 1 mV, and the
+pixels' own spread is {FPN_TT} mV sigma at the SF gate. Between reads a clamp
+holds the column line at a rest level and the amplifier stays in auto-zero,
+and the same clamp holds the column line of an overexposed pixel.
 
 Every analog device is an sg13_hv MOS transistor, a cap_cmim capacitor or an
 rppd resistor of the kit. The core (amplifier, sampler and the ten level
@@ -33,10 +35,11 @@ shifters), the pixel and the injection row are drawn, and every figure comes
 from their extracted netlists. The sink and the clamp are schematics.
 
 The figures of this datasheet are from one run of ``.ci/run`` on a clean
-clone at commit 39ea5c0 and from ``make crossings`` at commit beca2e7, whose
-circuits are the same. The plots are drawn by ``make datasheet``
-(scripts/datasheet_plots.py) from runs of the model, wake and frame benches
-at tt at commit beca2e7, and the layout plots by ``make plot``.
+clone at commit {CI_COMMIT} and from ``make crossings`` at commit
+{CROSS_COMMIT}, unless a figure names another run. The plots are drawn by
+``make datasheet`` (scripts/datasheet_plots.py) from runs of the model, wake
+and frame benches at tt at commit beca2e7, before the column rested on the
+clamp between reads, and the layout plots by ``make plot``.
 
 2 Block diagram
 ---------------
@@ -461,11 +464,10 @@ ss, 3.0 V, 85 C).
 
 Unless marked, a figure comes from transistors with the core, the pixels and
 the injection row extracted from their layouts and the sink and the clamp as
-schematics. The CI
-figures are from ``.ci/run`` on a clean clone at commit 39ea5c0 and the
-crossings from ``make crossings`` at commit beca2e7, whose circuits are the
-same. Figures marked model come from the model bench of the
-same CI run.
+schematics. The CI figures are from ``.ci/run`` on a clean clone at commit
+{CI_COMMIT} and the crossings from ``make crossings`` at commit
+{CROSS_COMMIT}. Figures marked model come from the model bench of the same
+CI run.
 
 .. list-table::
    :header-rows: 1
@@ -477,125 +479,26 @@ same CI run.
      - Max
      - Limit
      - Where min and max lie, notes
-   * - Read noise at the SF gate after CDS, photodiode reset excluded (uV rms)
-     - 98.5
-     - 111.9
-     - 126.8
-     - 600
-     - ss_cold, ff_hot. Estimate from .noise with the CDS transfer applied,
-       plus the sampled kT/C of Cs and Cr. Stretch limit 400.
-   * - Gain, SF gate to CDS output (V/V)
-     - 1.6252
-     - 1.6616
-     - 1.6908
-     - within 3 % of typical
-     - ss_3v0_p85 (-2.19 %), ff_3v6_m20 (+1.76 %). Slope over nine reads.
-       Mismatch: 0.045 % sigma over 10 samples at tt.
-   * - INL over the 0.8 V swing (% of full scale)
-     - 0.029
-     - 0.056
-     - 0.287
-     - 1
-     - fs_3v6_p85, ff_3v0_p85
-   * - Wake, pd release to aout within 1.2 mV, after 10 ms of power-down (ns)
-     - 246
-     - 256
-     - 302
-     - 1000
-     - ss_cold, fs_3v0_p85. Stretch limit 500.
-   * - First power-up, bias nets from 0 V, to aout within 1.2 mV (ns)
-     - 1042
-     - 1233
-     - 1471
-     - 10000
-     - ff_3v0_m20, ss_3v6_p85
-   * - Column offset sigma at the CDS output, dark reads of two rows as in
-       operation, no trim (mV)
-     - 1.088
-     - 1.105
-     - 1.553
-     - 1
-     - Open. Fixed-seed mismatch samples: 30 at tt, 10 each at ss_cold and
-       ff_hot. See Offset and dark level below.
-   * - Gain through injection against pixel-path gain (%)
-     - 0.001
-     - 0.005
-     - 0.033
-     - 1
-     - sf_3v6_m20, ss_3v0_p85
-   * - Active power from vdda, bias included (uW)
-     - 166.5
-     - 185.6
-     - 205.4
-     - 200 at typical
-     - ss_3v0_m20, ff_3v6_m20. The limit holds at typical only.
-   * - Power-down current from vdda at ff, 3.6 V, 85 C (nA)
-     -
-     - 32.9
-     -
-     - 100
-     - of which 31.0 nA is the bench bias source's 100 Mohm and 1.9 nA the
-       column's own
-   * - Phase margin, amplify phase (deg)
-     - 100.8
-     - 109.6
-     - 114.3
-     - 60
-     - ss_cold, ff_3v6_p85
-   * - Phase margin, auto-zero phase (deg)
-     - 88.8
-     - 94.7
-     - 99.5
-     - 45
-     - ss_cold, sf_3v6_p85
-   * - Frame gain, whole column under the sequencer (V/V)
-     - 1.600
-     - 1.644
-     - 1.677
-     - 1.3 to 2.1 (1.4 to 2.0 at typical)
-     - ss_3v0_p85, ff_3v6_m20 (frame bench at the two hardest crossings)
-   * - Model against transistors, CDS output across the swing (mV)
-     -
-     - 0.97
-     -
-     - 2 at typical
-     - model, compared with the nine-level chain run; section 9
-   * - Sequencer testbench and reset test (failures)
-     -
-     - 0
-     -
-     - 0
-     - Icarus, 17 runs and 8 resets
-   * - Routing and DRC violations of the placed and routed sequencer
-     -
-     - 0
-     -
-     - 0
-     - stock OpenROAD flow
-   * - Worst setup slack, slow and fast corners, 5 % derate (ns)
-     -
-     - 4.716
-     -
-     - 0
-     - set by the 5 ns limit on ready into its synchroniser; every other path
-       has about 67 ns
-   * - Worst hold slack, slow and fast corners, 5 % derate (ns)
-     -
-     - 0.135
-     -
-     - 0
-     - fast corner
+{DS_SPEC}
 
 Offset and dark level
 ~~~~~~~~~~~~~~~~~~~~~
 
-The offset bench reads two dark rows of the column as the sequencer runs
-them: both rows reset to vdda at a global reset release, then each read with
-its reset open at the signal sample, row a 2.6 us and row b 7.7 us after the
-release. The other 128 columns of the array stand in eight groups on the
-shared vbn and vcn lines, their column lines following the column under
-test. The table gives the figures of the CI run at each corner over the
-fixed-seed mismatch samples (30 at tt, 10 at ss_cold and at ff_hot).
+The column offset of the specification is the part of the dark level that
+every pixel of a column shares, and its spread from column to column with no
+trim. The offset bench reads two dark rows as the sequencer runs them: both
+rows reset to vdda at a global reset release, 2 us of integration, then each
+row read with its reset open at the signal sample, row b 5.1 us after row a.
+The two read rows are copies of the drawn pixel whose devices take no
+mismatch draw, so the figure is the mean of the two reads over the draws of
+the sink, clamp, core, injection row, the fifteen drawn load rows and the
+rest of the array. The other 128 columns of the array stand in four merged
+groups of 32 on the shared vbn and vcn lines, each with its own sink, clamp,
+amplifier devices on vbn and vcn, read rows on their own drivers, and its
+columns' line and Cin. The pixels' own spread is the pixel fixed-pattern
+noise, from a bench of two drawn pixels with their sink and clamp on one
+column line, whose difference over √2 removes the column's share. The table
+gives the figures of the CI run at each corner over 30 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -605,55 +508,75 @@ fixed-seed mismatch samples (30 at tt, 10 at ss_cold and at ff_hot).
      - tt
      - ss_cold
      - ff_hot
-   * - Column offset, sigma of the two rows' mean at the CDS output (mV);
-       limit 1, open
-     - 1.105
-     - 1.088
-     - 1.553
+   * - Column offset, sigma at the CDS output, read rows without draws
+       (mV); limit 1
+     - {OFF_TT}
+     - {OFF_SS}
+     - {OFF_FF}
    * - Dark level at the CDS output, mean of the two rows (mV)
-     - 141.1
-     - 132.1
-     - 162.8
-   * - Amplifier and sampler offset, pixel reset held through both
-       samples, sigma (mV)
-     - 0.024
-     - 0.016
-     - 0.023
-   * - Pixel fixed-pattern noise, sigma of the rows' difference over √2,
-       at the CDS output (mV)
-     - 0.93
-     - 0.54
-     - 1.40
-   * - Dark swing at the SF gate, row a and row b (mV)
-     - 75.3, 94.7
-     - 68.2, 91.5
-     - 88.5, 106.3
+     - {DARK_TT}
+     - {DARK_SS}
+     - {DARK_FF}
+   * - Pixel fixed-pattern noise at the SF gate, sigma (mV); limit 1
+     - {FPN_TT}
+     - {FPN_SS}
+     - {FPN_FF}
+   * - The same at the CDS output, times the gain of the transfer bench (mV)
+     - {FPNO_TT}
+     - {FPNO_SS}
+     - {FPNO_FF}
+   * - Dark swing at the SF gate, row a and row b, mean (mV)
+     - {SW_TT}
+     - {SW_SS}
+     - {SW_FF}
    * - Swing left for light at the SF gate, 0.8 V less the larger dark
        swing (mV)
-     - 705
-     - 708
-     - 694
+     - {LEFT_TT}
+     - {LEFT_SS}
+     - {LEFT_FF}
    * - vbn sigma over the samples (mV)
-     - 1.03
-     - 0.87
-     - 0.92
+     - {VBN_TT}
+     - {VBN_SS}
+     - {VBN_FF}
+
+A user who reads a dark image of two rows sees the column's offset and half
+the pixels' own spread together. The mean of two dark rows whose pixels keep
+their draws gives {DARKREAD} mV sigma at the CDS output at tt (30 fixed-seed
+samples of bench/darkread.sp, ``make mismatch``).
 
 The dark swing is the drop of fd from vdda between the reset release and the
 signal sample: the reset device's charge at its opening and the follower's
-channel charge drawn at select. It grows with the time since the release, so
-rows read later in the frame start lower. The column offset rows stay open:
-col rests at 0 V between reads, so the select step kicks the shared vcn and
-vbn lines, which drift through the CDS window, and the bench, whose other
-columns repeat the column under test, takes that kick at its largest.
+channel charge drawn at select. In the dark an unselected pixel's fd falls by
+{DH_FALL} mV over 10 us at ff_hot, of which {DH_JUNC} mV is the photodiode's
+own junction current ({DH_FA} fA into {DH_CAP} fF) and the rest the reset
+device returning fd, lifted {DH_LIFT} mV above vdda by the release, to vdda
+(row dark_hold, at most 4 mV). At tt the fall is {DH_TT} mV.
+
+An earlier version of this bench read row b 19.4 mV under row a at the SF
+gate. Runs that changed one thing at a time showed two causes. A read of row
+a with its reset held, before the release, left row a's SF source 0.19 V
+lower than row b's when the reset opened, and the source couples into fd, so
+row a started 14.7 mV higher. The simulator's default junction conductance of
+1e-12 S across the photodiode drew 13.2 pA, which took 4.9 mV more from row b
+over the 5.1 us between the reads. The read order and the rows' drivers gave
+no more than 0.4 mV. With the held read gone, gmin at 1e-15, a plain
+capacitor for the photodiode and identical drivers, the two rows agree within
+0.013 mV. The offset bench of the CI run reads the two rows' dark swings
+within {ROWDIFF} mV of each other at tt (means of 30 samples).
 
 Overexposed pixel
 ~~~~~~~~~~~~~~~~~
 
 The clamp holds col at a level taken from a replica pixel on a replica sink
-while the row is selected. The overexposure bench reads a pixel whose fd
-starts at 0.2 V and is discharged by 1 nA, then an injection read, and
-compares that read with the same read after a dark read and after a
-full-swing read. The table gives the CI run's figures.
+whenever the column is powered, so col rests there between reads. A replica
+clamp at the clamp's current density and a detector pair turn the clamp off
+by a further 0.13 V once col stands above its level, so that the clamp draws
+no current at any full-swing level, also at 85 C. The overexposure bench
+reads a pixel whose fd starts at 0.2 V and is discharged by 1 nA, then an
+injection read, and compares that read with the same read after a dark read
+and after a full-swing read. It also reads the brightest pixel, discharged
+at 10 nA from 0 V until its photodiode is held at its forward limit. The
+table gives the CI run's figures.
 
 .. list-table::
    :header-rows: 1
@@ -664,40 +587,59 @@ full-swing read. The table gives the CI run's figures.
      - ss_cold
      - ff_hot
    * - Clamp level, col at the signal sample of the overexposed read (V)
-     - 1.001
-     - 0.670
-     - 1.355
+     - {CL_TT}
+     - {CL_SS}
+     - {CL_FF}
    * - Lowest col in the overexposed read (V); at least 0
-     - 0.880
-     - 0.549
-     - 1.238
+     - {OC_TT}
+     - {OC_SS}
+     - {OC_FF}
    * - x above vdda in that read (V); at most 0.4
-     - 0.000
-     - 0.000
-     - 0.257
+     - {OX_TT}
+     - {OX_SS}
+     - {OX_FF}
    * - Overexposed CDS output over the full-swing output; at least 1
-     - 1.434
-     - 1.487
-     - 1.358
+     - {OR_TT}
+     - {OR_SS}
+     - {OR_FF}
    * - Next read after the overexposed read against after a dark read
        (mV); at most 0.2
-     - 0.114
-     - 0.179
-     - 0.108
-   * - The same after a full-swing read (mV)
-     - 0.074
-     - 0.086
-     - 0.066
+     - {OM_TT}
+     - {OM_SS}
+     - {OM_FF}
+   * - Brightest pixel: fd at the signal sample (V), and past the 0.8 V
+       swing (V)
+     - {BF_TT}
+     - {BF_SS}
+     - {BF_FF}
+   * - Brightest pixel: lowest col (V); at least 0
+     - {BC_TT}
+     - {BC_SS}
+     - {BC_FF}
+   * - Brightest pixel: CDS output over the full-swing output; at least 1
+     - {BR_TT}
+     - {BR_SS}
+     - {BR_FF}
    * - INL with the clamp against without (% of full scale); at most 0.01
-     - 0.0049
-     - 0.0019
-     - 0.0087
+     - {CI_TT}
+     - {CI_SS}
+     - {CI_FF}
 
-At ss, 3.0 V, 85 C the clamp level stands 52 mV above the col level where
-the sink leaves saturation (0.747 V against 0.695 V; row clamp_margin, at
-least 50 mV), and the next read after an overexposed one differs by 0.55 mV
-from the same after a dark read, a crossing that the CI corners do not
-reach (section 11).
+At ss, 3.0 V, 85 C the clamp level stands {CM_HOT} V above the col level
+where the sink leaves saturation (row clamp_margin, at least 50 mV) and the
+next read after an overexposed one differs by {OM_HOT} mV from the same after
+a dark read (row overexposed_memory_hot). At ff, 3.0 V, 85 C the clamp moves
+INL by {CI_HOT} % of full scale (row clamp_inl_hot). The reset sample's
+window of 1.2 us lets Cr forget the previous read, which the 0.4 us window
+of the earlier sequencer did not at 85 C.
+
+The brightest case forward-biases the photodiode. The kit's n-well diode
+stops ngspice there, because its sidewall charge steps under forward bias,
+so the overexposure bench uses the same diode rebuilt from the kit's model
+cards with each sidewall in its own element (failure note "Transient stopped
+where the photodiode forward-biases"). With fd forward-biased the SF's gate
+stands up to about 4.2 V below its drain at 3.6 V in the cold, and that
+stress has not been checked against the kit's limits.
 
 The photodiode's reset noise is not part of the read-noise row. It is frozen
 once at the global reset release and lands in the signal sample of the pixel
@@ -706,114 +648,22 @@ tt. The injection path drives both samples and does not see it, and its read
 noise is 115.9 uV at tt (noise bench, vn_inj_uv).
 
 The project holds further rows of its own, from the design review. Their
-figures over the CI corners and the crossings are in the table below; the
-wake at ss, 3.0 V, 85 C (285 ns, at most 1000) and the saturation margin at
-ff, 3.0 V, 85 C (0.130 V, at least 0.1) are own rows at those crossings.
+figures over the CI corners and the crossings are in the table below. Rows
+that run at a crossing of their own (wake at ss, 3.0 V, 85 C, the saturation
+margin and the clamp's INL at ff, 3.0 V, 85 C, the memory and the clamp
+margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 12 10 10 10 12
+   :widths: 30 9 9 9 9 34
 
    * - Characteristic
-     - Limit
      - Min
      - Typ
      - Max
-     - Source
-   * - Select in triode (col slope at the reset level over that at the
-       lowest signal)
-     - at least 0.9
-     - 0.986
-     - 0.992
-     - 1.024
-     - extracted
-   * - Wake after 1 s of power-down (ns)
-     - at most 1000
-     - 277
-     - 332
-     - 707
-     - extracted
-   * - Least saturation margin of M1 to M4 over the swing (V)
-     - at least 0.1
-     - 0.130
-     - 0.158
-     - 0.186
-     - extracted
-   * - x above vdda over a frame (V)
-     - at most 0.4
-     - 0.000
-     - 0.052
-     - 0.318
-     - extracted
-   * - shs opening to inj_tg opening at the hv outputs (ns)
-     - at least 99
-     - 99.78
-     - 99.89
-     - 100.20
-     - schematic shifters
-   * - Level shifter pull-down over latch current, 3.6 V
-     - at least 2
-     - 4.96
-     -
-     - 8.30
-     - schematic
-   * - Lowest col in an overexposed read (V)
-     - at least 0
-     - 0.549
-     - 0.880
-     - 1.238
-     - extracted
-   * - x above vdda in an overexposed read (V)
-     - at most 0.4
-     - 0.000
-     - 0.000
-     - 0.257
-     - extracted
-   * - Overexposed CDS output over the full-swing output
-     - at least 1
-     - 1.236
-     - 1.434
-     - 1.618
-     - extracted
-   * - Next read after an overexposed read against after a dark read (mV)
-     - at most 0.2
-     - 0.052
-     - 0.114
-     - 0.550
-     - extracted; missed at six crossings at 85 C
-   * - Clamp level over the sink edge, ss, 3.0 V, 85 C, and every
-       crossing (V)
-     - at least 0.05
-     - 0.052
-     -
-     - 0.705
-     - schematic clamp and sink
-   * - INL shift by the clamp (% of full scale)
-     - at most 0.01
-     - 0.0008
-     - 0.0049
-     - 0.2217
-     - extracted; missed at four crossings at 3.0 V, 85 C
-   * - 1/f noise at the SF gate after CDS (uV rms)
-     - at most 100
-     -
-     - 55.8
-     -
-     - model, tt
-   * - Test mode, CDS outputs at levels p - 1 and p off the line through
-       the end levels, worst of seven parts (mV)
-     - at most 2
-     -
-     - 0.894
-     -
-     - extracted, tt
-   * - Test mode, tester source off its level at each counted signal
-       sample (mV)
-     - at most 1
-     -
-     - 0.421
-     -
-     - extracted, tt
+     - Limit
+     - Where min and max lie, notes
+{DS_OWN}
 
 8 Power-down and power-up
 -------------------------
@@ -821,20 +671,24 @@ ff, 3.0 V, 85 C (0.130 V, at least 0.1) are own rows at those crossings.
 While pd is asserted every branch of the column is cut, every switch gate sits
 at a rail, no level shifter is in contention, and the bias current is
 switched off at its source. The bias line vbn keeps its level on 1 pF, apart
-from the reference diode, and droops by 0.1 mV over 10 ms at tt and by about
-9 mV over 1 s.
+from the reference diode, and droops by {DROOP10} mV over 10 ms at tt and by
+{DROOP1S} mV over 1 s. The clamp's gate is held at vss and its replica is
+opened, so the clamp draws nothing either.
 
 At the release the reference mirror conducts again before a ready line joins
 the held vbn to it, and bias_fast bypasses the bias filter for 700 ns. The
 amplifier output settles within 1.2 mV (0.1 % of the smallest full swing at
-aout) 256 ns after the release at tt, and within 302 ns at every crossing. The
-figure shows the wake of the wake bench at tt after 10 ms of power-down.
+aout) {WAKE_TT} ns after the release at tt, and within {WAKE_MAX} ns at every
+crossing. col comes to rest at the clamp level from below, because the clamp's
+gate rises through its replica only once the bias is back. The figure shows
+the wake of the wake bench at tt after 10 ms of power-down, from commit
+beca2e7, before the column rested on the clamp.
 
 .. image:: wake.png
 
 At the first power-up the bias nets start from 0 V, and the sequencer holds az
-and bias_fast for 10 us after a logic reset. aout settles 1.2 us after the
-release at tt and within 1.5 us at every crossing.
+and bias_fast for 10 us after a logic reset. aout settles {START_TT} ns after
+the release at tt and within {START_MAX} ns at every crossing.
 
 Without vddl every level shifter comes up in its safe state: pd asserted and
 every switch open, so the column draws no current and the tester pin is not
@@ -864,35 +718,37 @@ netlists as every other bench:
      - Value at tt
    * - Follower shape (s1, s2, s3 of the column step over dV)
      - DC sweep of a pixel with the sink (bench/pixelsweep.sp)
-     - 0.8252, 0.0201 /V, -0.0156 /V2
+     - {M_SF}
    * - Follower output resistance
      - AC at mid-swing (model/decks/rout.sp)
-     - 16.4 kohm
+     - {M_ROUT} kohm
    * - Core gain, second-order term, offset
      - five reads of the extracted core with the sink, its column driven
        through the follower's resistance (model/decks/coreread.sp)
-     - 1.9973, -0.0010 /V, 2.91 mV
+     - {M_CORE}
    * - Cin, Cf, Cs, Cr
      - the MIM instances of the extracted core, each size on an AC source
-     - 2.005, 1.003, 1.003, 1.003 pF
+     - {M_CAPS}
    * - C at fd
      - AC of a pixel with its photodiode at the reset release
-     - 14.7 fF
+     - {M_CFD} fF
    * - White floor, 1/f coefficient, corner of the SF gate's noise
      - .noise of the column in the amplify state (bench/noise.sp), fitted
        from 100 Hz to 1 GHz
-     - 20.7 nV/rtHz, 18.5 uV/rtHz at 1 Hz, 4.17 MHz
+     - {M_NOISE}
 
-From these the model derives G = 1.6482, a gain error of the core against its
-capacitor ratio of -0.13 %, a2 = 0.0235 /V and a3 = -0.0189 /V2. Its read
-noise at tt is 108.4 uV: 74.9 uV of thermal noise, 55.8 uV of 1/f noise and
-55.2 uV of sampled kT/C. The noise bench gives 111.9 uV for the same column.
-The figures are those of the model bench in the CI run.
+From these the model derives G = {M_G}, a gain error of the core against its
+capacitor ratio of {M_GE} %, a2 = {M_A2} /V and a3 = {M_A3} /V2. Its read
+noise at tt is {M_VN} uV: {M_TH} uV of thermal noise, {M_FL} uV of 1/f noise
+and {M_KTC} uV of sampled kT/C. The noise bench gives {M_VNB} uV for the same
+column. The figures are those of the model bench in the CI run. Its core
+reads start from col at the clamp's rest level, as the column does (failure
+note "Model core reads from a column at 0 V").
 
 The model is compared with a run of the whole chain (the nine reads of the
-transfer bench), which it was not fitted to. It agrees within 0.97 mV of CDS
-output at tt against the 2 mV row. The figure shows both, with the chain's INL
-and the model's error.
+transfer bench), which it was not fitted to. It agrees within {M_ERR} mV of
+CDS output at tt against the 2 mV row. The figure shows both, with the chain's
+INL and the model's error, from the model bench at commit beca2e7.
 
 .. image:: transfer_inl.png
 
@@ -947,39 +803,35 @@ gate level reached from tp through the transmission gate.
 .. image:: injrow_layout.png
 
 The sequencer core, placed and routed by the kit's stock OpenROAD flow at
-10 MHz, holds 338 standard cells (43 flip-flops) in 4902.5 um2 of cell area,
-on a 150 by 150 um die at 37.7 % utilisation.
+10 MHz, holds {F_CELLS} standard cells (43 flip-flops) in {F_AREA} um2 of cell
+area, on a 150 by 150 um die (flow bench of the CI run).
 
 11 Known limits and open items
 ------------------------------
 
-- The sink is not drawn. Its figures come from its schematic, and signoff
-  labels every row of the column "met on the schematic" for that reason,
-  with the core, the pixels and the injection row extracted.
-- The column offset in operation is 1.105 mV sigma at tt, 1.088 mV at
-  ss_cold and 1.553 mV at ff_hot, against 1 mV. Both offset rows stay open
-  after four recorded attempts. col rests at 0 V between reads, so the select
-  step kicks the shared vcn and vbn lines, which drift through the CDS window.
-  The offset bench drives the other columns' lines from the column under
-  test, the pessimistic case. A hold on vcn brought the figure to 0.83 to
-  0.90 mV but broke or nearly broke the wake rows, and is not built.
-- Two rows of the clamp miss at crossings between the CI corners, which are
-  listed and not mended. The read after an overexposed read differs from the
-  same read after a dark one by more than 0.2 mV at six points, all at 85 C,
-  at most 0.55 mV at ss_3v0_p85; the cause has not been found. At four
-  points at 3.0 V and 85 C the clamp starts to conduct at the lowest
-  full-swing col and moves INL by up to 0.222 % of full scale (ff_3v0_p85),
-  against 0.01 %; the INL of the read there is 0.287 %, within its 1 %.
+- The sink and the clamp are not drawn. Their figures come from their
+  schematics, and signoff labels every row of the column "met on the
+  schematic" for that reason, with the core, the pixels and the injection row
+  extracted.
+- vcn moves {VKA_FF} mV at ff_hot ({VKA_TT} mV at tt) in the 10 ns after a
+  select opens, when az closes with it and every aout steps back to its
+  auto-zero level, against the budget of 30 mV, and settles within about
+  50 ns. It comes after both samples of the read and 1.4 us before the next
+  one. At the select's closing vcn moves up to {VK_MAX} mV ({VK_WHERE}).
+  A capacitor on vcn of 0.5 or 1 pF, or 1 pF held through power-down, met
+  the budget but broke a wake row each time, so none is built and both rows
+  stand in signoff/pending.
 - The powerup bench simulates the level shifters' netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.
 - az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
-  samples move by about 1 mV when az rises at the start of the next read,
-  after the hold window.
-- The select step and the amplifier's steps couple into vbn, which the sink
-  and the amplifier share, so the column line is still about 2 mV from its
-  final level at the signal sample. This puts a nominal offset of about 3 mV
-  on the CDS output, common to every column, and the model carries it.
-- Active power at 3.6 V reaches 205.4 uW. The specification states
-  active power at typical only, so this is not judged.
-- The open items are the two offset rows, listed in signoff/pending.
+  samples move by about 1 mV when az rises as the select opens, inside the
+  hold window. The shift is the same in every read.
+- Active power at typical is {PWR_TT} uW against 200 uW, so the margin is
+  small. The rest level costs {REST_TT} uW of it and the clamp's detector
+  and replica clamp 2 uA. At 3.6 V active power reaches {PWR_MAX} uW, which
+  the specification does not bound.
+- With a pixel held at its photodiode's forward limit the SF gate stands up
+  to about 4.2 V below its drain at 3.6 V in the cold. That stress has not
+  been checked against the kit's limits.
+- The open items are the two vcn rows, listed in signoff/pending.

@@ -40,95 +40,38 @@ V(cds_s) - V(cds_r) is the SF gate swing times A_sf x 2, about 1.66.
 The table below gives each row of the specification with its limit, the
 figure at each CI corner and the worst figure over the 18 crossings of
 process, supply and temperature with the point where it lies. The CI figures
-are from one run of `.ci/run` on a clean clone at commit 39ea5c0
+are from one run of `.ci/run` on a clean clone at commit {CI_COMMIT}
 (`signoff run signoff/column.toml`), and the crossing figures from
-`make crossings` at commit beca2e7, whose circuits are the same. Every bench
-simulates the core, the pixels and the injection row from their extracted
-layouts, and the sink and the clamp from their schematics; signoff labels
-such a row "met on the schematic" and lists those two cells in its notes.
-The model, logic and flow rows are judged at one corner, as the
-specification states them. The crossings are named by process, supply and
-temperature (ss_3v0_p85 is ss, 3.0 V, 85 C), and every figure at every point
-is in the table of corner crossings (Corner crossings, section 1).
+`make crossings` at commit {CROSS_COMMIT}. Every bench simulates the core,
+the pixels and the injection row from their extracted layouts, and the sink
+and the clamp from their schematics; signoff labels such a row "met on the
+schematic" and lists those two cells in its notes. The model, logic and flow
+rows are judged at one corner, as the specification states them. The
+crossings are named by process, supply and temperature (ss_3v0_p85 is ss,
+3.0 V, 85 C), and every figure at every point is in the table of corner
+crossings (Corner crossings, section 1).
 
-| Row | Limit | tt | ss_cold | ff_hot | Worst crossing | Status |
-|---|---|---|---|---|---|---|
-| read_noise (uV rms at the SF gate) | at most 600 | 111.9 | 98.5 | 126.8 | 126.8 (ff_3v6_p85) | met |
-| read_noise_stretch (uV) | at most 400 | 111.9 | 98.5 | 126.8 | 126.8 (ff_3v6_p85) | met, stretch |
-| gain_typ, gain_highest, gain_lowest (V/V) | spread within 3 % | 1.6616 | 1.6439 | 1.6761 | 1.6252 (ss_3v0_p85), 1.6908 (ff_3v6_m20) | met, spread +0.88 % and -1.06 %, crossings +1.8 % and -2.2 % |
-| inl (% of full scale) | at most 1 | 0.056 | 0.069 | 0.041 | 0.287 (ff_3v0_p85) | met |
-| wake (ns) | at most 1000 | 256 | 246 | 293 | 302 (fs_3v0_p85) | met |
-| wake_stretch (ns) | at most 500 | 256 | 246 | 293 | 302 (fs_3v0_p85) | met, stretch |
-| startup (ns) | at most 10000 | 1233 | 1227 | 1256 | 1471 (ss_3v6_p85) | met |
-| offset_sigma (mV, dark reads of two rows, 30 samples) | at most 1 | 1.105 | - | - | - | open after four attempts |
-| inject_match (%) | at most 1 | 0.005 | 0.013 | 0.005 | 0.033 (ss_3v0_p85) | met |
-| active_power (uW) | at most 200 at tt | 185.6 | - | - | 205.4 (ff_3v6_m20, not judged there) | met |
-| pd_current (nA) | at most 100 at ff_hot | - | - | 32.9 | 32.9 (ff_3v6_p85) | met |
-| stability_amp (deg) | at least 60 | 109.6 | 100.8 | 114.3 | 100.8 (ss_3v0_m20) | met |
-| stability_az (deg) | at least 45 | 94.7 | 88.8 | 99.4 | 88.8 (ss_3v0_m20) | met |
-| function_typ (V/V) | 1.4 to 2.0 | 1.644 | - | - | - | met |
-| function (V/V) | 1.3 to 2.1 | 1.644 | 1.627 | 1.656 | 1.600 (ss_3v0_p85, frame), 1.677 (ff_3v6_m20, frame) | met |
-| model_agreement (mV, model against the nine-level chain run) | at most 2 at tt | 0.97 | - | - | - | met |
-| logic_bench (failures of the Icarus bench and reset test) | 0 | 0 | - | - | - | met |
-| flow_violations (routing and DRC violations) | 0 | 0 | - | - | - | met |
-| slack_setup (ns, worst of slow and fast, 5 % derate) | at least 0 | 4.716 | - | - | - | met |
-| slack_hold (ns, worst of slow and fast, 5 % derate) | at least 0 | 0.135 | - | - | - | met |
+{SPEC_TABLE}
 
-The frame bench ran at the two crossings that the grid shows hardest for the
-whole column (lowest and highest gain). Of the power-down current at ff_hot,
-31.0 nA is the bench bias source's 100 Mohm output resistance and 1.9 nA the
-column's own share (pd_column_na). At 3.6 V the active power reaches 205.4 uW (ff_3v6_m20), which the specification does not bound, since it states active power at typical.
-
-Ten fixed-seed mismatch samples of the transfer bench at tt give a
-column-to-column gain sigma of 0.045 % of the mean (`make crossings`, corner
-crossings, section 3).
+The column offset is the part of the dark level that every pixel of a column
+shares. The offset bench reads two dark rows as the sequencer runs them, with
+read rows that are copies of the drawn pixel without mismatch draws, so its
+figure is the spread of the sink, clamp, core, injection row, load rows and
+the rest of the array (four merged groups of 32 columns on the shared bias
+lines). The pixels' own spread is the row pixel_fpn below. A user's two-row
+dark image carries both: the mean of two dark rows whose pixels keep their
+draws is {DARKREAD} mV sigma at the CDS output at tt (30 samples,
+`make mismatch`).
 
 The project adds rows of its own for findings of the design review.
 
-| Row | Limit | tt | ss_cold | ff_hot | Worst crossing |
-|---|---|---|---|---|---|
-| select_triode (col slope at reset level over slope at lowest signal) | at least 0.9 | 0.992 | 0.995 | 0.992 | 0.986 (ss_3v6_p85) |
-| wake_after_1s (ns, release after 1 s of power-down) | at most 1000 | 332 | 340 | 622 | 707 (ff_3v0_p85) |
-| wake_ss_hot (ns, wake at ss, 3.0 V, 85 C) | at most 1000 | - | 285 | - | 302 (fs_3v0_p85; the row runs at 85 C at every point) |
-| sequence_states (hv outputs off their expected state) | 0 | 0 | 0 | 0 | 0 |
-| break_before_make (ns, shs to inj_tg) | at least 99 | 99.89 | 99.85 | 99.99 | 99.78 (ss_3v0_p85) |
-| amp_saturation (V, least margin of M1 to M4 over the swing) | at least 0.1 | 0.158 | 0.179 | 0.136 | 0.130 (ff_3v0_p85) |
-| cf_plate_hot (V, the same margin at ff, 3.0 V, 85 C) | at least 0.1 | - | - | 0.130 | 0.130 (ff_3v0_p85; the row runs at 3.0 V at every point) |
-| x_kick (V, x above vdda over a frame) | at most 0.4 | 0.052 | 0.000 | 0.318 | 0.319 (ff_3v6_m20, frame) |
-| offset_sigma_corners (mV, 10 samples a corner) | at most 1 | - | 1.088 | 1.553 | - (open after four attempts) |
-| level_shift_hard (pull-down over latch current, vdd 3.6 V) | at least 2 | - | 4.96 | - | 4.96 (ss_3v0_m20) |
-| powerup_safe (shifter outputs off their safe state without vddl) | 0 | 0 | 0 | 0 | 0 |
-| testmode_line (mV, CDS outputs at levels p - 1 and p off the line through the end levels 0 and 7, worst of the seven parts p) | at most 2 | 0.894 | - | - | - |
-| testmode_wait (mV, tester source off its level at each counted signal sample, worst of the seven parts) | at most 1 | 0.421 | - | - | - |
-| sf_flicker (uV, 1/f noise at the SF gate after CDS, model) | at most 100 | 55.8 | - | - | - |
-| overexposed_col (V, col at its lowest in an overexposed read) | at least 0 | 0.880 | 0.549 | 1.238 | 0.549 (ss_3v0_m20) |
-| overexposed_x (V, x above vdda in that read) | at most 0.4 | 0.000 | 0.000 | 0.257 | 0.257 (ff_3v6_p85) |
-| overexposed_output (overexposed CDS output over the full-swing one) | at least 1 | 1.434 | 1.487 | 1.358 | 1.236 (ff_3v0_p85) |
-| overexposed_memory (mV, next read after an overexposed one against after a dark one) | at most 0.2 | 0.114 | 0.179 | 0.108 | 0.550 (ss_3v0_p85), missed at six points at 85 C |
-| clamp_margin (V, clamp level over the sink edge, ss, 3.0 V, 85 C) | at least 0.05 | - | 0.052 | - | 0.052 (ss_3v0_p85; the row runs at 85 C at every point) |
-| clamp_inl (% of full scale, INL with the clamp against without) | at most 0.01 | 0.0049 | 0.0019 | 0.0087 | 0.2217 (ff_3v0_p85), missed at four points at 3.0 V, 85 C |
+{OWN_TABLE}
 
 The drawn cells are signed off alone as well, each with DRC, LVS and a
 capacitance-only extraction (`signoff run signoff/pixel3t.toml` and
 `signoff run signoff/injrow.toml`, same CI run).
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| pixel_gain (V/V, follower gain of the extracted pixel, fd to col, 8 uA sink) | 0.78 to 0.90 | 0.8329 | 0.8241 | 0.8405 |
-| injrow_gate (mV, gate of the extracted injection row against tp, 1.1 us after the gate closes) | at most 1 | 4.4e-13 | 4.4e-13 | 4.4e-13 |
-| core_gain (V/V, the core alone, col to aout, signoff/core.toml) | 1.95 to 2.02 | 1.993 | 1.994 | 1.988 |
-
-The offset bench reads two dark rows of the column as the sequencer runs
-them, with the other 128 columns in eight groups on the shared bias lines,
-their column lines following the column under test. The column offset (the
-mean of the two rows) is 1.105 mV sigma at tt, 1.088 mV at ss_cold and
-1.553 mV at ff_hot, against 1 mV. Both offset rows are open in signoff/pending
-after four recorded attempts; the cause is the select step that every column
-gives the shared vcn and vbn lines (failure note "The shared bias lines
-kicked at every select"). The same samples give a pixel fixed-pattern noise
-(the spread of the two rows' difference over √2) of 0.93 mV at the CDS output
-at tt (0.54 mV at ss_cold, 1.40 mV at ff_hot), and a reset-held read, the
-amplifier and sampler alone, of 0.024 mV sigma at tt.
+{CELL_TABLE}
 
 The injrow_gate figure is zero to the simulator's resolution: the
 transmission gate drives only the follower's gate, so the gate reaches tp
@@ -139,16 +82,7 @@ and layout) by pd_current, the SF at a tenth of its area (schematic and
 layout) by sf_flicker, a Cf plate joined to col by LVS of the core, and a
 level wait on the first synchroniser flop by logic_bench.
 
-`signoff run signoff/column.toml` ends with SIGNOFF OPEN, its only open items
-the two offset rows in signoff/pending, and `signoff run` of signoff/core.toml,
-signoff/pixel3t.toml and signoff/injrow.toml each end with SIGNOFF PASS. Only
-a last line of SIGNOFF PASS is signed off, so the column is not signed off
-while the offset rows are open. The whole `.ci/run` took 1399 s of wall time
-on a clean clone with 8 cores (1040 s of it the column's specification rows
-and 298 s its planted faults), within the 30 minutes of CI but above the 20
-that the budget aims at. A second clean-clone run at commit 6082eb7, after
-the documents, plots and model parameters were remade, gave the same figures
-and verdicts in 1499 s.
+{VERDICTS}
 
 ## 2 Use
 
@@ -182,7 +116,7 @@ in the datasheet (section 6).
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the core, the pixel and the injection row into build/gds/ (layout/core.py, layout/pixel3t.py and layout/injrow.py in KLayout) |
+| `make layout` | draws the core, the pixel and the injection row into build/gds/ (layout/core.py, layout/pixel3t.py and layout/injrow.py in KLayout), and makes the offset bench's read rows from the pixel's extraction |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, on a 3 x 3 array of pixels and on three injection rows side by side |
 | `make plot` | writes doc/core_layout.png, doc/pixel3t_layout.png and doc/injrow_layout.png |
 | `make logic` | runs the sequencer's Icarus testbench and reset test |
@@ -190,8 +124,8 @@ in the datasheet (section 6).
 | `make testmode` | draws a test-mode record from the model at tt (eight levels, 1000 reads each, seed 1) into build/testmode/record.csv and reduces it |
 | `make model-params` | runs the model bench at tt and copies its fitted parameters to model/params_tt.json |
 | `make datasheet` | runs the model, wake and frame benches at tt and writes the datasheet's plots into doc/ |
-| `make crossings` | runs the short benches at every crossing, the frame bench at two of them and the mismatch run, and writes doc/corners.rst (70 min on 8 cores at commit beca2e7, with other runs beside it part of the time) |
-| `make mismatch` | 10 fixed-seed mismatch samples of the transfer bench at tt |
+| `make crossings` | runs the short benches at every crossing, the frame bench at three of them and the mismatch run, and writes doc/corners.rst ({CROSS_TIME}) |
+| `make mismatch` | 10 fixed-seed mismatch samples of the transfer bench at tt, and 30 of the dark-read bench (two dark rows whose pixels keep their draws) |
 
 The project needs these tools on the path: `signoff` (the sign-off command,
 which judges every row), ngspice 45 with XSPICE d_cosim, Icarus Verilog,
@@ -397,34 +331,18 @@ The table lists each bench with what it runs, its main figures and the time
 of its runs in the CI run of section 1, taken from the times of the files in
 each run's folder. Each ngspice run takes one thread, and signoff ran eight
 at once, so a run's time is close to its CPU time. The runs of the column's
-rows took 8160 s in all, of which the offset samples took 3730 s.
+rows took {RUNS_TOTAL} s in all, of which the offset samples took
+{RUNS_OFFSET} s. The CI budget is set from these times: the column's runs
+over eight cores, its planted faults, which run the power, model and logic
+benches again, and the three drawn cells.
 
-| Bench | What it runs | Figures | Time of a run (s): tt, ss_cold, ff_hot |
-|---|---|---|---|
-| noise | .noise in the amplify state, pixel and injection paths, CDS weighting | vn_sfg_uv, vn_inj_uv, gm1, gm4, β, saturation margins | 41, 51, 31 |
-| loop | Tian probe between aout and afb, auto-zero and amplify phases | pm_az_deg, pm_amp_deg, amp_gain_100hz, β | 10, 17, 8 |
-| transfer | nine reads over the 0.8 V swing, with and without the clamp | gain, inl_pct, inl_clamp_shift_pct, sat_margin_min_v | 288, 460, 285 (307 at ff, 3.0 V) |
-| frame | whole column with the sequencer in d_cosim, one cold frame | gain, x_above_vdda_v | 116, 115, 114 |
-| wake | release after 10 ms and 1 s of power-down, cold start | settle_ns, settle_1s_ns, startup_ns | 112, 176, 114 (114 at ss, 85 C) |
-| offset | two dark rows read as in operation, a reset-held read, the array's other columns on the shared lines | cds_offset_mv, pixel_diff_mv, amp_offset_mv, swing_dark_a_mv, swing_dark_b_mv | 63, 119, 67 a sample |
-| overexpose | an overexposed read, then an injection read, against the same after a dark and a full-swing read; the sink's edge | col_lowest_v, x_above_vdda_v, overexposed_ratio, next_read_diff_mv, clamp_margin_v | 78, 117, 73 (71 at ss, 85 C) |
-| inject | two pixel and two injection reads | gain_match_pct | 73, 142, 78 |
-| power | one read, then power-down | active_uw, pd_na, pd_column_na | 10, -, 10 |
-| pixelsweep | DC sweep of a pixel with the sink | slope_ratio | 1, 1, 0 |
-| lvlshift | both shifter variants: flips, idle current, contention | pull_ratio, flip delays | 6 at ss, 3.6 V |
-| powerup | ten shifters, vdda ramped in 1 us and 1 ms without vddl | bad_states, idle_na | 2, 2, 1 |
-| sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 30, 29, 31 |
-| testmode | whole column in test mode against a tester whose source settles with 10 us, in seven parts: part p reads levels 0 and 7, then p - 1 and p, one read each | max_dev_mv, source_error_mv | 122 a part, at tt |
-| pixel_gain | the extracted pixel alone, fd to col at 10 kHz (signoff/pixel3t.toml) | gain | about 1 |
-| injrow_gate | the extracted injection row alone, tp through the gate (signoff/injrow.toml) | gate_error_mv | about 1 |
-| core_gain | the core alone, closed-loop gain (signoff/core.toml) | gain | about 1 |
-| model (command) | block runs (pixel sweep, follower resistance, core reads, noise, capacitances) beside the nine-level chain run, fit | max_err_mv, gain, a2, a3, flicker_uv, vn_sfg_uv | 323 at tt |
-| logic (command) | sequencer testbench and reset test in Icarus | failures | 4 |
-| flow (command) | stock OpenROAD flow of the sequencer core and timing at both corners | violations, setup_slack_ns, hold_slack_ns | 136 |
+{BENCH_TABLE}
 
 The wake bench steps the power-down hold at 1 us (100 us for the 1 s hold)
-with a breakpoint at the release, and sets gmin to 1e-15 S so that the held
-line sees only its real leakage.
+with a breakpoint at the release. Every configuration sets gmin to 1e-15 S,
+so that a junction sees only its real leakage. The offset bench sets
+trtol = 1 with a 10 ns step (failure note "Offset samples that moved with the
+time step").
 
 ## 7 Model and test mode
 
@@ -461,50 +379,42 @@ copy of the parameters that `make model-params` fits, for the tests and
 
 ## 8 Known limits
 
-- The sink is not drawn, so the rows of the column are "met on the schematic"
-  with the core, the pixels and the injection row extracted.
-- The column offset in operation misses its 1 mV row (Results; signoff/pending).
-  col rests at 0 V between reads, so the select step kicks the shared vcn and
-  vbn lines, which drift through the CDS window (failure note "The shared
-  bias lines kicked at every select"). The offset bench drives the other
-  columns' lines from the column under test, which repeats that column's
-  mismatch 128 times and is the pessimistic case.
-- The crossings (`make crossings` at commit beca2e7) find two rows of the
-  clamp missed between the CI corners, which are listed here and not mended.
-  overexposed_memory misses its 0.2 mV at six points, all at 85 C: 0.550 mV
-  at ss_3v0_p85, 0.449 at ss_3v6_p85, 0.247 at sf_3v0_p85, 0.222 at
-  fs_3v0_p85, 0.216 at sf_3v6_p85 and 0.209 at fs_3v6_p85. A probe at
-  ss_3v0_p85 found col equal in both cases to 0.1 mV up to 0.5 us before
-  the end of shr and 0.2 mV apart at its end, with vbn and vcn equal; the
-  cause has not been found. clamp_inl misses its 0.01 % at four points, all
-  at 3.0 V and 85 C: 0.222 % at ff_3v0_p85, 0.101 at fs_3v0_p85, 0.034 at
-  sf_3v0_p85 and 0.016 at ss_3v0_p85. There the clamp, whose level tracks
-  the replica pixel, starts to conduct at the lowest full-swing col, and the
-  INL of the whole read reaches 0.287 % at ff_3v0_p85, within its 1 % row.
-  The clamp's window between the sink edge (52 mV margin at ss, 3.0 V, 85 C)
-  and the lowest full-swing col is narrowest at 3.0 V and 85 C.
+- The sink and the clamp are not drawn, so the rows of the column are "met on
+  the schematic" with the core, the pixels and the injection row extracted.
+- vcn moves {VKA_FF} mV at ff_hot in the 10 ns after a select opens, when az
+  closes with it and every aout steps back to its auto-zero level, against
+  the 30 mV budget, and up to {VK_MAX} mV ({VK_WHERE}) as a select closes
+  (rows vcn_kick_az and vcn_kick, signoff/pending). The first comes after
+  both samples and settles 1.4 us before the next read. Three holds on vcn
+  met the budget and each broke a wake row (failure note "vcn kicked as aout
+  returns to auto-zero").
+- Active power at tt is {PWR_TT} uW against 200 uW. The rest level costs
+  {REST_TT} uW of it (power bench, rest_cost_uw) and the clamp's detector
+  and replica clamp 2 uA. At 3.6 V it reaches {PWR_MAX} uW, which the
+  specification does not bound.
 - The powerup bench simulates the level-shifter netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.
 - az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
-  samples move by about 1 mV when az rises at the start of the next read,
-  after the hold window.
-- The select step and the amplifier's own steps couple into vbn, which the
-  sink and the amplifier share, so the column line is still about 2 mV from
-  its level at the signal sample. That gives the CDS output a nominal offset
-  of about 3 mV, common to every column, which the model carries.
+  samples move by about 1 mV when az rises as the select opens, inside the
+  hold window. The shift is the same in every read.
 - The testmode bench runs at tt only, in seven parts. The transfer and inject
   benches hold linearity and injection gain at every corner.
-- Active power at 3.6 V is 205.4 uW. The specification states active
-  power at typical only, so it is not judged there.
+- With a pixel held at its photodiode's forward limit the SF gate stands up
+  to about 4.2 V below its drain at 3.6 V in the cold, which has not been
+  checked against the kit's limits.
+- The offset bench stands for the other 128 columns with four merged groups
+  of 32 columns. A device's draw scales with its area, so the shared lines
+  take the spread of 128 columns, but the groups' dynamics are those of four
+  equal column lines.
 
 ## 9 Open items
 
-signoff/pending, which CI prints, holds the two offset rows (offset_sigma and
-offset_sigma_corners), each with its best figure, its four recorded attempts
-and its cause; they are the column's only open items. Every other row of the
-specification and of the project is met. The sink drawn, the core fitted into
-the column strip and the active power cut are the next stage. Design
-failures met so far and their fixes are in doc/notes/, and the review
-findings with the runs that cover them are in the design review (Design
-review of the column readout, sections 1 to 5).
+signoff/pending, which CI prints, holds the two vcn rows (vcn_kick_az and
+vcn_kick), each with its best figure, its three recorded attempts and its
+cause; they are the column's only open items. Every other row of the
+specification and of the project is met. The sink and the clamp drawn and the
+active power cut are the next stage. Design failures met so far and their
+fixes are in doc/notes/, and the review findings with the runs that cover
+them are in the design review (Design review of the column readout,
+sections 1 to 7).
