@@ -457,9 +457,11 @@ the README (Results).
        gate is held at vss in power-down, so col comes to rest from below
        at the release (failure note "Rest clamp lifting col at the
        release").
-     - rows aout_over, aout_rest, vbn_kick, vcn_kick and vcn_kick_az (the
-       last two in signoff/pending, failure note "vcn kicked as aout
-       returns to auto-zero"), x_kick, wake rows
+     - rows aout_over, aout_rest, x_kick, the wake rows, and vcn_kick,
+       vcn_kick_az and vbn_kick, which stand in signoff/pending with three
+       recorded attempts each (failure note "vcn kicked as aout returns to
+       auto-zero"; vbn moves 1.57 mV at ss_cold since the clamp's detector
+       was added)
    * - Y3
      - ngspice's GMIN discharged the photodiode by about 1 mV/us.
      - major

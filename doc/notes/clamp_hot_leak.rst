@@ -34,3 +34,6 @@ Clamp current at the lowest full-swing col at 85 C
           crossings and corners. The clamp stands 61 mV above the sink edge
           at ss, 3.0 V, 85 C. The column draws 2 uA more, and active power
           is 198.3 uW at tt.
+          With the detector, vbn moves 1.57 mV at ss_cold at a select edge
+          in the frame bench, against 0.54 mV before it and the 1 mV of row
+          vbn_kick, which stands in signoff/pending.

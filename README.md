@@ -37,21 +37,46 @@ V(cds_s) - V(cds_r) is the SF gate swing times A_sf x 2, about 1.66.
 
 ## 1 Results
 
-The table below gives each row of the specification with its limit, the
-figure at each CI corner and the worst figure over the 18 crossings of
-process, supply and temperature with the point where it lies. The CI figures
-are from one run of `.ci/run` on a clean clone at commit {CI_COMMIT}
-(`signoff run signoff/column.toml`), and the crossing figures from
-`make crossings` at commit {CROSS_COMMIT}. Every bench simulates the core,
-the pixels and the injection row from their extracted layouts, and the sink
-and the clamp from their schematics; signoff labels such a row "met on the
-schematic" and lists those two cells in its notes. The model, logic and flow
-rows are judged at one corner, as the specification states them. The
-crossings are named by process, supply and temperature (ss_3v0_p85 is ss,
-3.0 V, 85 C), and every figure at every point is in the table of corner
-crossings (Corner crossings, section 1).
+The table below gives each row of the specification with its limit and the
+figure at each CI corner. The figures are from one run of `.ci/run` on a
+clean clone at commit d0e2426 (`signoff run signoff/column.toml`). Every
+bench simulates the core, the pixels and the injection row from their
+extracted layouts, and the sink and the clamp from their schematics; signoff
+labels such a row "met on the schematic" and lists those two cells in its
+notes. The model, logic and flow rows are judged at one corner, as the
+specification states them. The crossings of process, supply and temperature
+were not run again after this release's changes (the clamp at rest,
+auto-zero between reads, the reset sample from 2.2 us, gmin at 1e-15); the
+table of corner crossings (Corner crossings, section 1) is the earlier run at
+commit beca2e7. The overexposure and transfer benches were run again at the
+85 C crossings while the clamp was mended, and the two rows that missed there
+are now own rows at their worst crossing (overexposed_memory_hot,
+clamp_inl_hot).
 
-{SPEC_TABLE}
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| read_noise (uV) | at most 600 | 112.1 | 98.65 | 127.1 | met |
+| read_noise_stretch (uV) | at most 400 | 112.1 | 98.65 | 127.1 | met, stretch |
+| gain_typ (V/V) | at least 1 | 1.662 | - | - | met |
+| gain_highest (V/V) | at most 3 | 1.662 | 1.644 | 1.677 | met |
+| gain_lowest (V/V) | at least 1 | 1.662 | 1.644 | 1.677 | met |
+| inl (% FS) | at most 1 | 0.0536 | 0.0729 | 0.0227 | met |
+| wake (ns) | at most 1000 | 230.3 | 168.6 | 254.4 | met |
+| wake_stretch (ns) | at most 500 | 230.3 | 168.6 | 254.4 | met, stretch |
+| startup (ns) | at most 10000 | 641.8 | 902.8 | 897.3 | met |
+| offset_sigma (mV) | at most 1 | 0.690 | - | - | met |
+| inject_match (%) | at most 1 | 0.0072 | 0.0068 | 0.0085 | met |
+| active_power (uW) | at most 200 | 198.3 | - | - | met |
+| pd_current (nA) | at most 100 | - | - | 32.94 | met |
+| stability_amp (deg) | at least 60 | 107.9 | 99.18 | 113.3 | met |
+| stability_az (deg) | at least 45 | 93.61 | 87.71 | 98.72 | met |
+| function_typ (V/V) | at least 1.4, at most 2 | 1.641 | - | - | met |
+| function (V/V) | at least 1.3, at most 2.1 | 1.641 | 1.624 | 1.654 | met |
+| model_agreement (mV) | at most 2 | 0.994 | - | - | met |
+| logic_bench (count) | at most 0 | 0 | - | - | met |
+| flow_violations (count) | at most 0 | 0 | - | - | met |
+| slack_setup (ns) | at least 0 | 4.717 | - | - | met |
+| slack_hold (ns) | at least 0 | 0.135 | - | - | met |
 
 The column offset is the part of the dark level that every pixel of a column
 shares. The offset bench reads two dark rows as the sequencer runs them, with
@@ -65,7 +90,39 @@ draws is {DARKREAD} mV sigma at the CDS output at tt (30 samples,
 
 The project adds rows of its own for findings of the design review.
 
-{OWN_TABLE}
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| cf_plate_hot (V) | at least 0.1 | - | - | 0.130 (ff, 3.0 V, 85 C) | met |
+| testmode_line (mV) | at most 2 | 0.888 (worst of seven parts) | - | - | met |
+| testmode_wait (mV) | at most 1 | 0.421 (worst of seven parts) | - | - | met |
+| wake_ss_hot (ns) | at most 1000 | - | 190.7 (ss, 3.0 V, 85 C) | - | met |
+| clamp_margin (V) | at least 0.05 | - | 0.0609 (ss, 3.0 V, 85 C) | - | met |
+| overexposed_col (V) | at least 0 | 0.922 | 0.642 | 1.232 | met |
+| overexposed_x (V) | at most 0.4 | 0 | 0 | 0 | met |
+| overexposed_output (ratio) | at least 1 | 1.447 | 1.460 | 1.377 | met |
+| overexposed_memory (mV) | at most 0.2 | 0.0810 | 0.121 | 0.0750 | met |
+| clamp_inl (% FS) | at most 0.01 | 0.0006 | 0.0026 | 0.0017 | met |
+| bright_col (V) | at least 0 | 0.922 | 0.643 | 1.232 | met |
+| bright_output (ratio) | at least 1 | 1.447 | 1.459 | 1.377 | met |
+| overexposed_memory_hot (mV) | at most 0.2 | - | 0.116 (ss, 3.0 V, 85 C) | - | met |
+| clamp_inl_hot (% FS) | at most 0.01 | - | - | 0.0053 (ff, 3.0 V, 85 C) | met |
+| select_triode (ratio) | at least 0.9 | 0.992 | 0.995 | 0.990 | met |
+| wake_after_1s (ns) | at most 1000 | 316.3 | 300.3 | 619.7 | met |
+| sequence_states (count) | at most 0 | 0 | 0 | 0 | met |
+| break_before_make (ns) | at least 99 | 99.97 | 99.98 | 99.93 | met |
+| amp_saturation (V) | at least 0.1 | 0.159 | 0.179 | 0.136 | met |
+| dark_hold (mV) | at most 4 | - | - | 2.616 | met |
+| vcn_kick (mV) | at most 30 | 17.95 | 32.20 | 8.408 | open, signoff/pending |
+| vcn_kick_az (mV) | at most 30 | 54.45 | 55.41 | 73.30 | open, signoff/pending |
+| vbn_kick (mV) | at most 1 | 0.534 | 1.573 | 0.810 | open, signoff/pending |
+| aout_over (V) | at most 0.1 | 0.0013 | 0 | 0.0061 | met |
+| aout_rest (V) | at least 0.3 | 0.606 | 0.715 | 0.472 | met |
+| x_kick (V) | at most 0.4 | 0.0014 | 0 | 0.0068 | met |
+| level_shift_hard (ratio) | at least 2 | - | 4.956 (ss, 3.6 V, -20 C) | - | met |
+| sf_flicker (uV) | at most 100 | 55.33 | - | - | met |
+| powerup_safe (count) | at most 0 | 0 | 0 | 0 | met |
+| offset_sigma_corners (mV) | at most 1 | - | 0.601 | 0.735 | met |
+| pixel_fpn (mV) | at most 1 | 0.533 | 0.505 | 0.593 | met |
 
 The drawn cells are signed off alone as well, each with DRC, LVS and a
 capacitance-only extraction (`signoff run signoff/pixel3t.toml` and
@@ -124,7 +181,7 @@ in the datasheet (section 6).
 | `make testmode` | draws a test-mode record from the model at tt (eight levels, 1000 reads each, seed 1) into build/testmode/record.csv and reduces it |
 | `make model-params` | runs the model bench at tt and copies its fitted parameters to model/params_tt.json |
 | `make datasheet` | runs the model, wake and frame benches at tt and writes the datasheet's plots into doc/ |
-| `make crossings` | runs the short benches at every crossing, the frame bench at three of them and the mismatch run, and writes doc/corners.rst ({CROSS_TIME}) |
+| `make crossings` | runs the short benches at every crossing, the frame bench at three of them and the mismatch run, and writes doc/corners.rst (70 min on 8 cores at commit beca2e7, with other runs beside it part of the time) |
 | `make mismatch` | 10 fixed-seed mismatch samples of the transfer bench at tt, and 30 of the dark-read bench (two dark rows whose pixels keep their draws) |
 
 The project needs these tools on the path: `signoff` (the sign-off command,
@@ -214,12 +271,12 @@ the amplify state at mid-swing.
 | gm4 (mS) | 0.112 | 0.119 | 0.103 |
 | gm4/gm1 | 0.233 | 0.223 | 0.243 |
 | β = Cf/(Cin + Cf + Cx) | 0.306 | 0.309 | 0.303 |
-| A at 100 Hz | 25390 | 31680 | 14640 |
+| A at 100 Hz | 25390 | 31679 | 14637 |
 | thermal term at x, formula with γ = 2/3 (nV/√Hz) | 5.32 | 4.63 | 6.20 |
 | thermal term at x, M1 and M4 from .noise (nV/√Hz) | 5.16 | 4.51 | 6.05 |
 | 1/f term at x at 1 kHz, M1 and M4 from .noise (nV/√Hz) | 44.1 | 41.8 | 46.7 |
 | sampled kT/C of Cs and Cr, at the SF gate (uV) | 54.8 | 50.8 | 59.4 |
-| injection-path read noise (uV) | 115.9 | 103.9 | 130.8 |
+| injection-path read noise (uV) | 115.6 | 103.7 | 130.4 |
 | loop gain at 1 kHz, amplify phase, Tian probe (dB) | 67.8 | 69.0 | 65.3 |
 
 The read noise is dominated by the SF's own thermal and 1/f noise and by the
@@ -312,12 +369,12 @@ section 1.
 
 | Quantity | Value |
 |---|---|
-| Standard cells, fill left out | 338 (43 flip-flops, 33 repair buffers, 14 clock-tree cells) |
-| Standard cells with fill | 2626 |
-| Cell area | 4902.5 um² |
-| Die | 150 x 150 um, 37.7 % utilisation |
+| Standard cells, fill left out | 336 (43 flip-flops) |
+| Standard cells with fill | 2509 |
+| Cell area | 4851.7 um² |
+| Die | 150 x 150 um |
 | Routing and DRC violations | 0 |
-| Worst setup and hold slack | 4.716 ns and 0.135 ns |
+| Worst setup and hold slack | 4.717 ns and 0.135 ns |
 
 ## 6 Benches
 
@@ -353,19 +410,19 @@ thermal and 1/f noise through the chain's band and the CDS difference, and the
 photodiode's reset noise, which the read-noise row leaves out. The model bench
 (model/bench.py) fits every parameter to block runs at the corner that signoff
 gives: the pixel sweep for the follower's shape, the follower's output
-resistance, five reads of the extracted core with the sink on its column
-line, the MIM capacitors of the extracted core, and the noise bench's
+resistance, five reads of the extracted core with the sink and the clamp on
+its column line, from col at the clamp's rest level, the MIM capacitors of the extracted core, and the noise bench's
 spectrum at the SF gate. It then compares the model with the nine reads of the
 transfer bench, which it was not fitted to. The table gives its figures at tt
 from the CI run of section 1.
 
 | Figure | Value |
 |---|---|
-| Largest model error against the chain (mV) | 0.97 |
-| G, a2, a3 | 1.6482, 0.0235 /V, -0.0189 /V² |
-| Offset at zero swing (mV) | 2.91 |
-| Read noise: thermal, 1/f, kT/C, total (uV) | 74.9, 55.8, 55.2, 108.4 |
-| Read noise of the noise bench for the same column (uV) | 111.9 |
+| Largest model error against the chain (mV) | 0.99 |
+| G, a2, a3 | 1.6483, 0.0235 /V, -0.0189 /V² |
+| Offset at zero swing (mV) | 0.65 |
+| Read noise: thermal, 1/f, kT/C, total (uV) | 76.5, 55.3, 55.2, 109.3 |
+| Read noise of the noise bench for the same column (uV) | 112.1 |
 | Photodiode reset noise, 14.7 fF at fd (uV) | 532 |
 
 The model draws the test-mode records that the transistors cannot run in CI:
@@ -381,16 +438,16 @@ copy of the parameters that `make model-params` fits, for the tests and
 
 - The sink and the clamp are not drawn, so the rows of the column are "met on
   the schematic" with the core, the pixels and the injection row extracted.
-- vcn moves {VKA_FF} mV at ff_hot in the 10 ns after a select opens, when az
+- vcn moves 73.3 mV at ff_hot in the 10 ns after a select opens, when az
   closes with it and every aout steps back to its auto-zero level, against
-  the 30 mV budget, and up to {VK_MAX} mV ({VK_WHERE}) as a select closes
+  the 30 mV budget, and up to 32.2 mV (ss_cold) as a select closes
   (rows vcn_kick_az and vcn_kick, signoff/pending). The first comes after
   both samples and settles 1.4 us before the next read. Three holds on vcn
   met the budget and each broke a wake row (failure note "vcn kicked as aout
   returns to auto-zero").
-- Active power at tt is {PWR_TT} uW against 200 uW. The rest level costs
-  {REST_TT} uW of it (power bench, rest_cost_uw) and the clamp's detector
-  and replica clamp 2 uA. At 3.6 V it reaches {PWR_MAX} uW, which the
+- Active power at tt is 198.3 uW against 200 uW. The rest level costs
+  4.9 uW of it (power bench, rest_cost_uw) and the clamp's detector
+  and replica clamp 2 uA. At 3.6 V it reaches 219.2 uW, which the
   specification does not bound.
 - The powerup bench simulates the level-shifter netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
