@@ -78,6 +78,15 @@ clamp_inl_hot).
 | slack_setup (ns) | at least 0 | 4.717 | - | - | met |
 | slack_hold (ns) | at least 0 | 0.135 | - | - | met |
 
+The gain stays within +0.90 % and -1.07 % of its typical value over the CI
+corners (goals gain_spread_up_pct and gain_spread_down_pct, at most 3 %).
+Between reads col rests at the clamp level, 0.997 V at tt, 0.692 V at ss_cold
+and 1.347 V at ff_hot (frame bench, col_rest_v), and the rest level costs
+4.9 uW of the active power at tt (power bench, rest_cost_uw). At a select's
+closing vcn moves 17.9, 32.2 and 8.4 mV and vbn 0.53, 1.57 and 0.81 mV (tt,
+ss_cold, ff_hot), and at its opening, where az closes, vcn moves 54.5, 55.4
+and 73.3 mV.
+
 The column offset is the part of the dark level that every pixel of a column
 shares. The offset bench reads two dark rows as the sequencer runs them, with
 read rows that are copies of the drawn pixel without mismatch draws, so its
@@ -128,7 +137,11 @@ The drawn cells are signed off alone as well, each with DRC, LVS and a
 capacitance-only extraction (`signoff run signoff/pixel3t.toml` and
 `signoff run signoff/injrow.toml`, same CI run).
 
-{CELL_TABLE}
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pixel_gain (V/V, follower gain of the extracted pixel, fd to col, 8 uA sink) | 0.78 to 0.90 | 0.8329 | 0.8241 | 0.8405 |
+| injrow_gate (mV, gate of the extracted injection row against tp, 1.1 us after the gate closes) | at most 1 | 4.4e-13 | 4.4e-13 | 4.4e-13 |
+| core_gain (V/V, the core alone, col to aout, signoff/core.toml) | 1.95 to 2.02 | 1.993 | 1.994 | 1.988 |
 
 The injrow_gate figure is zero to the simulator's resolution: the
 transmission gate drives only the follower's gate, so the gate reaches tp
@@ -139,7 +152,14 @@ and layout) by pd_current, the SF at a tenth of its area (schematic and
 layout) by sf_flicker, a Cf plate joined to col by LVS of the core, and a
 level wait on the first synchroniser flop by logic_bench.
 
-{VERDICTS}
+`signoff run signoff/column.toml` ends with SIGNOFF OPEN, its only open items
+the three rows in signoff/pending (vcn_kick_az, vcn_kick and vbn_kick, each
+after three recorded attempts), and `signoff run` of signoff/core.toml,
+signoff/pixel3t.toml and signoff/injrow.toml each end with SIGNOFF PASS. Only
+a last line of SIGNOFF PASS is signed off, so the column is not signed off
+while those rows are open. The whole `.ci/run` took 1737 s of wall time on a
+clean clone with 8 cores and an empty HOME (1342 s of it the column's rows
+and 329 s its planted faults), within the 30 minutes of CI.
 
 ## 2 Use
 
@@ -388,12 +408,32 @@ The table lists each bench with what it runs, its main figures and the time
 of its runs in the CI run of section 1, taken from the times of the files in
 each run's folder. Each ngspice run takes one thread, and signoff ran eight
 at once, so a run's time is close to its CPU time. The runs of the column's
-rows took {RUNS_TOTAL} s in all, of which the offset samples took
-{RUNS_OFFSET} s. The CI budget is set from these times: the column's runs
+rows took 10686 s in all, of which the offset samples took
+5247 s. The CI budget is set from these times: the column's runs
 over eight cores, its planted faults, which run the power, model and logic
 benches again, and the three drawn cells.
 
-{BENCH_TABLE}
+| Bench | What it runs | Figures | Time of a run (s): tt, ss_cold, ff_hot |
+|---|---|---|---|
+| noise | .noise in the amplify state, pixel and injection paths, CDS weighting | vn_sfg_uv, vn_inj_uv, gm1, gm4, β, saturation margins | 34, 78, 31 |
+| loop | Tian probe between aout and afb, auto-zero and amplify phases | pm_az_deg, pm_amp_deg, amp_gain_100hz, β | 10, 21, 9 |
+| transfer | nine reads over the 0.8 V swing, and the same swings with the clamp scaled to nothing | gain, inl_pct, inl_clamp_shift_pct, sat_margin_min_v | 344, 576, 338 (331 at ff, 3.0 V, 85 C) |
+| frame | whole column with the sequencer in d_cosim, one cold frame | gain, x_above_vdda_v, aout_above_vdda_v, aout_rest_margin_v, vcn_kick_mv, vcn_kick_az_mv, vbn_kick_mv, col_rest_v | 114, 119, 113 |
+| wake | release after 10 ms and 1 s of power-down, cold start | settle_ns, settle_1s_ns, startup_ns | 124, 196, 135 (130 at ss, 3.0 V, 85 C) |
+| offset | two dark rows read as in operation on pixel copies without draws, the other 128 columns in four merged groups | cds_offset_mv, swing_dark_a_mv, swing_dark_b_mv, vbn_mv | 46, 82, 47 a sample |
+| pixel_fpn | two drawn pixels on one column line with the sink and the clamp, read dark through level shifters | fpn_gate_mv, dark_a_mv, dark_b_mv, gain_sf | 5, 5, 5 a sample |
+| dark_hold | an unselected pixel's fd over 10 us in the dark after its reset opens | fd_fall_mv, junction_fa, fd_cap_ff, junction_fall_mv | -, -, 1 |
+| overexpose | an overexposed read, then an injection read, against the same after a dark and a full-swing read; the brightest pixel; the sink's edge | col_lowest_v, x_above_vdda_v, overexposed_ratio, next_read_diff_mv, bright_col_lowest_v, bright_ratio, clamp_margin_v | 103, 171, 98 (91 at ss, 3.0 V, 85 C) |
+| inject | two pixel and two injection reads | gain_match_pct | 83, 143, 86 |
+| power | one read, then power-down, and the read again with the clamp scaled to nothing | active_uw, rest_uw, rest_cost_uw, pd_na, pd_column_na | 19, -, 18 |
+| pixelsweep | DC sweep of a pixel with the sink | slope_ratio | 1, 1, 1 |
+| lvlshift | both shifter variants: flips, idle current, contention | pull_ratio, flip delays | 7 at ss, 3.6 V |
+| powerup | ten shifters, vdda ramped in 1 us and 1 ms without vddl | bad_states, idle_na | 2, 2, 1 |
+| sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 33, 32, 33 |
+| testmode | whole column in test mode against a tester whose source settles with 10 us, in seven parts | max_dev_mv, source_error_mv | 122 a part, at tt |
+| model (command) | block runs (pixel sweep, follower resistance, core reads, noise, capacitances) beside the nine-level chain run, fit | max_err_mv, gain, a2, a3, flicker_uv, vn_sfg_uv | 360, -, - |
+| logic (command) | sequencer testbench and reset test in Icarus | failures | 4 |
+| flow (command) | stock OpenROAD flow of the sequencer core and timing at both corners | violations, setup_slack_ns, hold_slack_ns | 125 |
 
 The wake bench steps the power-down hold at 1 us (100 us for the 1 s hold)
 with a breakpoint at the release. Every configuration sets gmin to 1e-15 S,
@@ -460,6 +500,11 @@ copy of the parameters that `make model-params` fits, for the tests and
 - With a pixel held at its photodiode's forward limit the SF gate stands up
   to about 4.2 V below its drain at 3.6 V in the cold, which has not been
   checked against the kit's limits.
+- `make crossings` was not run again after this release's changes, so the
+  table of corner crossings is the run at commit beca2e7. The overexposure
+  and transfer benches were run at the 85 C crossings (overexposed_memory
+  at most 0.115 mV, clamp_inl at most 0.0054 %), and the other blocks' short
+  benches still have to be run at every crossing.
 - The offset bench stands for the other 128 columns with four merged groups
   of 32 columns. A device's draw scales with its area, so the shared lines
   take the spread of 128 columns, but the groups' dynamics are those of four
