@@ -654,7 +654,7 @@ gives the figures of the CI run at each corner over 30 fixed-seed samples.
 
 A user who reads a dark image of two rows sees the column's offset and half
 the pixels' own spread together. The mean of two dark rows whose pixels keep
-their draws gives {DARKREAD} mV sigma at the CDS output at tt (30 fixed-seed
+their draws gives 0.790 mV sigma at the CDS output at tt (30 fixed-seed
 samples of bench/darkread.sp, ``make mismatch``).
 
 The dark swing is the drop of fd from vdda between the reset release and the

@@ -94,7 +94,7 @@ figure is the spread of the sink, clamp, core, injection row, load rows and
 the rest of the array (four merged groups of 32 columns on the shared bias
 lines). The pixels' own spread is the row pixel_fpn below. A user's two-row
 dark image carries both: the mean of two dark rows whose pixels keep their
-draws is {DARKREAD} mV sigma at the CDS output at tt (30 samples,
+draws is 0.790 mV sigma at the CDS output at tt (30 samples at commit d0e2426,
 `make mismatch`).
 
 The project adds rows of its own for findings of the design review.
