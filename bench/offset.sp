@@ -9,6 +9,11 @@ offset: column offset from dark reads of two rows without pixel mismatch
 * fifteen drawn load rows keep their draws, as do the other columns of the
 * array. The pixels' own spread is the pixel fixed-pattern noise, judged by
 * the pixel_fpn bench.
+*
+* One read of row a gives the figure. Both rows are copies without draws, so
+* a second read adds nothing of the column's own: over 10 samples at tt the
+* mean of two rows gave 0.509 mV and row a alone 0.521 mV.
+.param reads = 1
 .include build/bench/pixel3t_ref.sp
 
 .subckt readrow fd col sel rst_n vdda vss

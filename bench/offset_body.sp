@@ -2,7 +2,7 @@
 * offset_body.sp  two dark rows read on the column in its array
 * ==============================================================================
 * Included by bench/offset.sp and bench/darkread.sp, which define the read
-* row cell readrow. Both rows are reset to vdda together, as at a global
+* row cell readrow and the number of reads (1 or 2). Both rows are reset to vdda together, as at a global
 * reset release, and read in turn as the sequencer reads them, each on its
 * own pair of row drivers. The column's row 0 stays deselected and in reset,
 * a load row.
@@ -22,6 +22,7 @@
 .param trow  = 10n
 .param vl    = {vdd_logic}
 .param group = 32
+.csparam reads = {reads}
 
 * ------------------------------------------------------------------------------
 * Supplies and logic drive
@@ -105,34 +106,42 @@ vgrstb g_rstb 0 pwl(0 0 {trel} 0 {trel+trow} {vdd} {rb+1.6u} {vdd} {rb+1.6u+trow
 set noaskquit
 
 * 50 ns past the last sample
-tran 10n 12.55u
+if reads > 1
+  tran 10n 12.55u
+else
+  tran 10n 7.45u
+end
 
 * ------------------------------------------------------------------------------
-* Samples of the two reads
+* Samples of row a
 * ------------------------------------------------------------------------------
 meas tran vsa  find v(cds_s) at=7.4u
 meas tran vra  find v(cds_r) at=7.4u
-meas tran vsb  find v(cds_s) at=12.5u
-meas tran vrb  find v(cds_r) at=12.5u
 meas tran fdsa find v(fda)   at=3.9u
 meas tran fdra find v(fda)   at=5.9u
-meas tran fdsb find v(fdb)   at=9.0u
-meas tran fdrb find v(fdb)   at=11.0u
 meas tran vbnop find v(vbn)  at=3.9u
+let outa   = 1000*(vsa - vra)
+let swinga = 1000*(fdra - fdsa)
+let vbnmv  = 1000*vbnop
+echo "cds_row_a_mv = $&outa"
+echo "swing_dark_a_mv = $&swinga"
+echo "vbn_mv = $&vbnmv"
 
 * ------------------------------------------------------------------------------
-* Column offset
+* Column offset, the mean of the rows read
 * ------------------------------------------------------------------------------
-let outa   = 1000*(vsa - vra)
-let outb   = 1000*(vsb - vrb)
-let offset = (outa + outb)/2
-let swinga = 1000*(fdra - fdsa)
-let swingb = 1000*(fdrb - fdsb)
-let vbnmv  = 1000*vbnop
+if reads > 1
+  meas tran vsb  find v(cds_s) at=12.5u
+  meas tran vrb  find v(cds_r) at=12.5u
+  meas tran fdsb find v(fdb)   at=9.0u
+  meas tran fdrb find v(fdb)   at=11.0u
+  let outb   = 1000*(vsb - vrb)
+  let offset = (outa + outb)/2
+  let swingb = 1000*(fdrb - fdsb)
+  echo "cds_row_b_mv = $&outb"
+  echo "swing_dark_b_mv = $&swingb"
+else
+  let offset = outa
+end
 echo "cds_offset_mv = $&offset"
-echo "cds_row_a_mv = $&outa"
-echo "cds_row_b_mv = $&outb"
-echo "swing_dark_a_mv = $&swinga"
-echo "swing_dark_b_mv = $&swingb"
-echo "vbn_mv = $&vbnmv"
 .endc

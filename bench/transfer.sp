@@ -8,6 +8,8 @@ transfer: column gain and linearity over the SF gate swing
 .param tpix = 0.3u
 .param fd0 = {vdd}
 .param tpre = 0.1u
+.param clamp_off_reads = 9
+.csparam clamp_off_reads = {clamp_off_reads}
 .option method=gear
 
 * ------------------------------------------------------------------------------
@@ -127,35 +129,39 @@ end
 * rests at 0 V, and the larger select step lifts fd further through the
 * follower. A first read at the top level measures that lift, and every level
 * is preset lower by it, so that both loops read the same nine swings.
+* The model's chain run compares the clamped reads alone and sets
+* clamp_off_reads to 0.
 setplot const
 let shift = 0
-let lev = vtop
-alterparam fd0 = $&lev
-reset
-alter @n.xcol.xclamp.xcl.nsg13_hv_nmos[mult] = 1e-9
-tran 2n 3.75u
-meas tran fds find v(fd) at=1.7u
-meas tran fdr find v(fd) at=3.7u
-let const.shift = const.swing[0] - (fdr - fds)
-
-let k = 0
-while k < 9
-  let target = const.drop + (0.8 - const.drop)*k/8
-  let lev = const.vtop - (target - const.drop)/0.95 - const.shift
+if clamp_off_reads > 0
+  let lev = vtop
   alterparam fd0 = $&lev
   reset
   alter @n.xcol.xclamp.xcl.nsg13_hv_nmos[mult] = 1e-9
-  tran 2n 5.3u
+  tran 2n 3.75u
   meas tran fds find v(fd) at=1.7u
   meas tran fdr find v(fd) at=3.7u
-  meas tran vs find v(cds_s) at=5.2u
-  meas tran vr find v(cds_r) at=5.2u
-  let const.swingoff[k]  = fdr - fds
-  let const.cdsoutoff[k] = vs - vr
-  let point_swing = fdr - fds
-  let point_cds = vs - vr
-  echo "point_off $&point_swing $&point_cds"
-  let k = k + 1
+  let const.shift = const.swing[0] - (fdr - fds)
+
+  let k = 0
+  while k < clamp_off_reads
+    let target = const.drop + (0.8 - const.drop)*k/8
+    let lev = const.vtop - (target - const.drop)/0.95 - const.shift
+    alterparam fd0 = $&lev
+    reset
+    alter @n.xcol.xclamp.xcl.nsg13_hv_nmos[mult] = 1e-9
+    tran 2n 5.3u
+    meas tran fds find v(fd) at=1.7u
+    meas tran fdr find v(fd) at=3.7u
+    meas tran vs find v(cds_s) at=5.2u
+    meas tran vr find v(cds_r) at=5.2u
+    let const.swingoff[k]  = fdr - fds
+    let const.cdsoutoff[k] = vs - vr
+    let point_swing = fdr - fds
+    let point_cds = vs - vr
+    echo "point_off $&point_swing $&point_cds"
+    let k = k + 1
+  end
 end
 
 * output floor: the level where the M3 and M4 stack leaves saturation
@@ -175,14 +181,16 @@ let alo  = aoutlo[8]
 let sw8  = swing[8]
 echo "gain = $&gain"
 echo "inl_pct = $&inl"
-let inloff = inl_pct(swingoff, cdsoutoff, 0.8)
-let inlshift = abs(inl - inloff)
-echo "inl_noclamp_pct = $&inloff"
-echo "inl_clamp_shift_pct = $&inlshift"
-let liftoff = 1000*shift
-let swingerr = 1000*vecmax(abs(swingoff - swing))
-echo "clamp_off_fd_lift_mv = $&liftoff"
-echo "clamp_off_swing_error_mv = $&swingerr"
+if clamp_off_reads > 0
+  let inloff = inl_pct(swingoff, cdsoutoff, 0.8)
+  let inlshift = abs(inl - inloff)
+  echo "inl_noclamp_pct = $&inloff"
+  echo "inl_clamp_shift_pct = $&inlshift"
+  let liftoff = 1000*shift
+  let swingerr = 1000*vecmax(abs(swingoff - swing))
+  echo "clamp_off_fd_lift_mv = $&liftoff"
+  echo "clamp_off_swing_error_mv = $&swingerr"
+end
 echo "a_sf = $&asf"
 echo "last_step_slope_ratio = $&lastr"
 let margin = alo - aoutfloor

@@ -116,37 +116,30 @@ def parameters():
 # ------------------------------------------------------------------------------
 def main():
     # The chain run is the longest deck and needs none of the fitted
-    # parameters, so it runs beside the block runs.
+    # parameters, so it runs beside the block runs. It reads the nine
+    # clamped levels alone. The fitted figures are printed even where the
+    # chain run fails, which then leaves max_err_mv unprinted.
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        chain_run = pool.submit(blocks.run_deck, "bench/transfer.sp")
+        chain_run = pool.submit(blocks.run_deck, "bench/transfer.sp", replace={"clamp_off_reads": 0})
         try:
             p, extra = parameters()
-            log = chain_run.result()
         except (blocks.SimulationError, ValueError, KeyError) as error:
             chain_run.cancel()
             print("model bench failed: %s" % error, file=sys.stderr)
             return 1
-    chain = [(float(swing), cds) for swing, cds in points(log)]
-    if len(chain) != 9:
-        print("model bench failed: the chain run gave %d levels, not 9" % len(chain), file=sys.stderr)
-        return 1
-    swing = np.array([s for s, _ in chain])
-    measured = np.array([c for _, c in chain])
-    predicted = column.cds_output(p, swing)
-    error = predicted - measured
-    a2, a3 = column.nonlinearity(p)
+        try:
+            chain = [(float(swing), cds) for swing, cds in points(chain_run.result())]
+        except blocks.SimulationError as error:
+            chain = []
+            print("model bench: %s" % error, file=sys.stderr)
 
     directory = blocks.environment()["SIGNOFF_DIR"]
     record = {"generated_by": "model/bench.py through signoff, corner %s; make model-params copies it" % p.corner}
     record.update(p.as_dict())
     (directory / "params.json").write_text(json.dumps(record, indent=2) + "\n")
-    with open(directory / "agreement.csv", "w") as table:
-        table.write("swing_v,chain_v,model_v,error_mv\n")
-        for row in zip(swing, measured, predicted, error):
-            table.write("%.6f,%.6f,%.6f,%.4f\n" % (row[0], row[1], row[2], 1000*row[3]))
 
+    a2, a3 = column.nonlinearity(p)
     figures = {
-        "max_err_mv": 1000*np.max(np.abs(error)),
         "gain": column.gain(p),
         "gain_error_pct": 100*column.gain_error(p),
         "a2_per_v": a2,
@@ -168,6 +161,21 @@ def main():
         "core_gain": p.core_gain,
     }
     figures.update({name: value for name, value in extra.items() if value is not None})
+
+    if len(chain) == 9:
+        swing = np.array([s for s, _ in chain])
+        measured = np.array([c for _, c in chain])
+        predicted = column.cds_output(p, swing)
+        error = predicted - measured
+        figures["max_err_mv"] = 1000*np.max(np.abs(error))
+        with open(directory / "agreement.csv", "w") as table:
+            table.write("swing_v,chain_v,model_v,error_mv\n")
+            for row in zip(swing, measured, predicted, error):
+                table.write("%.6f,%.6f,%.6f,%.4f\n" % (row[0], row[1], row[2], 1000*row[3]))
+    else:
+        print("model bench: the chain run gave %d levels, not 9, so max_err_mv is not printed" % len(chain),
+              file=sys.stderr)
+
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     return 0

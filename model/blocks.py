@@ -53,13 +53,20 @@ def flatten_probes(line):
     return re.sub(r"xcore\.(\w+(?:\.\w+)+)", lambda match: "xcore." + match.group(1).replace(".", "_"), line)
 
 
-def run_deck(deck, params=None):
+def run_deck(deck, params=None, replace=None):
     """Run a project deck on the configuration's models and cells.
 
     The header, the cell netlist and any parameters go in right below the
-    title line. ngspice finds the deck's relative includes through the
-    project root on its source path."""
+    title line; replace sets the value of a .param line of the deck itself,
+    which a later line would otherwise override. ngspice finds the deck's
+    relative includes through the project root on its source path."""
     lines = (ROOT / deck).read_text().splitlines()
+    for name, value in (replace or {}).items():
+        pattern = re.compile(r"^\.param\s+%s\s*=.*$" % re.escape(name))
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise SimulationError("%s has %d lines .param %s" % (deck, len(found), name))
+        lines[found[0]] = ".param %s = %.9g" % (name, value)
     extra = [".param %s = %.9g" % (name, value) for name, value in (params or {}).items()]
     return run_text("\n".join(lines[:1] + extra + lines[1:]), Path(deck).stem)
 
