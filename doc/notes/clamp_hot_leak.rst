@@ -36,4 +36,8 @@ Clamp current at the lowest full-swing col at 85 C
           is 198.3 uW at tt.
           With the detector, vbn moves 1.57 mV at ss_cold at a select edge
           in the frame bench, against 0.54 mV before it and the 1 mV of row
-          vbn_kick, which stands in signoff/pending.
+          vbn_kick, which stands in signoff/pending. A frame run at
+          ss_cold on a copy of commit 8097913, with the tail device
+          replaced by a bench-only 1 uA source so that vbn no longer
+          reaches its gate, gave 0.52 mV. The kick therefore enters vbn
+          through the tail device's gate.
