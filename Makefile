@@ -24,6 +24,8 @@ layout:
 	$(KLAYOUT) layout/core.py
 	$(KLAYOUT) layout/pixel3t.py
 	$(KLAYOUT) layout/injrow.py
+	$(KLAYOUT) layout/csink.py
+	$(KLAYOUT) layout/clamp.py
 	$(MAKE) -s $(BUILD)/bench/pixel3t_ref.sp
 
 # The offset bench reads rows that are the drawn pixel without mismatch
@@ -44,10 +46,14 @@ test: all layout
 	python3 scripts/layout_rules.py $(BUILD)/gds/core.gds
 	python3 scripts/layout_rules.py $(BUILD)/gds/pixel3t.gds --tile 3 3
 	python3 scripts/layout_rules.py $(BUILD)/gds/injrow.gds --tile 3 1
+	python3 scripts/layout_rules.py $(BUILD)/gds/csink.gds
+	python3 scripts/layout_rules.py $(BUILD)/gds/clamp.gds
 	signoff run signoff/column.toml
 	signoff run signoff/core.toml
 	signoff run signoff/pixel3t.toml
 	signoff run signoff/injrow.toml
+	signoff run signoff/csink.toml
+	signoff run signoff/clamp.toml
 	@echo "Open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
@@ -62,11 +68,15 @@ signoff: all layout
 	signoff run signoff/core.toml
 	signoff run signoff/pixel3t.toml
 	signoff run signoff/injrow.toml
+	signoff run signoff/csink.toml
+	signoff run signoff/clamp.toml
 
 rules: layout
 	python3 scripts/layout_rules.py $(BUILD)/gds/core.gds
 	python3 scripts/layout_rules.py $(BUILD)/gds/pixel3t.gds --tile 3 3
 	python3 scripts/layout_rules.py $(BUILD)/gds/injrow.gds --tile 3 1
+	python3 scripts/layout_rules.py $(BUILD)/gds/csink.gds
+	python3 scripts/layout_rules.py $(BUILD)/gds/clamp.gds
 
 # Outside CI: the short benches at every crossing, gain mismatch and the
 # dark-read spread of a two-row image at tt.

@@ -149,15 +149,19 @@ let const.brightx = max(xbright, 0)
 * Sink saturation edge
 * ------------------------------------------------------------------------------
 * The edge is the higher of the col level where the current falls by 1 % from
-* its value at 1.5 V and the level where the cascode's drain-source voltage
-* drops to its saturation voltage.
-save i(vcref) v(cref) v(xsref.ncas) @n.xsref.xcas.nsg13_hv_nmos[vdss]
+* its value at 1.5 V and the level below which the cascode's source ncas, a
+* labelled net of the drawn sink, follows col by more than 4 %. The drawn
+* sink's devices have no names to read a saturation voltage from. On the
+* drawn sink the 4 % level lay 10 to 15 mV above the level where the
+* schematic cascode's drain-source voltage meets its saturation voltage, at
+* tt, ss_cold, ff_hot and ss, 3.0 V, 85 C.
+save i(vcref) v(cref) v(xsref.ncas)
 dc vcref 0.2 1.5 5m
 let isink = -i(vcref)
 let ilast = isink[length(isink) - 1]
 let ncurrent = floor(length(isink)*(1 - mean(isink ge 0.99*ilast)) + 0.5)
-let vdscas = v(cref) - v(xsref.ncas) - @n.xsref.xcas.nsg13_hv_nmos[vdss]
-let ncascode = floor(length(isink)*(1 - mean(vdscas ge 0)) + 0.5)
+let follow = deriv(v(xsref.ncas))
+let ncascode = floor(length(isink)*(1 - mean(follow le 0.04)) + 0.5)
 let sweep = v(cref)
 let const.edge = max(sweep[ncurrent], sweep[ncascode])
 setplot const

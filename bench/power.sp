@@ -90,18 +90,5 @@ echo "pd_na = $&pd_na"
 echo "pd_bias_na = $&pd_bias_na"
 echo "pd_column_na = $&pd_column_na"
 
-* ------------------------------------------------------------------------------
-* Same read with the clamp scaled to nothing
-* ------------------------------------------------------------------------------
-* col then falls to vss between reads, so the difference is what the rest
-* level costs.
-set readpower = $&active_uw
-set supply    = $&vsup
-reset
-alter @n.xcol.xclamp.xcl.nsg13_hv_nmos[mult] = 1e-9
-tran 1n $&tpd 0 20n
-meas tran iopen avg i(vdda) from=$&tpix to=$&tpd
-let rest_cost_uw = $readpower + 1e6*$supply*iopen
-echo "rest_cost_uw = $&rest_cost_uw"
 .endc
 .end

@@ -31,6 +31,16 @@ vgpre gpre 0 pwl(0 1 {tpre} 1 {tpre+tedge} 0)
 spre  pre  fd gpre 0 preset
 .model preset sw vt=0.5 vh=0 ron=1k roff=1e15
 
+* ------------------------------------------------------------------------------
+* Clamp disable
+* ------------------------------------------------------------------------------
+* A bench switch pulls the clamp's gate line rcl, a labelled net of the drawn
+* clamp, to vss for the clamp-off reads. The clamp device stays on col as a
+* load, and its replica's current goes into the switch.
+vgoff goff 0 0
+soff  xcol.xclamp.rcl 0 goff 0 clampoff
+.model clampoff sw vt=0.5 vh=0 ron=10 roff=1e15
+
 .control
 set noaskquit
 let levels = vector(9)
@@ -124,8 +134,8 @@ end
 * ------------------------------------------------------------------------------
 * Same reads with the clamp disabled
 * ------------------------------------------------------------------------------
-* The clamp device is scaled to nothing after every reset, so these
-* reads differ from those above by the clamp alone. Without the clamp col
+* The clamp's gate is pulled to vss after every reset, so these reads differ
+* from those above by the clamp alone. Without the clamp col
 * rests at 0 V, and the larger select step lifts fd further through the
 * follower. A first read at the top level measures that lift, and every level
 * is preset lower by it, so that both loops read the same nine swings.
@@ -137,7 +147,7 @@ if clamp_off_reads > 0
   let lev = vtop
   alterparam fd0 = $&lev
   reset
-  alter @n.xcol.xclamp.xcl.nsg13_hv_nmos[mult] = 1e-9
+  alter vgoff dc = 1
   tran 2n 3.75u
   meas tran fds find v(fd) at=1.7u
   meas tran fdr find v(fd) at=3.7u
@@ -149,7 +159,7 @@ if clamp_off_reads > 0
     let lev = const.vtop - (target - const.drop)/0.95 - const.shift
     alterparam fd0 = $&lev
     reset
-    alter @n.xcol.xclamp.xcl.nsg13_hv_nmos[mult] = 1e-9
+    alter vgoff dc = 1
     tran 2n 5.3u
     meas tran fds find v(fd) at=1.7u
     meas tran fdr find v(fd) at=3.7u

@@ -8,8 +8,8 @@
 * column.
 
 * input diode and x10 current gain
-xdin  ibias ibias vss  vss  sg13_hv_nmos w=1u   l=8u            $ takes the 1 uA bench current, 8 um2 against 1/f
-xmul  nmul  ibias vss  vss  sg13_hv_nmos w=1u   l=8u            $ 1 uA copy of the input
+xdin  ibias ibias vss  vss  sg13_hv_nmos w=1u   l=8u ng=2       $ takes the 1 uA bench current, 8 um2 against 1/f, two fingers to draw abba with xmul
+xmul  nmul  ibias vss  vss  sg13_hv_nmos w=1u   l=8u ng=2       $ 1 uA copy of the input, two fingers as xdin
 xmoff npl   pd_hv_n nmul vss sg13_hv_nmos w=2u  l=0.45u         $ pd: opens the gain branch
 xpdio npl   npl   vdda vdda sg13_hv_pmos w=2u   l=1u            $ PMOS diode, one unit
 xpmir vcn   npl   vdda vdda sg13_hv_pmos w=20u  l=1u ng=10      $ ten units, 10 uA into the reference diode
@@ -29,7 +29,7 @@ xfilt vbd   vdda  mid  vss  sg13_hv_nmos w=0.45u l=20u            $ about 275 ko
 xfast vbd   fast_hv mid vss sg13_hv_nmos w=0.5u l=1u              $ bypass, 8 kohm against 1/gm of 21 kohm
 xhold mid   rdy   vbn  vss  sg13_hv_nmos w=0.5u l=1u              $ joins vbn to the reference only once it is up, long against leakage in pd
 xdum  vbn fast_hv_n vbn vss sg13_hv_nmos w=0.5u l=0.5u            $ half the gate area takes back the bypass charge
-xcf   vbn vss cap_cmim w=25.8u l=25.8u                          $ 1 pF hold and filter capacitor
+xcf   vbn vss cap_cmim w=15.6u l=42.65u                         $ 1 pF hold and filter capacitor, narrow to fit the 17.8 um strip
 xcomp vbn pd_hv cap_cmim w=4.6u l=4.6u                          $ 32 fF, returns the charge that the mirror gates give up in pd
 
 * cascoded sink

@@ -118,7 +118,7 @@ def main():
     # The chain run is the longest deck and needs none of the fitted
     # parameters, so it runs beside the block runs. It reads the nine
     # clamped levels alone. The fitted figures are printed even where the
-    # chain run fails, which then leaves max_err_mv unprinted.
+    # chain run fails, and the bench then exits with an error.
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         chain_run = pool.submit(blocks.run_deck, "bench/transfer.sp", replace={"clamp_off_reads": 0})
         try:
@@ -172,12 +172,11 @@ def main():
             table.write("swing_v,chain_v,model_v,error_mv\n")
             for row in zip(swing, measured, predicted, error):
                 table.write("%.6f,%.6f,%.6f,%.4f\n" % (row[0], row[1], row[2], 1000*row[3]))
-    else:
-        print("model bench: the chain run gave %d levels, not 9, so max_err_mv is not printed" % len(chain),
-              file=sys.stderr)
-
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
+    if len(chain) != 9:
+        print("model bench failed: the chain run gave %d levels, not 9" % len(chain), file=sys.stderr)
+        return 1
     return 0
 
 
