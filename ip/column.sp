@@ -34,10 +34,9 @@ xcore col vbn vcn aout aout x cds_s cds_r
 + pd bias_fast az shs shr sel rst inj_sel inj_rst inj_tg
 + vdda vddl vss core
 
-* Estimated wire loads. col has none, since the drawn pixels and injection
-* row carry its segments. The row lines keep the share that crosses the
-* other columns of the array.
-xwvbn  vbn          vss cparasitic c=20f                  $ bias line from sink to core
+* Estimated wire loads of the row lines, the share that crosses the other
+* columns of the array. Every block of the column is drawn, and col, vbn and
+* vcn carry the wiring extracted inside each block.
 xwsel  sel_hv       vss cparasitic c=100f                 $ row select line across the array
 xwrst  rst_n_hv     vss cparasitic c=100f                 $ row reset line across the array
 xwisel inj_sel_hv   vss cparasitic c=100f                 $ injection select line

@@ -9,6 +9,8 @@ PICTURES = [
     ("build/gds/core.gds",    "doc/core_layout.png",    1000, 800, False),
     ("build/gds/pixel3t.gds", "doc/pixel3t_layout.png", 400,  400, True),
     ("build/gds/injrow.gds",  "doc/injrow_layout.png",  400,  400, True),
+    ("build/gds/csink.gds",   "doc/csink_layout.png",   200,  1400, True),
+    ("build/gds/clamp.gds",   "doc/clamp_layout.png",   200,  1060, True),
 ]
 
 # ------------------------------------------------------------------------------
