@@ -123,5 +123,6 @@ testmode:
 
 datasheet: all layout model-params plot
 	signoff sim signoff/column.toml wake --corner tt --out $(BUILD)/datasheet/wake
+	signoff sim scripts/branches.toml power_branches --corner tt --schematic --out $(BUILD)/datasheet/branches
 	signoff sim signoff/column.toml frame --corner tt --out $(BUILD)/datasheet/frame
 	python3 scripts/datasheet_plots.py $(BUILD)/datasheet doc

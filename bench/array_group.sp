@@ -58,15 +58,15 @@ xcl     ncd   rcl     col  vss  sg13_hv_nmos w={n*160u}  l=1u    ng={n*16}
 * ------------------------------------------------------------------------------
 * The load's drain returns to vdda. aout reaches vbn and vcn only through the
 * cascode's overlap capacitance, which moves little with its level.
-xm3     vdda  vcn     n1   vss  sg13_hv_nmos w={n*96u}   l=1u    ng={n*12}
-xm4     n1    vbn     vss  vss  sg13_hv_nmos w={n*24u}   l=8u    ng={n*24}
-xrref   vdda  vref    vss  rppd w={n*0.5u} l=192u
-xcasa   vref  vcn     nra  vss  sg13_hv_nmos w={n*24u}   l=1u    ng={n*6}
-xmra    nra   vbn     vss  vss  sg13_hv_nmos w={n*6u}    l=8u    ng={n*6}
-xrcp    vdda  ncp     vss  rppd w={n*0.5u} l=192u
-xdcp    vcp   vcp     ncp  ncp  sg13_hv_pmos w={n*12u}   l=0.5u  ng={n*3}
-xcasb   vcp   vcn     nrb  vss  sg13_hv_nmos w={n*12u}   l=1u    ng={n*3}
-xmrb    nrb   vbn     vss  vss  sg13_hv_nmos w={n*3u}    l=8u    ng={n*3}
+xm3     vdda  vcn     n1   vss  sg13_hv_nmos w={n*56u}   l=1u    ng={n*7}
+xm4     n1    vbn     vss  vss  sg13_hv_nmos w={n*14u}   l=8u    ng={n*14}
+xrref   vdda  vref    vss  rppd w={n*0.5u} l=384u
+xcasa   vref  vcn     nra  vss  sg13_hv_nmos w={n*12u}   l=1u    ng={n*3}
+xmra    nra   vbn     vss  vss  sg13_hv_nmos w={n*3u}    l=8u    ng={n*3}
+xrcp    vdda  ncp     vss  rppd w={n*0.5u} l=288u
+xdcp    vcp   vcp     ncp  ncp  sg13_hv_pmos w={n*8u}    l=0.5u  ng={n*2}
+xcasb   vcp   vcn     nrb  vss  sg13_hv_nmos w={n*8u}    l=1u    ng={n*2}
+xmrb    nrb   vbn     vss  vss  sg13_hv_nmos w={n*2u}    l=8u    ng={n*2}
 
 * ------------------------------------------------------------------------------
 * Read rows, as pixel3t, dark

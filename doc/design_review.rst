@@ -488,8 +488,13 @@ the README (Results).
      - The single-cell benches use an ideal sink, and injrow_gate cannot
        fail.
      - major
-     - Next stage, with the sink and the clamp drawn.
-     - the next stage
+     - The sink and the clamp are drawn (layout/csink.py, layout/clamp.py),
+       each signed off alone, and every bench of the column simulates them
+       extracted. The pixel and injection-row benches load col with the
+       drawn sink on the bench bias source, and injrow_gate gave way to the
+       injection row's follower gain from tp to col.
+     - rows pixel_gain, injrow_gain, csink_out, clamp_level; the column's
+       rows on the extracted sink and clamp
    * - Y6
      - offset_sigma_corners had gone from 30 to 10 samples a corner.
      - major
@@ -507,9 +512,12 @@ the README (Results).
    * - Y8
      - The power margin is thin for the next stage.
      - major
-     - Next stage. The rest level costs about 5 uW and the clamp's detector
-       2 uA, so active power is close to its 200 uW row (Results).
-     - the next stage; row active_power
+     - The amplifier stage runs at 14 uA in place of 24, the v_ref string at
+       3 uA in place of 6 and the PMOS cascode bias at 2 uA in place of 3.
+       The reference keeps its x10 gain, so the wake is unchanged.
+     - rows active_power_cut (at most 160 uW at tt), read_noise_cut (at
+       most 150 uV at every CI corner), wake, wake_after_1s, wake_ss_hot,
+       stability_amp, stability_az, amp_saturation
    * - Y9
      - A pixel brighter than the bench's stopped the overexposure run.
      - major
@@ -554,8 +562,9 @@ finding with its fix and the run that covers it.
    * - Z3
      - 160 uW cannot come from the bias reference.
      - major
-     - Next stage.
-     - the next stage
+     - The reference keeps its x10 gain, and the cut comes from the
+       amplifier stage, the v_ref string and the PMOS cascode bias.
+     - rows active_power_cut, read_noise_cut and the wake rows
    * - Z4
      - gmin explains only a quarter of row b's drop.
      - minor

@@ -23,22 +23,22 @@ xcfop cfo  azl     afb  vdda sg13_hv_pmos w=4u   l=0.45u  $ Cf to output, high h
 xlp   azl  az_hv_n vdda vdda sg13_hv_pmos w=2u   l=0.45u  $ strong pull-up, threshold near 2/3 vdda
 xln   azl  az_hv_n vss  vss  sg13_hv_nmos w=0.5u l=2u     $ weak pull-down, azl falls late
 
-* cascoded common-source stage, 24 uA
-xm1   p1   x    vdda vdda sg13_hv_pmos w=256u l=0.5u ng=16  $ gm1 near 0.47 mS in weak inversion, Cgg 0.25 pF under 0.7 Cf
-xm2   aout vcp  p1   p1   sg13_hv_pmos w=96u  l=0.5u ng=12  $ cascode in its own well, eight replica units
-xm3   aout vcn  n1   vss  sg13_hv_nmos w=96u  l=1u   ng=12  $ cascode at the sink's density, shares vcn
-xm4   n1   vbn  vss  vss  sg13_hv_nmos w=24u  l=8u   ng=24  $ 24 diode units, gm4/gm1 near 0.23 at Vov 0.43 V
+* cascoded common-source stage, 14 uA
+xm1   p1   x    vdda vdda sg13_hv_pmos w=256u l=0.5u ng=16  $ 128 um2 against 1/f, gm1 near 0.31 mS in weak inversion, Cgg 0.25 pF under 0.7 Cf
+xm2   aout vcp  p1   p1   sg13_hv_pmos w=56u  l=0.5u ng=7   $ cascode in its own well at 0.25 uA/um, seven replica units
+xm3   aout vcn  n1   vss  sg13_hv_nmos w=56u  l=1u   ng=7   $ cascode at the sink's 0.25 uA/um, shares vcn
+xm4   n1   vbn  vss  vss  sg13_hv_nmos w=14u  l=8u   ng=14  $ 14 diode units, gm4/gm1 near 0.21 at Vov 0.43 V
 xpu   aout pd_hv_n vdda vdda sg13_hv_pmos w=0.5u l=0.45u    $ pd: output and x parked at vdda
 
-* v_ref, 6 uA
-xrref vdda vref vss rppd w=0.5u l=192u                   $ 100 kohm at 6 uA: vdda - 0.6 V within 11 % over corners, 100 ns against the Cf plate charge
-xcasa vref vcn  nra  vss  sg13_hv_nmos w=24u l=1u ng=6   $ branch cascode, off in pd with vcn
-xmra  nra  vbn  vss  vss  sg13_hv_nmos w=6u l=8u ng=6    $ six diode units, 6 uA
+* v_ref, 3 uA
+xrref vdda vref vss rppd w=0.5u l=384u                   $ 200 kohm at 3 uA: vdda - 0.6 V within 11 % over corners, 200 ns against the Cf plate charge
+xcasa vref vcn  nra  vss  sg13_hv_nmos w=12u l=1u ng=3   $ branch cascode at the sink's density, off in pd with vcn
+xmra  nra  vbn  vss  vss  sg13_hv_nmos w=3u l=8u ng=3    $ three diode units, 3 uA
 
-* PMOS cascode bias, 3 uA through a replica of M2
-xrcp  vdda ncp  vss rppd w=0.5u l=192u                   $ 100 kohm: M1 keeps 0.3 V Vsd, poly resistor so the drop tracks v_ref
-xdcp  vcp  vcp  ncp  ncp  sg13_hv_pmos w=12u l=0.5u ng=3 $ M2 at 1/8 scale in its own well, so Vsg tracks M2
-xcasb vcp  vcn  nrb  vss  sg13_hv_nmos w=12u l=1u ng=3   $ branch cascode, off in pd with vcn
-xmrb  nrb  vbn  vss  vss  sg13_hv_nmos w=3u l=8u ng=3    $ three diode units, 3 uA
+* PMOS cascode bias, 2 uA through a replica of M2
+xrcp  vdda ncp  vss rppd w=0.5u l=288u                   $ 150 kohm: M1 keeps 0.3 V Vsd, poly resistor so the drop tracks v_ref
+xdcp  vcp  vcp  ncp  ncp  sg13_hv_pmos w=8u l=0.5u ng=2  $ M2 at 1/7 scale in its own well, so Vsg tracks M2
+xcasb vcp  vcn  nrb  vss  sg13_hv_nmos w=8u l=1u ng=2    $ branch cascode at the sink's density, off in pd with vcn
+xmrb  nrb  vbn  vss  vss  sg13_hv_nmos w=2u l=8u ng=2    $ two diode units, 2 uA
 
 .ends colamp

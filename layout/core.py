@@ -15,9 +15,9 @@ from kit import (CNT_POLY, DRAIN_TOP, MX_SPACE, MX_WIDTH, NW_NACT, NW_SPACE, SAL
 # Device sizes, um (ip/colamp.sp, ip/cds.sp, ip/lvlshift.sp)
 # ------------------------------------------------------------------------------
 M1_W,    M1_L,    M1_NG    = 256,   0.5,   16
-M2_W,    M2_L,    M2_NG    = 96,    0.5,   12
-M3_W,    M3_L,    M3_NG    = 96,    1,     12
-M4_W,    M4_L,    M4_NG    = 24,    8,     24
+M2_W,    M2_L,    M2_NG    = 56,    0.5,   7
+M3_W,    M3_L,    M3_NG    = 56,    1,     7
+M4_W,    M4_L,    M4_NG    = 14,    8,     14
 PU_W,    PU_L              = 0.5,   0.45
 AZ_W,    AZ_L              = 4,     0.45
 CFR_W,   CFR_L             = 2,     0.45
@@ -25,13 +25,13 @@ CFON_W,  CFON_L            = 2,     0.45
 CFOP_W,  CFOP_L            = 4,     0.45
 LP_W,    LP_L              = 2,     0.45
 LN_W,    LN_L              = 0.5,   2
-CASA_W,  CASA_L,  CASA_NG  = 24,    1,     6
-MRA_W,   MRA_L,   MRA_NG   = 6,     8,     6
-DCP_W,   DCP_L,   DCP_NG   = 12,    0.5,   3
-CASB_W,  CASB_L,  CASB_NG  = 12,    1,     3
-MRB_W,   MRB_L,   MRB_NG   = 3,     8,     3
-RREF_W,  RREF_L            = 0.5,   192
-RCP_W,   RCP_L             = 0.5,   192
+CASA_W,  CASA_L,  CASA_NG  = 12,    1,     3
+MRA_W,   MRA_L,   MRA_NG   = 3,     8,     3
+DCP_W,   DCP_L,   DCP_NG   = 8,     0.5,   2
+CASB_W,  CASB_L,  CASB_NG  = 8,     1,     2
+MRB_W,   MRB_L,   MRB_NG   = 2,     8,     2
+RREF_W,  RREF_L,  RREF_N   = 0.5,   384,   5
+RCP_W,   RCP_L,   RCP_N    = 0.5,   288,   5
 CU_SIDE                    = 25.8             # Cin and Cf unit
 SN_W,    SN_L              = 0.5,   0.45
 SP_W,    SP_L              = 1,     0.45
@@ -46,8 +46,7 @@ LS_MK_W, LS_MK_L           = 0.3,   2
 LS_PA_W, LS_PA_L           = 0.3,   0.7
 LS_NV_W, LS_NV_L           = 2,     0.45
 
-M4_ROWS      = 4    # M4 is a stack of rows of M4_NG / M4_ROWS fingers
-RES_SEGMENTS = 3    # each rppd in straight segments, joined in series
+M4_ROW = 5          # M4 is a stack of rows of at most M4_ROW fingers
 
 # ------------------------------------------------------------------------------
 # Resistors
@@ -55,19 +54,20 @@ RES_SEGMENTS = 3    # each rppd in straight segments, joined in series
 RES_PITCH  = RREF_W + 2 * SAL_POLY + SAL_SPACE      # resistor segments, SalBlocks Sal.b apart
 
 
-def resistor(cell, w, l, x, y):
-    """An rppd of RES_SEGMENTS straight PCells along x, stacked down from (x, y)
-    and joined at alternate ends in Metal1. Returns its two free ends."""
-    device = pcell("rppd", w=f"{w:g}u", l=f"{l / RES_SEGMENTS:g}u")
+def resistor(cell, w, l, segments, x, y):
+    """An rppd of an odd number of straight PCells along x, stacked down from
+    (x, y) and joined at alternate ends in Metal1, so that its two free ends
+    lie at opposite sides. Returns them."""
+    device = pcell("rppd", w=f"{w:g}u", l=f"{l / segments:g}u")
     ends = []
-    for index in range(RES_SEGMENTS):
+    for index in range(segments):
         turn = db.DCplxTrans(1, 270, False, x, y - index * RES_PITCH)
         cell.insert(db.DCellInstArray(device.cell_index(), turn))
         ends.append(sorted((turn * box for box in shapes_of(device, "m1")), key=lambda box: box.left))
-    for index in range(RES_SEGMENTS - 1):
+    for index in range(segments - 1):
         upper, lower = ends[index][1 - index % 2], ends[index + 1][1 - index % 2]
         rect(cell, "m1", upper.left, lower.bottom, upper.right, upper.top)
-    return ends[0][0], ends[-1][RES_SEGMENTS % 2]
+    return ends[0][0], ends[-1][1]
 
 
 # ------------------------------------------------------------------------------
@@ -218,7 +218,8 @@ P_ROW_Y   = CHANNEL_Y + (len(TRACKS) - 1) * TRACK_PITCH + 1.4
 RES_X     = 0.5
 RES_Y     = -4.0
 RES_STEP  = 1.0                 # the lower resistor's ends rise clear of the upper one's
-STACK_X   = RES_X + max(RCP_L, RREF_L) / RES_SEGMENTS + RES_STEP + 7.5
+RES_CUT   = RES_Y - (RCP_N + RREF_N) * RES_PITCH - 1.5   # bottom of the resistors' oxide cut
+STACK_X   = RES_X + max(RCP_L / RCP_N, RREF_L / RREF_N) + RES_STEP + 7.5
 LEFT_EDGE = -3.0
 GAP       = 2.5                 # between devices of one row
 WELL_GAP  = NW_SPACE + 2.7      # between devices of two wells, each well 1 um past its device
@@ -335,19 +336,21 @@ def draw_core():
     channel = Channel(core, CHANNEL_Y, TRACKS)
 
     # lower row: bias resistors, the M4 stack with its bias units, NMOS
-    rcp = resistor(core, RCP_W, RCP_L, RES_X, RES_Y)
-    rref = resistor(core, RREF_W, RREF_L, RES_X + RES_STEP, RES_Y - RES_SEGMENTS * RES_PITCH)
+    rcp = resistor(core, RCP_W, RCP_L, RCP_N, RES_X, RES_Y)
+    rref = resistor(core, RREF_W, RREF_L, RREF_N, RES_X + RES_STEP, RES_Y - RCP_N * RES_PITCH)
     channel.reach("vdda", center(rcp[0]), rcp[0])
     channel.reach("vdda", center(rref[0]), rref[0])
     channel.reach("ncp", center(rcp[1]), rcp[1])
     channel.reach("vref", center(rref[1]), rref[1])
 
-    # mra is a fifth row of the stack and mrb a sixth, shorter one
-    stack = [upright(core, "nmosHV", M4_W / M4_ROWS, M4_L, M4_NG // M4_ROWS, STACK_X, top=-3.0 * row)
-             for row in range(M4_ROWS)]
-    width = stack[0]["active"].width()
-    mra = upright(core, "nmosHV", MRA_W, MRA_L, MRA_NG, STACK_X, top=-3.0 * M4_ROWS)
-    mrb = upright(core, "nmosHV", MRB_W, MRB_L, MRB_NG, STACK_X, top=-3.0 * (M4_ROWS + 1), gate_left=True)
+    # M4 rows, then mra and mrb, every gate pad at the left on one vbn line
+    unit = M4_W / M4_NG
+    counts = [min(M4_ROW, M4_NG - start) for start in range(0, M4_NG, M4_ROW)]
+    stack = [upright(core, "nmosHV", count * unit, M4_L, count, STACK_X, top=-3.0 * row, gate_left=True)
+             for row, count in enumerate(counts)]
+    width = max(row["active"].width() for row in stack)
+    mra = upright(core, "nmosHV", MRA_W, MRA_L, MRA_NG, STACK_X, top=-3.0 * len(stack), gate_left=True)
+    mrb = upright(core, "nmosHV", MRB_W, MRB_L, MRB_NG, STACK_X, top=-3.0 * (len(stack) + 1), gate_left=True)
     m3 = upright(core, "nmosHV", M3_W, M3_L, M3_NG, STACK_X + width + GAP)
     casa = upright(core, "nmosHV", CASA_W, CASA_L, CASA_NG, m3["active"].right + GAP)
     casb = upright(core, "nmosHV", CASB_W, CASB_L, CASB_NG, casa["active"].right + GAP)
@@ -356,7 +359,8 @@ def draw_core():
     sn = upright(core, "nmosHV", SN_W, SN_L, 1, cfon["active"].right + GAP, spread=True)
     rn = upright(core, "nmosHV", SN_W, SN_L, 1, sn["active"].right + GAP, gate_left=True, spread=True)
 
-    rail_y = mrb["s"].bottom - 1.6
+    # The rail's tie keeps TGO_ACT and more from the resistors' oxide cut.
+    rail_y = min(mrb["s"].bottom - 1.6, RES_CUT - 1.0)
     vss_rail = rect(core, "m1", LEFT_EDGE, rail_y, rn["active"].right + 1.0, rail_y + 1.0)
     tap(core, vss_rail.left, rail_y + 0.32, vss_rail.right, rail_y + 0.68, substrate=True)
     rect(core, "m1", mrb["s"].left, rail_y + 0.5, mrb["s"].right, mrb["s"].top)
@@ -365,13 +369,14 @@ def draw_core():
         via(core, x_vss, middle(terminal), 1, 2)
     rect(core, "m2", x_vss - MX_WIDTH / 2, middle(vss_rail), x_vss + MX_WIDTH / 2, middle(stack[0]["s"]))
 
-    # The stack's drains and the units' drains rise at separate fingers.
+    # The stack's drains and the units' drains rise at separate columns: n1
+    # at the fourth stripe, nrb at the second and nra between the third and
+    # fourth, clear of the vss column.
     x_n1 = STACK_X + 3 * (M4_L + SD_COLUMN) + 0.15
     channel.reach("n1", x_n1, stack[-1]["d"], *[row["d"] for row in stack[:-1]])
-    channel.reach("vbn", center(mra["g"]), mra["g"], *[row["g"] for row in stack])
-    channel.reach("vbn", center(mrb["g"]), mrb["g"])
+    channel.reach("vbn", center(mrb["g"]), mrb["g"], mra["g"], *[row["g"] for row in stack])
     channel.reach("nrb", STACK_X + (MRB_L + SD_COLUMN) + 0.15, mrb["d"])
-    channel.reach("nra", STACK_X + 5 * (MRA_L + SD_COLUMN) + 0.15, mra["d"])
+    channel.reach("nra", STACK_X + 2.5 * (MRA_L + SD_COLUMN) + 0.15, mra["d"])
 
     for net, device in (("aout", m3), ("vref", casa), ("vcp", casb), ("cfo", cfon), ("aout", sn), ("aout", rn)):
         channel.reach(net, device["reach"], device["d"])
@@ -441,7 +446,7 @@ def draw_core():
 
     # thick oxide over both rows, the resistors left out
     oxide = region(core, "tgo", (LEFT_EDGE - 1.0, vss_rail.bottom - 1.0, ln["g"].right + 0.5, vdda_rail.top + 1.0),
-                   (RES_X - 2.0, RES_Y - 2 * RES_SEGMENTS * RES_PITCH - 1.5, STACK_X - 5.5, -2.0))
+                   (RES_X - 2.0, RES_CUT, STACK_X - 5.5, -2.0))
 
     # capacitor arrays above: Cin Cf Cin in a ring of dummies, Cs and Cr cross-coupled
     caps_y = vdda_rail.top + 4.0

@@ -14,7 +14,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "scripts/crossings.toml"
 BENCHES = ["noise", "loop", "lvlshift", "pixelsweep", "power", "transfer",
-           "inject", "wake", "sequence", "powerup", "overexpose", "dark_hold"]
+           "inject", "wake", "sequence", "powerup", "overexpose", "dark_hold",
+           "csink_out", "clamp_level"]
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)")
 
 # ------------------------------------------------------------------------------
@@ -25,7 +26,7 @@ ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)")
 ONE_CORNER = {"active_power", "pd_current"}
 
 COLUMNS = [
-    ("read_noise",        "noise uV",   "{:.0f}"),
+    ("read_noise_cut",    "noise uV",   "{:.0f}"),
     ("gain_typ",          "gain",       "{:.4f}"),
     ("inl",               "INL %",      "{:.3f}"),
     ("wake",              "wake ns",    "{:.0f}"),
@@ -48,6 +49,8 @@ COLUMNS = [
     ("overexposed_memory", "memory mV", "{:.3f}"),
     ("clamp_inl",         "clamp INL %", "{:.4f}"),
     ("dark_hold",         "dark fall mV", "{:.2f}"),
+    ("csink_out",         "sink out %", "{:.3f}"),
+    ("clamp_level",       "clamp mV",   "{:.2f}"),
 ]
 
 # Frame rows, at the points given by --frame
@@ -182,9 +185,8 @@ def main():
         + (f" --frame {args.frame}" if args.frame else "") + "``, which runs",
         "``signoff sim scripts/crossings.toml`` with the benches "
         + ", ".join(BENCHES) + " at each point.",
-        "Every figure comes from the core, the pixels and the injection row extracted",
-        "from their layouts and the sink and the clamp as schematics, as",
-        "signoff/column.toml simulates them.",
+        "Every figure comes from the blocks of the column extracted from their",
+        "layouts, as signoff/column.toml simulates them.",
         "A figure that misses its row is marked (missed), and a row that gave no",
         "figure says so. The last column is the gain spread against the tt line.",
         "Columns marked with * hold a row that the specification states at one",
