@@ -82,12 +82,12 @@ def parameters():
 
     blocks.run_deck("bench/pixelsweep.sp")
     fd, col = blocks.table("pixelsweep.dat")[:2]
-    col_top, s1, s2, s3 = fit.follower(fd, col, vdda)
+    _, s1, s2, s3 = fit.follower(fd, col, vdda)
 
-    rout = dict(points(blocks.run_deck("model/decks/rout.sp")))["rout"]
-    log = blocks.run_deck("model/decks/coreread.sp", {"colrst": col_top, "rout": rout})
+    log = blocks.run_deck("model/decks/coreread.sp")
     reads = points(log)
-    steps = [float(step) for step, _ in reads]
+    swing = np.array([float(swing) for swing, _ in reads])
+    steps = s1*swing + s2*swing**2 + s3*swing**3
     core_gain, core_second, offset = fit.core(steps, [cds for _, cds in reads])
 
     log = blocks.run_deck("bench/noise.sp")
@@ -107,8 +107,7 @@ def parameters():
         core_gain=core_gain, core_second=core_second, offset_v=offset,
         cin=caps["cin"], cf=caps["cf"], cs=caps["cs"], cr=caps["cr"], cfd=caps["cfd"],
         white_v2_hz=white, flicker_v2=flick, corner_hz=corner)
-    return p, {"vn_sfg_noise_deck_uv": printed.get("vn_sfg_uv"), "noise_fit_rms_rel": spread,
-               "rout_kohm": rout/1e3}
+    return p, {"vn_sfg_noise_deck_uv": printed.get("vn_sfg_uv"), "noise_fit_rms_rel": spread}
 
 
 # ------------------------------------------------------------------------------

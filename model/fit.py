@@ -30,17 +30,26 @@ def core(steps, cds):
     return b, c/b, a
 
 
-def noise(frequency, density, low=100.0, high=1e9):
+def noise(frequency, density, low=100.0, high=1e9, per_decade=20):
     """White floor, flicker coefficient and one-pole corner of a gate-referred
     spectrum, (white + flicker/f)/(1 + (f/corner)^2), by least squares on the
     relative error between low and high. Below low the bench's DC instrument
     shapes the spectrum. The corner is searched on a log grid, and for each
-    corner the floor and the coefficient are linear."""
+    corner the floor and the coefficient are linear.
+
+    The spectrum is first resampled at per_decade points a decade, so that
+    every decade weighs the same. The noise bench's bands hold very different
+    point counts, and with the points as they come the fit could trade the
+    white floor for flicker between two runs of almost the same spectrum."""
     frequency, density = np.asarray(frequency), np.asarray(density)
     used = (frequency >= low) & (frequency <= high) & (density > 0)
     if used.sum() < 20:
         raise ValueError("noise spectrum has %d points from %g to %g Hz" % (used.sum(), low, high))
-    f, d = frequency[used], density[used]
+    order = np.argsort(frequency[used])
+    measured_f, measured_d = frequency[used][order], density[used][order]
+    f = np.logspace(math.log10(measured_f[0]), math.log10(measured_f[-1]),
+                    int(per_decade*math.log10(measured_f[-1]/measured_f[0])) + 1)
+    d = np.exp(np.interp(np.log(f), np.log(measured_f), np.log(measured_d)))
     best = None
     for corner in np.logspace(4, 10, 601):
         band = 1/(1 + (f/corner)**2)

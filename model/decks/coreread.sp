@@ -1,20 +1,19 @@
-coreread: closed-loop CDS transfer of the core, column driven through the follower's resistance
+coreread: closed-loop CDS transfer of the core over the column step
 * ==============================================================================
 * coreread.sp  core CDS output over the column step
 * ==============================================================================
-* The column line is driven from a step source through rout, the pixel
-* follower's output resistance, with the signal level until rst closes and
-* the reset level after it, as in a pixel read. The sink and the clamp hang
-* on the column as in the column, so col rests at the clamp level until the
-* source joins it at select, and the sink current and the bias line vbn that
-* it shares with the amplifier move as they do there. The source carries the
-* sink current's drop across rout. The calling script sets colrst, the column
-* at the reset level, and rout.
+* A pixel on the column line is read from fd preset below vdda, with the sink
+* and the clamp on col as in the column, and each read gives the gate swing
+* between the ends of shs and shr with the CDS output. The model maps the
+* swing to a column step through the follower's DC sweep, so col's lag behind
+* that sweep while the sink current recovers from the select edge lands in the
+* core's offset, as it does in a read.
 .include bench/models.sp
 .include bench/reads.sp
 .param tpix = 0.3u
-.param dcol = 0
-.param idrop = {8u*rout}
+.param tpre = 0.1u
+.param fd0  = {vdd}
+.csparam vddv = {vdd}
 .option method=gear
 
 * ------------------------------------------------------------------------------
@@ -27,15 +26,15 @@ xsink col ibias vbn vcn pd_hv pd_hv_n fast_hv fast_hv_n vdda 0 csink
 xclamp col pd_hv pd_hv_n vbn vcn vdda 0 clamp
 
 * ------------------------------------------------------------------------------
-* Column source and core
+* Pixel and core
 * ------------------------------------------------------------------------------
-* The switch stands for the select device, whose drop rout includes.
-vcol  src 0 pwl(0 {colrst-dcol+idrop}
-+ {tpix+1.6u} {colrst-dcol+idrop} {tpix+1.65u} {colrst+idrop})
-rcol  src srcr {rout}
-vgsel gsel 0 pwl(0 0 {tpix} 0 {tpix+2n} 1 {tpix+3.5u} 1 {tpix+3.5u+2n} 0)
-ssel  srcr col gsel 0 select
-.model select sw vt=0.5 vh=0 ron=1 roff=1e15
+* A bench switch holds fd until tpre in place of .ic.
+xpix  fd col sel_hv rst_n_hv vdda 0 pixel3t
+xpd   fd 0 photodiode iph=0
+vpre  pre  0 {fd0}
+vgpre gpre 0 pwl(0 1 {tpre} 1 {tpre+tedge} 0)
+spre  pre  fd gpre 0 preset
+.model preset sw vt=0.5 vh=0 ron=1k roff=1e15
 xwcol col 0 cparasitic c=250f
 xcore col vbn vcn aout aout x cds_s cds_r
 + sel_hv rst_n_hv inj_sel_hv inj_rst_n_hv inj_tg_hv inj_tg_hv_n
@@ -48,18 +47,22 @@ xadcr cds_r 0 adcload
 * ------------------------------------------------------------------------------
 * Reads over the column step
 * ------------------------------------------------------------------------------
+* fd steps of 0.21 V span the 0.8 V swing.
 .control
 set noaskquit
 let k = 0
 while k < 5
-  let step = 0.175*k
-  alterparam dcol = $&step
+  let level = vddv - 0.21*k
+  alterparam fd0 = $&level
   reset
   tran 2n 5.3u
+  meas tran fds find v(fd) at=1.7u
+  meas tran fdr find v(fd) at=3.7u
   meas tran vs find v(cds_s) at=5.2u
   meas tran vr find v(cds_r) at=5.2u
+  let swing = fdr - fds
   let cds = vs - vr
-  echo "point $&step $&cds"
+  echo "point $&swing $&cds"
   let k = k + 1
 end
 .endc
