@@ -14,7 +14,7 @@ Model at its limit after the amplifier current cut
           opening to the end of shs col rose 1.31 mV and the floating fd
           0.46 mV in a chain read at tt, against 0.43 mV of col in a read of
           the core block, whose column was driven from a source through the
-          follower's output resistance (runs on a copy of commit f7375d9).
+          follower's output resistance (runs on a copy of commit de40f63).
           The amplifier doubles the difference into the signal sample, and
           the model, which maps the swing through the follower's DC sweep,
           did not see it.
