@@ -12,9 +12,10 @@ through level shifters. The column powers down between frames. A clamp holds
 the column line at a rest level between reads and under an overexposed pixel,
 and the amplifier stays in auto-zero whenever no read is in progress. The bias
 lines vbn and vcn are tied
-across the array, so that the columns' bias chains act as one reference. The
-core (amplifier, sampler and level shifters), the pixel and the injection row
-are drawn, and every bench simulates them from their extracted netlists.
+across the array, so that the columns' bias chains act as one reference.
+Every analog block of the column is drawn (the core with the amplifier,
+sampler and level shifters, the pixel, the injection row, the sink and the
+clamp), and every bench simulates them from their extracted netlists.
 
 ```
   bench photodiode            tester pin tp
@@ -241,8 +242,8 @@ other column of the array. Each column keeps its own bias chain, fed with its
 own 1 uA, so the chains act as one reference with the column count's current,
 refresh and ready drive, and only the sink's own threshold differs from
 column to column. The offset bench stands in for the rest of the array with
-eight merged groups of sixteen columns (bench/array_group.sp), each carrying
-every device of a column that sits on vbn or vcn.
+four merged groups of 32 columns (bench/array_group.sp), each carrying every
+device of a column that sits on vbn or vcn.
 
 The clamp (ip/clamp.sp) holds col at a level taken from a replica pixel (fd
 0.1 V under vdda) on a replica sink, through a wide device in weak inversion.
@@ -449,11 +450,13 @@ error, nonlinearity, offset, the sampled kT/C of Cs and Cr, the SF gate's
 thermal and 1/f noise through the chain's band and the CDS difference, and the
 photodiode's reset noise, which the read-noise row leaves out. The model bench
 (model/bench.py) fits every parameter to block runs at the corner that signoff
-gives: the pixel sweep for the follower's shape, the follower's output
-resistance, five reads of the extracted core with the sink and the clamp on
-its column line, from col at the clamp's rest level, the MIM capacitors of the extracted core, and the noise bench's
-spectrum at the SF gate. It then compares the model with the nine reads of the
-transfer bench, which it was not fitted to. The table gives its figures at tt
+gives: the pixel sweep for the follower's shape, five reads of one pixel on a
+column line with the sink, the clamp and the extracted core for the core's
+gain, curvature and offset (against the gate swing mapped through the sweep),
+the MIM capacitors of the extracted core, and the noise bench's spectrum at the
+SF gate, resampled at 20 points a decade. It then compares the model with the
+nine reads of the transfer bench through the whole column, which it was not
+fitted to. The chain run leaves out the transfer bench's clamp-off reads. The table gives its figures at tt
 from the CI run of section 1.
 
 | Figure | Value |
