@@ -18,30 +18,28 @@ drive an SF gate in the dark, so that gain and read noise can be measured
 without light. A 1.2 V sequencer on sg13g2_stdcell runs every phase through
 level shifters, and the column powers down between frames.
 
-Its headline figure is a read noise of 112 uV rms at the SF gate after
+Its headline figure is a read noise of 115 uV rms at the SF gate after
 CDS at typical conditions, against a limit of 600 uV. The gain from the SF
 gate to the CDS output is 1.662 and stays within 1.1 % of that
-value over the whole specified range of process, supply and temperature.
-Active power is 198.3 uW, and the column draws 0.04 nA of its own in
-power-down at typical. The column offset, the part of the dark level that a
-column's pixels share, is 0.690 mV sigma at typical against 1 mV, and the
-pixels' own spread is 0.533 mV sigma at the SF gate. Between reads a clamp
-holds the column line at a rest level and the amplifier stays in auto-zero,
-and the same clamp holds the column line of an overexposed pixel.
+value over the CI corners. Active power is 150.7 uW at typical, and the
+column draws 0.04 nA of its own in power-down. The column offset, the part of
+the dark level that a column's pixels share, is 0.778 mV sigma at typical
+against 1 mV, and the pixels' own spread is 0.538 mV sigma at the SF gate.
+Between reads a clamp holds the column line at a rest level and the amplifier
+stays in auto-zero, and the same clamp holds the column line of an
+overexposed pixel.
 
 Every analog device is an sg13_hv MOS transistor, a cap_cmim capacitor or an
-rppd resistor of the kit. The core (amplifier, sampler and the ten level
-shifters), the pixel and the injection row are drawn, and every figure comes
-from their extracted netlists. The sink and the clamp are schematics.
+rppd resistor of the kit. Every analog block is drawn (the core with the
+amplifier, sampler and the ten level shifters, the pixel, the injection row,
+the sink and the clamp), and every figure comes from their extracted
+netlists.
 
 The figures of this datasheet are from one run of ``.ci/run`` on a clean
-clone at commit d0e2426, unless a figure names another run. The crossings
+clone at commit f43f057, unless a figure names another run. The crossings
 of process, supply and temperature were not run again after the changes of
-this release (the clamp at rest, auto-zero between reads, the reset sample
-from 2.2 us and gmin at 1e-15). The table of corner crossings (Corner
-crossings, section 1) gives the earlier run at commit beca2e7, and the
-overexposure and transfer benches were run again at the 85 C crossings
-(section 7). The plots are drawn by
+the last two releases. The table of corner crossings (Corner crossings,
+section 1) gives the earlier run at commit beca2e7. The plots are drawn by
 ``make datasheet`` (scripts/datasheet_plots.py) from runs of the model, wake
 and frame benches at tt at commit beca2e7, before the column rested on the
 clamp between reads, and the layout plots by ``make plot``.
@@ -84,8 +82,12 @@ The blocks are listed below with their function.
    * - csink
      - 8 uA cascoded sink from a 1 uA bias current, with its bias line vbn
        held on 1 pF through power-down and a bypass for a fast wake
+   * - clamp
+     - holds col at a level below the lowest full-swing read from a replica
+       pixel, a replica clamp and a detector, on whenever powered
    * - colamp
-     - PMOS common-source stage with cascodes and a long-channel NMOS load,
+     - PMOS common-source stage at 14 uA with cascodes and a long-channel
+       NMOS load,
        Cin = 2 pF and Cf = 1 pF in common centroid, auto-zero switch, and
        the Cf output plate held at v_ref during auto-zero
    * - cds
@@ -366,8 +368,9 @@ and a refused level stops the reduction with an error. For stationary
 Gaussian noise the rule finds a read about once in 5 x 10^8. Random telegraph
 noise above 3 s is found as well. The model's record at tt without the wait
 (``--no-wait``, 1000 reads a level, seed 1) loses the first 12 to 16 reads of
-each level and reduces to 109.0 uV, where the same record read as a whole
-gives 3245 uV (parameters of model/params_tt.json, fitted at commit beca2e7).
+each level and reduces to 110.9 uV (parameters of model/params_tt.json,
+fitted at commit 289e8fb). The same record read as a whole gave 3245 uV with
+the parameters fitted at commit beca2e7.
 
 A level can also hold a step of its mean, as a range change of the tester
 gives. Each level is then modelled as a line over the read number plus an
@@ -472,10 +475,9 @@ and both temperature limits, and tt with the passives at bcs and at wcs. A
 crossing is named by process, supply and temperature (ss_3v0_p85 is
 ss, 3.0 V, 85 C).
 
-Unless marked, a figure comes from transistors with the core, the pixels and
-the injection row extracted from their layouts and the sink and the clamp as
-schematics. The figures are from ``.ci/run`` on a clean clone at commit
-d0e2426. Figures marked model come from the model bench of the same CI
+Unless marked, a figure comes from transistors with every block extracted
+from its layout. The figures are from ``.ci/run`` on a clean clone at commit
+f43f057. Figures marked model come from the model bench of the same CI
 run.
 
 .. list-table::
@@ -489,83 +491,84 @@ run.
      - Limit
      - Where min and max lie, notes
    * - Read noise at the SF gate after CDS, photodiode reset excluded (uV rms)
-     - 98.7
-     - 112.1
-     - 127.1
+     - 100.9
+     - 114.7
+     - 129.7
      - 600
      - ss_cold, ff_hot. Estimate from .noise with the CDS transfer applied,
-       plus the sampled kT/C of Cs and Cr. Stretch limit 400.
+       plus the sampled kT/C of Cs and Cr. Stretch limit 400, own row 150.
    * - Gain, SF gate to CDS output (V/V)
-     - 1.6441
-     - 1.6619
-     - 1.6769
+     - 1.6436
+     - 1.6618
+     - 1.6773
      - within 3 % of typical
      - ss_cold, ff_hot. Slope over nine reads.
    * - INL over the 0.8 V swing (% of full scale)
-     - 0.023
-     - 0.054
-     - 0.073
+     - 0.040
+     - 0.068
+     - 0.075
      - 1
      - ff_hot, ss_cold.
    * - Wake, pd release to aout within 1.2 mV, after 10 ms of power-down (ns)
-     - 169
-     - 230
-     - 254
+     - 727
+     - 729
+     - 805
      - 1000
-     - ss_cold, ff_hot. Stretch limit 500.
+     - ss_cold, ff_hot. Stretch limit 500, missed. 1084 ns at ss, 3.0 V,
+       85 C against its own 1000 ns row, open (section 11).
    * - First power-up, bias nets from 0 V, to aout within 1.2 mV (ns)
-     - 642
-     - 642
-     - 903
+     - 9705
+     - 9729
+     - 9824
      - 10000
-     - tt, ss_cold.
-   * - Column offset sigma at the CDS output, read rows without draws, no trim
+     - ss_cold, ff_hot.
+   * - Column offset sigma at the CDS output, read row without draws, no trim
        (mV)
-     - 0.601
-     - 0.690
-     - 0.735
+     - 0.701
+     - 0.778
+     - 0.892
      - 1
      - ss_cold, ff_hot. 30 fixed-seed samples at each CI corner. See Offset
        and dark level below.
    * - Gain through injection against pixel-path gain (%)
-     - 0.007
-     - 0.007
-     - 0.008
+     - 0.015
+     - 0.018
+     - 0.024
      - 1
      - ss_cold, ff_hot.
    * - Active power from vdda, bias included (uW)
      -
-     - 198.3
+     - 150.7
      -
      - 200 at typical
-     - The limit holds at typical only.
+     - The limit holds at typical only. Own row 160 at typical.
    * - Power-down current from vdda at ff, 3.6 V, 85 C (nA)
      -
      -
-     -
+     - 32.7
      - 100
      -
    * - Phase margin, amplify phase (deg)
-     - 99.2
-     - 107.9
-     - 113.3
+     - 117.1
+     - 121.0
+     - 121.0
      - 60
-     - ss_cold, ff_hot.
+     - ss_cold, tt.
    * - Phase margin, auto-zero phase (deg)
-     - 87.7
-     - 93.6
-     - 98.7
+     - 100.0
+     - 105.0
+     - 105.2
      - 45
      - ss_cold, ff_hot.
    * - Frame gain, whole column under the sequencer (V/V)
-     - 1.624
-     - 1.641
-     - 1.654
+     - 1.617
+     - 1.633
+     - 1.645
      - 1.3 to 2.1 (1.4 to 2.0 at typical)
-     - ss_cold, ff_hot. frame bench at the CI corners and three crossings
+     - ss_cold, ff_hot. frame bench at the CI corners
    * - Model against transistors, CDS output across the swing (mV)
      -
-     - 0.99
+     - 0.34
      -
      - 2 at typical
      - model, compared with the nine-level chain run; section 9
@@ -594,24 +597,73 @@ run.
      - 0
      -
 
+Power
+~~~~~
+
+Active power at typical is 150.7 uW from vdda over a read, bias included,
+under the project's own row of 160 uW, which leaves the column ADC of the
+next stage its share under the specification's 200 uW. The amplifier stage
+runs at 14 uA, the v_ref string at 3 uA and the PMOS cascode bias at 2 uA,
+and the bias reference keeps its x10 gain for the wake. The table gives the
+current of each branch over one read at tt, read at the branch's device on
+vss in a run of the schematics (``signoff sim scripts/branches.toml
+power_branches --corner tt --schematic`` at commit f43f057), because the
+extracted cells keep no device names. The schematics draw 149.0 uW in all,
+1.7 uW under the extracted column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Branch
+     - Current (uA)
+     - Power (uW)
+   * - Column sink
+     - 8.32
+     - 27.5
+   * - Bias chain of the sink (the 1 uA input, its copy and the x10 mirror
+       into the reference diode)
+     - 12.57
+     - 41.5
+   * - Clamp (replica pixel, replica clamp, detector tail)
+     - 3.12
+     - 10.3
+   * - Amplifier stage
+     - 14.57
+     - 48.1
+   * - v_ref string
+     - 3.12
+     - 10.3
+   * - PMOS cascode bias
+     - 2.08
+     - 6.9
+   * - Charge, mostly the sample capacitors' first fill by the amplifier
+     - 1.37
+     - 4.5
+   * - Total
+     - 45.16
+     - 149.0
+
 Offset and dark level
 ~~~~~~~~~~~~~~~~~~~~~
 
 The column offset of the specification is the part of the dark level that
 every pixel of a column shares, and its spread from column to column with no
-trim. The offset bench reads two dark rows as the sequencer runs them: both
-rows reset to vdda at a global reset release, 2 us of integration, then each
-row read with its reset open at the signal sample, row b 5.1 us after row a.
-The two read rows are copies of the drawn pixel whose devices take no
-mismatch draw, so the figure is the mean of the two reads over the draws of
-the sink, clamp, core, injection row, the fifteen drawn load rows and the
-rest of the array. The other 128 columns of the array stand in four merged
-groups of 32 on the shared vbn and vcn lines, each with its own sink, clamp,
-amplifier devices on vbn and vcn, read rows on their own drivers, and its
-columns' line and Cin. The pixels' own spread is the pixel fixed-pattern
-noise, from a bench of two drawn pixels with their sink and clamp on one
-column line, whose difference over √2 removes the column's share. The table
-gives the figures of the CI run at each corner over 30 fixed-seed samples.
+trim. The offset bench reads a dark row as the sequencer runs it: the row is
+reset to vdda at a global reset release, integrates 2 us, and is read with
+its reset open at the signal sample. The read row is a copy of the drawn
+pixel whose devices take no mismatch draw, so the figure is the spread of the
+read over the draws of the sink, clamp, core, injection row, the fifteen
+drawn load rows and the rest of the array. A second row without draws reads
+the same column, and 10 samples at tt gave 0.521 mV for one read and
+0.509 mV for the mean of two, so one read gives the figure. The other 128
+columns of the array stand in four merged groups of 32 on the shared vbn and
+vcn lines, each with its own sink, clamp, amplifier devices on vbn and vcn,
+read rows on their own drivers, and its columns' line and Cin. The pixels'
+own spread is the pixel fixed-pattern noise, from a bench of two drawn pixels
+with their sink and clamp on one column line, whose difference over √2
+removes the column's share. The table gives the figures of the CI run at
+each corner over 30 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -621,41 +673,41 @@ gives the figures of the CI run at each corner over 30 fixed-seed samples.
      - tt
      - ss_cold
      - ff_hot
-   * - Column offset, sigma at the CDS output, read rows without draws
+   * - Column offset, sigma at the CDS output, read row without draws
        (mV); limit 1
-     - 0.690
-     - 0.601
-     - 0.735
-   * - Dark level at the CDS output, mean of the two rows (mV)
-     - 172.8
-     - 150.5
-     - 207.6
+     - 0.778
+     - 0.701
+     - 0.892
+   * - Dark level at the CDS output, mean (mV)
+     - 170.3
+     - 148.6
+     - 200.8
    * - Pixel fixed-pattern noise at the SF gate, sigma (mV); limit 1
-     - 0.533
-     - 0.505
-     - 0.593
+     - 0.538
+     - 0.506
+     - 0.594
    * - The same at the CDS output, times the gain of the transfer bench (mV)
      - 0.89
      - 0.83
-     - 0.99
-   * - Dark swing at the SF gate, row a and row b, mean (mV)
-     - 105.2, 105.4
-     - 92.3, 92.6
-     - 123.7, 127.5
-   * - Swing left for light at the SF gate, 0.8 V less the larger dark
-       swing (mV)
+     - 1.00
+   * - Dark swing at the SF gate, mean (mV)
+     - 105.0
+     - 92.2
+     - 123.4
+   * - Swing left for light at the SF gate, 0.8 V less the dark swing (mV)
      - 695
-     - 707
-     - 673
+     - 708
+     - 677
    * - vbn sigma over the samples (mV)
+     - 0.88
+     - 0.85
      - 0.94
-     - 0.91
-     - 0.99
 
 A user who reads a dark image of two rows sees the column's offset and half
 the pixels' own spread together. The mean of two dark rows whose pixels keep
-their draws gives 0.790 mV sigma at the CDS output at tt (30 fixed-seed
-samples of bench/darkread.sp, ``make mismatch``).
+their draws gave 0.790 mV sigma at the CDS output at tt (30 fixed-seed
+samples of bench/darkread.sp, ``make mismatch``, at commit d0e2426 with the
+amplifier at 24 uA and the sink and clamp as schematics; not run again).
 
 The dark swing is the drop of fd from vdda between the reset release and the
 signal sample: the reset device's charge at its opening and the follower's
@@ -674,8 +726,7 @@ row a started 14.7 mV higher. The simulator's default junction conductance of
 over the 5.1 us between the reads. The read order and the rows' drivers gave
 no more than 0.4 mV. With the held read gone, gmin at 1e-15, a plain
 capacitor for the photodiode and identical drivers, the two rows agree within
-0.013 mV. The offset bench of the CI run reads the two rows' dark swings
-within 0.29 mV of each other at tt (means of 30 samples).
+0.013 mV.
 
 Overexposed pixel
 ~~~~~~~~~~~~~~~~~
@@ -700,26 +751,26 @@ table gives the CI run's figures.
      - ss_cold
      - ff_hot
    * - Clamp level, col at the signal sample of the overexposed read (V)
-     - 0.994
-     - 0.691
-     - 1.344
+     - 1.000
+     - 0.692
+     - 1.349
    * - Lowest col in the overexposed read (V); at least 0
      - 0.922
-     - 0.642
-     - 1.232
+     - 0.632
+     - 1.233
    * - x above vdda in that read (V); at most 0.4
+     - 0.016
      - 0.000
-     - 0.000
-     - 0.000
+     - 0.085
    * - Overexposed CDS output over the full-swing output; at least 1
-     - 1.447
-     - 1.460
-     - 1.377
+     - 1.441
+     - 1.461
+     - 1.373
    * - Next read after the overexposed read against after a dark read
        (mV); at most 0.2
-     - 0.081
-     - 0.121
-     - 0.075
+     - 0.073
+     - 0.099
+     - 0.065
    * - Brightest pixel: fd at the signal sample (V), and past the 0.8 V
        swing (V)
      - -0.450, 2.95
@@ -727,22 +778,26 @@ table gives the CI run's figures.
      - -0.294, 3.09
    * - Brightest pixel: lowest col (V); at least 0
      - 0.922
-     - 0.643
-     - 1.232
+     - 0.632
+     - 1.233
    * - Brightest pixel: CDS output over the full-swing output; at least 1
-     - 1.447
-     - 1.459
-     - 1.377
+     - 1.441
+     - 1.461
+     - 1.373
    * - INL with the clamp against without (% of full scale); at most 0.01
-     - 0.0006
-     - 0.0026
-     - 0.0017
+     - 0.0009
+     - 0.0067
+     - 0.0011
 
-At ss, 3.0 V, 85 C the clamp level stands 0.061 V above the col level
-where the sink leaves saturation (row clamp_margin, at least 50 mV) and the
-next read after an overexposed one differs by 0.116 mV from the same after
-a dark read (row overexposed_memory_hot). At ff, 3.0 V, 85 C the clamp moves
-INL by 0.0053 % of full scale (row clamp_inl_hot). The reset sample's
+At ss, 3.0 V, 85 C the clamp level stands 0.053 V above the col level
+where the drawn sink leaves saturation (row clamp_margin, at least 50 mV)
+and the next read after an overexposed one differs by 0.135 mV from the same
+after a dark read (row overexposed_memory_hot). At ff, 3.0 V, 85 C the clamp
+moves INL by 0.0053 % of full scale (row clamp_inl_hot). The sink's edge is
+the higher of the col level where a copy of the drawn sink loses 1 % of its
+current and the level below which its cascode's source follows col by more
+than 4 %. For the clamp-off reads a bench switch pulls the clamp's gate line
+to vss. The reset sample's
 window of 1.2 us lets Cr forget the previous read, which the 0.4 us window
 of the earlier sequencer did not at 85 C.
 
@@ -758,7 +813,7 @@ The photodiode's reset noise is not part of the read-noise row. It is frozen
 once at the global reset release and lands in the signal sample of the pixel
 path only. The model gives it as the kT/C of the 14.7 fF at fd, 532 uV rms at
 tt. The injection path drives both samples and does not see it, and its read
-noise is 115.9 uV at tt (noise bench, vn_inj_uv).
+noise is 117.8 uV at tt (noise bench, vn_inj_uv).
 
 The project holds further rows of its own, from the design review. Their
 figures over the CI corners are in the table below. Rows
@@ -784,59 +839,59 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
      - at least 0.9
      - ff_hot, ss_cold.
    * - Wake after 1 s of power-down (ns)
-     - 300
-     - 316
-     - 620
+     - 728
+     - 729
+     - 942
      - at most 1000
      - ss_cold, ff_hot.
    * - Wake at ss, 3.0 V, 85 C (ns)
      -
      -
-     -
+     - 1084
      - at most 1000
-     -
+     - open, signoff/pending
    * - Least saturation margin of M1 to M4 over the swing (V)
-     - 0.130
-     - 0.159
-     - 0.179
+     - 0.133
+     - 0.162
+     - 0.183
      - at least 0.1
      - ff, 3.0 V, 85 C, ss_cold.
    * - x above vdda over a frame (V)
      - 0.000
-     - 0.001
-     - 0.007
+     - 0.003
+     - 0.005
      - at most 0.4
      - ss_cold, ff_hot.
    * - aout above vdda over a frame (V)
      - 0.000
-     - 0.001
-     - 0.006
+     - 0.003
+     - 0.005
      - at most 0.1
      - ss_cold, ff_hot.
    * - aout's distance from either rail between reads (V)
-     - 0.472
-     - 0.606
-     - 0.715
+     - 0.436
+     - 0.576
+     - 0.694
      - at least 0.3
      - ff_hot, ss_cold.
    * - vcn excursion after a select closes (mV)
-     - 8.4
-     - 17.9
-     - 32.2
+     - 10.5
+     - 19.6
+     - 31.1
      - at most 30
      - ff_hot, ss_cold. open, signoff/pending
    * - vcn excursion after a select opens and az closes (mV)
-     - 54.5
-     - 54.5
-     - 73.3
+     - 39.1
+     - 39.6
+     - 54.8
      - at most 30
-     - tt, ff_hot. open, signoff/pending
+     - ss_cold, ff_hot. open, signoff/pending
    * - vbn excursion after a select edge (mV)
-     - 0.53
-     - 0.53
-     - 1.57
+     - 0.52
+     - 0.52
+     - 1.90
      - at most 1
-     - tt, ss_cold.
+     - tt, ss_cold. open, signoff/pending
    * - shs opening to inj_tg opening at the hv outputs (ns)
      - 99.93
      - 99.97
@@ -850,57 +905,57 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
      - at least 2
      -
    * - Lowest col in an overexposed read (V)
-     - 0.642
+     - 0.632
      - 0.922
-     - 1.232
+     - 1.233
      - at least 0
      - ss_cold, ff_hot.
    * - x above vdda in an overexposed read (V)
      - 0.000
-     - 0.000
-     - 0.000
+     - 0.016
+     - 0.085
      - at most 0.4
-     - tt, tt.
+     - ss_cold, ff_hot.
    * - Overexposed CDS output over the full-swing output
-     - 1.377
-     - 1.447
-     - 1.460
+     - 1.373
+     - 1.441
+     - 1.461
      - at least 1
      - ff_hot, ss_cold.
    * - Next read after an overexposed read against after a dark read (mV)
-     - 0.075
-     - 0.081
-     - 0.121
+     - 0.065
+     - 0.073
+     - 0.135
      - at most 0.2
-     - ff_hot, ss_cold.
+     - ff_hot, ss, 3.0 V, 85 C.
    * - Lowest col in a read of the brightest pixel (V)
-     - 0.643
+     - 0.632
      - 0.922
-     - 1.232
+     - 1.233
      - at least 0
      - ss_cold, ff_hot.
    * - Brightest pixel's CDS output over the full-swing output
-     - 1.377
-     - 1.447
-     - 1.459
+     - 1.373
+     - 1.441
+     - 1.461
      - at least 1
      - ff_hot, ss_cold.
    * - Clamp level over the sink edge (V)
-     -
+     - 0.053
      -
      -
      - at least 0.05
-     -
+     - ss, 3.0 V, 85 C.
    * - INL shift by the clamp (% of full scale)
-     - 0.0006
-     - 0.0006
-     - 0.0053
+     - 0.0009
+     - 0.0009
+     - 0.0067
      - at most 0.01
-     - tt, ff, 3.0 V, 85 C.
+     - tt, ss_cold.
    * - Pixel fixed-pattern noise at the SF gate, 30 samples a corner (mV)
-     - 0.505
-     - 0.533
-     - 0.593
+     - 0.506
+     - 0.538
+     - 0.594
      - at most 1
      - ss_cold, ff_hot.
    * - Fall of an unselected pixel's fd in the dark over 10 us, ff_hot (mV)
@@ -911,24 +966,24 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
      -
    * - 1/f noise at the SF gate after CDS, model (uV rms)
      -
-     - 55.3
+     - 53.0
      -
      - at most 100
      - model, tt
    * - Test mode, CDS outputs off the line through the end levels, worst of
        seven parts (mV)
-     - 0.277
+     - 0.962
      -
-     - 0.888
+     - 1.673
      - at most 2
-     - tt part=3, tt part=6. tt
+     - tt part=7, tt part=1. tt
    * - Test mode, tester source off its level at each counted signal sample
        (mV)
      - 0.421
      -
      - 0.421
      - at most 1
-     - tt part=2, tt part=1. tt
+     - tt part=5, tt part=2. tt
 
 8 Power-down and power-up
 -------------------------
@@ -943,17 +998,22 @@ opened, so the clamp draws nothing either.
 At the release the reference mirror conducts again before a ready line joins
 the held vbn to it, and bias_fast bypasses the bias filter for 700 ns. The
 amplifier output settles within 1.2 mV (0.1 % of the smallest full swing at
-aout) 230 ns after the release at tt, and within 254 ns at every
-crossing. col comes to rest at the clamp level from below, because the clamp's
-gate rises through its replica only once the bias is back. The figure shows
-the wake of the wake bench at tt after 10 ms of power-down, from commit
-beca2e7, before the column rested on the clamp.
+aout) 729 ns after the release at tt, 727 and 805 ns at ss_cold and ff_hot,
+and 1084 ns at ss, 3.0 V, 85 C. The output is inside its band by about
+300 ns, and the end of bias_fast at 700 ns moves it out again for about
+90 ns, through the wiring of the drawn sink's fast and pd lines (section 11).
+With the sink's schematic the wake took 263 ns at tt. col comes to rest at the
+clamp level from below, because the clamp's gate rises through its replica
+only once the bias is back. The figure shows the wake of the wake bench at tt
+after 10 ms of power-down, from commit beca2e7, before the column rested on
+the clamp.
 
 .. image:: wake.png
 
 At the first power-up the bias nets start from 0 V, and the sequencer holds az
-and bias_fast for 10 us after a logic reset. aout settles 642 ns after
-the release at tt and within 903 ns at every crossing.
+and bias_fast for 10 us after a logic reset. aout settles 9.73 us after
+the release at tt and within 9.82 us at the CI corners, against the 10 us
+row, for the same reason.
 
 Without vddl every level shifter comes up in its safe state: pd asserted and
 every switch open, so the column draws no current and the tester pin is not
@@ -984,13 +1044,11 @@ netlists as every other bench:
    * - Follower shape (s1, s2, s3 of the column step over dV)
      - DC sweep of a pixel with the sink (bench/pixelsweep.sp)
      - 0.8252, 0.0201 /V, -0.0156 /V2
-   * - Follower output resistance
-     - AC at mid-swing (model/decks/rout.sp)
-     - 16.4 kohm
    * - Core gain, second-order term, offset
-     - five reads of the extracted core with the sink, its column driven
-       through the follower's resistance (model/decks/coreread.sp)
-     - 1.9974, -0.0011 /V, 0.65 mV
+     - five reads of one pixel on a column line with the sink, the clamp
+       and the extracted core, against the gate swing mapped through the
+       follower's sweep (model/decks/coreread.sp)
+     - 1.9981, -0.0007 /V, -3.10 mV
    * - Cin, Cf, Cs, Cr
      - the MIM instances of the extracted core, each size on an AC source
      - 2.005, 1.003, 1.003, 1.003 pF
@@ -999,21 +1057,25 @@ netlists as every other bench:
      - 14.7 fF
    * - White floor, 1/f coefficient, corner of the SF gate's noise
      - .noise of the column in the amplify state (bench/noise.sp), fitted
-       from 100 Hz to 1 GHz
-     - 21.6 nV/rtHz, 18.5 uV/rtHz at 1 Hz, 3.98 MHz
+       from 100 Hz to 1 GHz at 20 points a decade
+     - 30.7 nV/rtHz, 19.1 uV/rtHz at 1 Hz, 2.14 MHz
 
-From these the model derives G = 1.6483, a gain error of the core against its
-capacitor ratio of -0.13 %, a2 = 0.0235 /V and a3 = -0.0189 /V2. Its read
-noise at tt is 109.3 uV: 76.5 uV of thermal noise, 55.3 uV of 1/f noise
-and 55.2 uV of sampled kT/C. The noise bench gives 112.1 uV for the same
+From these the model derives G = 1.6488, a gain error of the core against its
+capacitor ratio of -0.09 %, a2 = 0.0238 /V and a3 = -0.0189 /V2. Its read
+noise at tt is 110.4 uV: 79.7 uV of thermal noise, 53.0 uV of 1/f noise
+and 55.1 uV of sampled kT/C. The noise bench gives 114.7 uV for the same
 column. The figures are those of the model bench in the CI run. Its core
-reads start from col at the clamp's rest level, as the column does (failure
-note "Model core reads from a column at 0 V").
+reads come from a pixel on the column line, so that col's settling after the
+select lands in the core's offset as it does in a read (failure note "Model
+at its limit after the amplifier current cut"), and the noise fit weighs
+every decade the same (failure note "Noise fit trading the white floor for
+flicker").
 
 The model is compared with a run of the whole chain (the nine reads of the
-transfer bench), which it was not fitted to. It agrees within 0.99 mV of
-CDS output at tt against the 2 mV row. The figure shows both, with the chain's
-INL and the model's error, from the model bench at commit beca2e7.
+transfer bench, without its clamp-off reads), which it was not fitted to. It
+agrees within 0.34 mV of CDS output at tt against the 2 mV row. The figure
+shows both, with the chain's INL and the model's error, from the model bench
+at commit beca2e7.
 
 .. image:: transfer_inl.png
 
@@ -1028,19 +1090,48 @@ sample, the 1/f part on the clock grid from its fitted spectrum, and the kT/C
 of each sample on its own. The tester source settles with 10 us, and the
 sequencer's wait is modelled cycle for cycle. With the SF drawn at a tenth of
 its gate area (the planted fault tests/faults/sf_tenth_area.patch), the
-model's 1/f figure rises from 56 to 155 uV and its own row catches it, while
-the read noise only reaches 227 uV, well under its 600 uV row (model bench at
-tt on a copy with the fault applied, commit 5950cd6).
+model's 1/f figure rises from 53 to 186 uV and its own row catches it, and
+the read noise reaches about 220 uV, over the 150 uV of row read_noise_cut,
+which catches the same fault (fit of the spectrum of a model bench run at tt
+on a copy with the fault applied, and the faults of the CI run).
 
 10 Layout
 ---------
 
-The core, the pixel and the injection row are each drawn by one klayout.db
-script with the kit's PCells (layout/core.py, layout/pixel3t.py and
-layout/injrow.py), which share one module of rule constants and drawing
-primitives (layout/kit.py).
+Every analog block of the column is drawn by one klayout.db script with the
+kit's PCells (layout/core.py, layout/pixel3t.py, layout/injrow.py,
+layout/csink.py and layout/clamp.py), and the scripts share one module of
+rule constants and drawing primitives (layout/kit.py). The table gives each
+cell's size.
 
-The core occupies 43039 um2 (about 250 by 172 um) and holds 139 devices. Cin
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - core
+     - about 245 by 173
+     - 42253
+   * - csink
+     - 17.8 by 126.86
+     - 2258.1
+   * - clamp
+     - 17.8 by 94.74
+     - 1686.4
+   * - pixel3t
+     - 8.9 by 8.9 (pitch)
+     - 79.2 at its pitch, 90.25 over its drawn shapes
+   * - injrow
+     - 8.9 by 8.9 (pitch)
+     - 79.2 at its pitch, 90.25 over its drawn shapes
+
+The drawn cells of one column (the core, the sink, the clamp, sixteen pixels
+and the injection row at their pitch) take 47544 um2. The areas are those
+that signoff prints for each cell in the CI run.
+
+The core holds 139 devices. Cin
 and Cf form one row of a 5 by 3 cap_cmim array in common centroid (Cin Cf Cin)
 with a ring of dummies, and Cs and Cr are each two half units cross-coupled in
 a 2 by 2 centroid inside a 4 by 4 array. The sampled lines are shielded from
@@ -1058,14 +1149,67 @@ keep the photodiode model on fd. The injection row is drawn at the same
 pitch, with its transmission gate in place of the photodiode. Each cell
 carries its segment of col and of its row lines, so that cells abut in a
 column and in a row, and the substrate ties along their bottom edges keep a
-3 by 3 array of pixels 16.35 um inside LU.b's 20 um. Both cells are signed
-off alone (DRC, LVS and a capacitance-only extraction) with one row each: the
-pixel's follower gain, fd to col with an 8 uA sink, and the injection row's
-gate level reached from tp through the transmission gate.
+3 by 3 array of pixels 16.35 um inside LU.b's 20 um.
 
 .. image:: pixel3t_layout.png
 
 .. image:: injrow_layout.png
+
+The sink and the clamp are each drawn in a strip two pixel pitches wide,
+below the array, with col, vbn, vcn and the power-down lines leaving at an
+edge. In the sink every finger is its own PCell turned on its side, so that
+the 8 um gates stack along the strip. The reference diode units and the sink
+units interleave in three stacks whose centroids meet in the middle one, the
+input diode and its copy form an abba stack, and the PMOS diode sits in the
+middle of its ten-unit mirror, each with dummies at both ends. The 1 pF hold
+capacitor, 15.6 by 42.65 um, lies over the stacks. In the clamp the clamp
+device's 10 um fingers and the replica clamp's two share three rows with
+dummies at both ends, the detector pair interleaves around its tail, and the
+three sink units on vbn stand in one line between dummies. The sink's
+switched lines couple into its mirror and slow the wake (section 11).
+
+.. image:: csink_layout.png
+
+.. image:: clamp_layout.png
+
+Each drawn cell is signed off alone (DRC, LVS and a capacitance-only
+extraction) with one row on that block, in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 12 12 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Pixel follower gain, fd to col at 10 kHz, on the drawn sink (V/V)
+     - 0.78 to 0.90
+     - 0.8327
+     - 0.8240
+     - 0.8401
+   * - Injection-row follower gain, tp through the closed gate to col, on the
+       drawn sink (V/V)
+     - 0.78 to 0.90
+     - 0.8322
+     - 0.8233
+     - 0.8398
+   * - Sink current change from col = 1.0 V to 2.0 V (%)
+     - at most 0.5
+     - 0.027
+     - 0.024
+     - 0.033
+   * - Clamp level against the replica's nr, clamp alone on 8 uA (mV)
+     - -10 to 20
+     - -0.25
+     - -0.25
+     - -0.27
+   * - Core gain alone, col to aout (V/V)
+     - 1.95 to 2.02
+     - 1.993
+     - 1.994
+     - 1.988
 
 The sequencer core, placed and routed by the kit's stock OpenROAD flow at
 10 MHz, holds 336 standard cells (43 flip-flops) in 4851.7 um2 of cell
@@ -1074,29 +1218,36 @@ area, on a 150 by 150 um die (flow bench of the CI run).
 11 Known limits and open items
 ------------------------------
 
-- The sink and the clamp are not drawn. Their figures come from their
-  schematics, and signoff labels every row of the column "met on the
-  schematic" for that reason, with the core, the pixels and the injection row
-  extracted.
-- vcn moves 73.3 mV at ff_hot (54.5 mV at tt) in the 10 ns after a
+- The wake after 10 ms of power-down takes 729 to 805 ns at the CI corners,
+  over the 500 ns stretch row, and 1084 ns at ss, 3.0 V, 85 C, over its own
+  1000 ns row, which stands in signoff/pending. The first power-up takes up
+  to 9.82 us against 10 us. The end of bias_fast kicks the sink's mirror
+  through the wiring of the drawn sink's fast and pd lines: the extracted
+  sink without the wiring capacitance of those four lines gave 266 ns, and
+  four layout changes did not bring the wake under 500 ns.
+- vcn moves 54.8 mV at ff_hot (39.6 mV at tt) in the 10 ns after a
   select opens, when az closes with it and every aout steps back to its
   auto-zero level, against the budget of 30 mV, and settles within about
   50 ns. It comes after both samples of the read and 1.4 us before the next
-  one. At the select's closing vcn moves up to 32.2 mV (ss_cold).
+  one. At the select's closing vcn moves up to 31.1 mV (ss_cold).
   A capacitor on vcn of 0.5 or 1 pF, or 1 pF held through power-down, met
   the budget but broke a wake row each time, so none is built and both rows
   stand in signoff/pending.
+- vbn moves 1.90 mV at ss_cold as a select closes, against 1 mV, through the
+  gate of the clamp detector's tail device, and the row stands in
+  signoff/pending.
+- The column offset is 0.892 mV at ff_hot, under its 1 mV row, and the clamp
+  stands 0.053 V over the sink's edge at ss, 3.0 V, 85 C, against 0.05 V.
 - The powerup bench simulates the level shifters' netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.
 - az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
   samples move by about 1 mV when az rises as the select opens, inside the
   hold window. The shift is the same in every read.
-- Active power at typical is 198.3 uW against 200 uW, so the margin is
-  small. The rest level costs 4.9 uW of it and the clamp's detector
-  and replica clamp 2 uA. At 3.6 V active power reaches 219.2 uW, which
-  the specification does not bound.
 - With a pixel held at its photodiode's forward limit the SF gate stands up
   to about 4.2 V below its drain at 3.6 V in the cold. That stress has not
   been checked against the kit's limits.
-- The open items are the two vcn rows, listed in signoff/pending.
+- The crossings of process, supply and temperature, the plots and the
+  dark-read spread were not made again for this release.
+- The open items are the wake at ss, 3.0 V, 85 C and the three select-kick
+  rows, listed in signoff/pending.

@@ -16,10 +16,10 @@ Wake delayed by the drawn sink's switched lines
           the cause. With only the capacitors of fast_hv, fast_hv_n, pd_hv
           and pd_hv_n removed it gave 266 ns, with those of fast_hv and
           fast_hv_n alone 558 ns and with those of pd_hv and pd_hv_n alone
-          730 ns. Waveforms of the extracted run show aout inside its band
-          by 300 ns, then the end of bias_fast at 700 ns pulls npl down
-          136 mV and lifts vbn 5 mV, and aout leaves the band for about
-          90 ns. The four lines run side by side on Metal4 over the cell's
+          730 ns. Waveforms of an extracted run with the second change
+          below show aout inside its band by 300 ns, then the end of
+          bias_fast at 700 ns pulls npl down 136 mV and lifts vbn 5 mV, and
+          aout leaves the band for about 90 ns. The four lines run side by side on Metal4 over the cell's
           height (26 fF from fast_hv to pd_hv) and fast_hv_n ran beside
           nmul (5.5 fF), which reaches npl through the closed xmoff.
 :Tried:   four layout changes, each checked by DRC, LVS and the wake bench

@@ -40,132 +40,139 @@ V(cds_s) - V(cds_r) is the SF gate swing times A_sf x 2, about 1.66.
 
 The table below gives each row of the specification with its limit and the
 figure at each CI corner. The figures are from one run of `.ci/run` on a
-clean clone at commit d0e2426 (`signoff run signoff/column.toml`). Every
-bench simulates the core, the pixels and the injection row from their
-extracted layouts, and the sink and the clamp from their schematics; signoff
-labels such a row "met on the schematic" and lists those two cells in its
-notes. The model, logic and flow rows are judged at one corner, as the
-specification states them. The crossings of process, supply and temperature
-were not run again after this release's changes (the clamp at rest,
-auto-zero between reads, the reset sample from 2.2 us, gmin at 1e-15); the
-table of corner crossings (Corner crossings, section 1) is the earlier run at
-commit beca2e7. The overexposure and transfer benches were run again at the
-85 C crossings while the clamp was mended, and the two rows that missed there
-are now own rows at their worst crossing (overexposed_memory_hot,
-clamp_inl_hot).
+clean clone at commit f43f057 (`signoff run signoff/column.toml`). Every
+bench simulates the core, the pixels, the injection row, the sink and the
+clamp from their extracted layouts. The frame, sequence and test-mode rows
+also simulate the kit's buffer sg13g2_buf_1 from its SPICE netlist, so
+signoff labels them "on the schematic". The model, logic and flow rows are
+judged at one corner, as the specification states them. The crossings of
+process, supply and temperature were not run again after the changes of the
+last two releases; the table of corner crossings (Corner crossings,
+section 1) is the earlier run at commit beca2e7.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| read_noise (uV) | at most 600 | 112.1 | 98.65 | 127.1 | met |
-| read_noise_stretch (uV) | at most 400 | 112.1 | 98.65 | 127.1 | met, stretch |
+| read_noise (uV) | at most 600 | 114.7 | 100.9 | 129.7 | met |
+| read_noise_stretch (uV) | at most 400 | 114.7 | 100.9 | 129.7 | met, stretch |
 | gain_typ (V/V) | at least 1 | 1.662 | - | - | met |
 | gain_highest (V/V) | at most 3 | 1.662 | 1.644 | 1.677 | met |
 | gain_lowest (V/V) | at least 1 | 1.662 | 1.644 | 1.677 | met |
-| inl (% FS) | at most 1 | 0.0536 | 0.0729 | 0.0227 | met |
-| wake (ns) | at most 1000 | 230.3 | 168.6 | 254.4 | met |
-| wake_stretch (ns) | at most 500 | 230.3 | 168.6 | 254.4 | met, stretch |
-| startup (ns) | at most 10000 | 641.8 | 902.8 | 897.3 | met |
-| offset_sigma (mV) | at most 1 | 0.690 | - | - | met |
-| inject_match (%) | at most 1 | 0.0072 | 0.0068 | 0.0085 | met |
-| active_power (uW) | at most 200 | 198.3 | - | - | met |
-| pd_current (nA) | at most 100 | - | - | 32.94 | met |
-| stability_amp (deg) | at least 60 | 107.9 | 99.18 | 113.3 | met |
-| stability_az (deg) | at least 45 | 93.61 | 87.71 | 98.72 | met |
-| function_typ (V/V) | at least 1.4, at most 2 | 1.641 | - | - | met |
-| function (V/V) | at least 1.3, at most 2.1 | 1.641 | 1.624 | 1.654 | met |
-| model_agreement (mV) | at most 2 | 0.994 | - | - | met |
+| inl (% FS) | at most 1 | 0.0675 | 0.0752 | 0.0399 | met |
+| wake (ns) | at most 1000 | 729.0 | 727.3 | 805.2 | met |
+| wake_stretch (ns) | at most 500 | 729.0 | 727.3 | 805.2 | missed, stretch |
+| startup (ns) | at most 10000 | 9729 | 9705 | 9824 | met |
+| offset_sigma (mV) | at most 1 | 0.778 | - | - | met |
+| inject_match (%) | at most 1 | 0.0183 | 0.0145 | 0.0239 | met |
+| active_power (uW) | at most 200 | 150.7 | - | - | met |
+| pd_current (nA) | at most 100 | - | - | 32.66 | met |
+| stability_amp (deg) | at least 60 | 121.0 | 117.1 | 118.3 | met |
+| stability_az (deg) | at least 45 | 105.0 | 99.97 | 105.2 | met |
+| function_typ (V/V) | at least 1.4, at most 2 | 1.633 | - | - | met |
+| function (V/V) | at least 1.3, at most 2.1 | 1.633 | 1.617 | 1.645 | met |
+| model_agreement (mV) | at most 2 | 0.337 | - | - | met |
 | logic_bench (count) | at most 0 | 0 | - | - | met |
 | flow_violations (count) | at most 0 | 0 | - | - | met |
 | slack_setup (ns) | at least 0 | 4.717 | - | - | met |
 | slack_hold (ns) | at least 0 | 0.135 | - | - | met |
 
-The gain stays within +0.90 % and -1.07 % of its typical value over the CI
+The gain stays within +0.93 % and -1.09 % of its typical value over the CI
 corners (goals gain_spread_up_pct and gain_spread_down_pct, at most 3 %).
-Between reads col rests at the clamp level, 0.997 V at tt, 0.692 V at ss_cold
-and 1.347 V at ff_hot (frame bench, col_rest_v), and the rest level costs
-4.9 uW of the active power at tt (power bench, rest_cost_uw). At a select's
-closing vcn moves 17.9, 32.2 and 8.4 mV and vbn 0.53, 1.57 and 0.81 mV (tt,
-ss_cold, ff_hot), and at its opening, where az closes, vcn moves 54.5, 55.4
-and 73.3 mV.
+Active power at tt is 150.7 uW, under the project's own row of 160 uW, with
+the amplifier stage at 14 uA. At a select's closing vcn moves 19.6, 31.1 and
+10.5 mV and vbn 0.52, 1.90 and 0.57 mV (tt, ss_cold, ff_hot), and at its
+opening, where az closes, vcn moves 39.6, 39.1 and 54.8 mV.
+
+The wake rows are slower than with the sink's schematic (263 ns at tt): the
+end of bias_fast at 700 ns kicks the sink's mirror through the wiring of the
+drawn sink's fast and pd lines, so the wake takes 729 to 805 ns at the CI
+corners, within the 1000 ns row but over the 500 ns stretch, and 1084 ns at
+ss, 3.0 V, 85 C, over its own 1000 ns row (signoff/pending, failure note
+"Wake delayed by the drawn sink's switched lines"). The first power-up takes
+9.7 to 9.8 us against the 10 us row for the same reason.
 
 The column offset is the part of the dark level that every pixel of a column
-shares. The offset bench reads two dark rows as the sequencer runs them, with
-read rows that are copies of the drawn pixel without mismatch draws, so its
+shares. The offset bench reads a dark row as the sequencer runs it, with a
+read row that is a copy of the drawn pixel without mismatch draws, so its
 figure is the spread of the sink, clamp, core, injection row, load rows and
 the rest of the array (four merged groups of 32 columns on the shared bias
-lines). The pixels' own spread is the row pixel_fpn below. A user's two-row
+lines). One read gives it, since a second row without draws reads the same
+column (10 samples at tt gave 0.521 mV for one read and 0.509 mV for the mean
+of two). The pixels' own spread is the row pixel_fpn below. A user's two-row
 dark image carries both: the mean of two dark rows whose pixels keep their
-draws is 0.790 mV sigma at the CDS output at tt (30 samples at commit d0e2426,
-`make mismatch`).
+draws is 0.790 mV sigma at the CDS output at tt (30 samples at commit
+d0e2426, `make mismatch`, not run again for this release).
 
 The project adds rows of its own for findings of the design review.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cf_plate_hot (V) | at least 0.1 | - | - | 0.130 (ff, 3.0 V, 85 C) | met |
-| testmode_line (mV) | at most 2 | 0.888 (worst of seven parts) | - | - | met |
+| cf_plate_hot (V) | at least 0.1 | - | - | 0.133 (ff, 3.0 V, 85 C) | met |
+| testmode_line (mV) | at most 2 | 1.673 (worst of seven parts) | - | - | met |
 | testmode_wait (mV) | at most 1 | 0.421 (worst of seven parts) | - | - | met |
-| wake_ss_hot (ns) | at most 1000 | - | 190.7 (ss, 3.0 V, 85 C) | - | met |
-| clamp_margin (V) | at least 0.05 | - | 0.0609 (ss, 3.0 V, 85 C) | - | met |
-| overexposed_col (V) | at least 0 | 0.922 | 0.642 | 1.232 | met |
-| overexposed_x (V) | at most 0.4 | 0 | 0 | 0 | met |
-| overexposed_output (ratio) | at least 1 | 1.447 | 1.460 | 1.377 | met |
-| overexposed_memory (mV) | at most 0.2 | 0.0810 | 0.121 | 0.0750 | met |
-| clamp_inl (% FS) | at most 0.01 | 0.0006 | 0.0026 | 0.0017 | met |
-| bright_col (V) | at least 0 | 0.922 | 0.643 | 1.232 | met |
-| bright_output (ratio) | at least 1 | 1.447 | 1.459 | 1.377 | met |
-| overexposed_memory_hot (mV) | at most 0.2 | - | 0.116 (ss, 3.0 V, 85 C) | - | met |
+| wake_ss_hot (ns) | at most 1000 | - | 1084 (ss, 3.0 V, 85 C) | - | open, signoff/pending |
+| clamp_margin (V) | at least 0.05 | - | 0.0533 (ss, 3.0 V, 85 C) | - | met |
+| overexposed_col (V) | at least 0 | 0.922 | 0.632 | 1.233 | met |
+| overexposed_x (V) | at most 0.4 | 0.0162 | 0 | 0.0853 | met |
+| overexposed_output (ratio) | at least 1 | 1.441 | 1.461 | 1.373 | met |
+| overexposed_memory (mV) | at most 0.2 | 0.0730 | 0.0990 | 0.0650 | met |
+| clamp_inl (% FS) | at most 0.01 | 0.0009 | 0.0067 | 0.0011 | met |
+| bright_col (V) | at least 0 | 0.922 | 0.632 | 1.233 | met |
+| bright_output (ratio) | at least 1 | 1.441 | 1.461 | 1.373 | met |
+| overexposed_memory_hot (mV) | at most 0.2 | - | 0.135 (ss, 3.0 V, 85 C) | - | met |
 | clamp_inl_hot (% FS) | at most 0.01 | - | - | 0.0053 (ff, 3.0 V, 85 C) | met |
 | select_triode (ratio) | at least 0.9 | 0.992 | 0.995 | 0.990 | met |
-| wake_after_1s (ns) | at most 1000 | 316.3 | 300.3 | 619.7 | met |
+| wake_after_1s (ns) | at most 1000 | 729.2 | 728.3 | 941.7 | met |
 | sequence_states (count) | at most 0 | 0 | 0 | 0 | met |
 | break_before_make (ns) | at least 99 | 99.97 | 99.98 | 99.93 | met |
-| amp_saturation (V) | at least 0.1 | 0.159 | 0.179 | 0.136 | met |
+| amp_saturation (V) | at least 0.1 | 0.162 | 0.183 | 0.140 | met |
 | dark_hold (mV) | at most 4 | - | - | 2.616 | met |
-| vcn_kick (mV) | at most 30 | 17.95 | 32.20 | 8.408 | open, signoff/pending |
-| vcn_kick_az (mV) | at most 30 | 54.45 | 55.41 | 73.30 | open, signoff/pending |
-| vbn_kick (mV) | at most 1 | 0.534 | 1.573 | 0.810 | open, signoff/pending |
-| aout_over (V) | at most 0.1 | 0.0013 | 0 | 0.0061 | met |
-| aout_rest (V) | at least 0.3 | 0.606 | 0.715 | 0.472 | met |
-| x_kick (V) | at most 0.4 | 0.0014 | 0 | 0.0068 | met |
+| vcn_kick (mV) | at most 30 | 19.59 | 31.12 | 10.49 | open, signoff/pending |
+| vcn_kick_az (mV) | at most 30 | 39.59 | 39.11 | 54.81 | open, signoff/pending |
+| vbn_kick (mV) | at most 1 | 0.523 | 1.904 | 0.570 | open, signoff/pending |
+| aout_over (V) | at most 0.1 | 0.0026 | 0.0002 | 0.0046 | met |
+| aout_rest (V) | at least 0.3 | 0.576 | 0.694 | 0.436 | met |
+| x_kick (V) | at most 0.4 | 0.0029 | 0.0003 | 0.0051 | met |
 | level_shift_hard (ratio) | at least 2 | - | 4.956 (ss, 3.6 V, -20 C) | - | met |
-| sf_flicker (uV) | at most 100 | 55.33 | - | - | met |
+| sf_flicker (uV) | at most 100 | 52.98 | - | - | met |
 | powerup_safe (count) | at most 0 | 0 | 0 | 0 | met |
-| offset_sigma_corners (mV) | at most 1 | - | 0.601 | 0.735 | met |
-| pixel_fpn (mV) | at most 1 | 0.533 | 0.505 | 0.593 | met |
+| offset_sigma_corners (mV) | at most 1 | - | 0.701 | 0.892 | met |
+| pixel_fpn (mV) | at most 1 | 0.538 | 0.506 | 0.594 | met |
+| active_power_cut (uW) | at most 160 | 150.7 | - | - | met |
+| read_noise_cut (uV) | at most 150 | 114.7 | 100.9 | 129.7 | met |
 
 The drawn cells are signed off alone as well, each with DRC, LVS and a
-capacitance-only extraction (`signoff run signoff/pixel3t.toml` and
-`signoff run signoff/injrow.toml`, same CI run).
+capacitance-only extraction and one row on that block (`signoff run` of
+signoff/pixel3t.toml, injrow.toml, csink.toml, clamp.toml and core.toml, same
+CI run). The pixel and the injection row load col with the drawn sink on the
+bench bias source.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pixel_gain (V/V, follower gain of the extracted pixel, fd to col, 8 uA sink) | 0.78 to 0.90 | 0.8329 | 0.8241 | 0.8405 |
-| injrow_gate (mV, gate of the extracted injection row against tp, 1.1 us after the gate closes) | at most 1 | 4.4e-13 | 4.4e-13 | 4.4e-13 |
+| pixel_gain (V/V, follower gain of the extracted pixel, fd to col, on the drawn sink) | 0.78 to 0.90 | 0.8327 | 0.8240 | 0.8401 |
+| injrow_gain (V/V, follower gain of the extracted injection row, tp to col, on the drawn sink) | 0.78 to 0.90 | 0.8322 | 0.8233 | 0.8398 |
+| csink_out (%, change of the extracted sink's current from col = 1.0 V to 2.0 V) | at most 0.5 | 0.027 | 0.024 | 0.033 |
+| clamp_level (mV, col against the replica's nr, the extracted clamp alone on 8 uA) | -10 to 20 | -0.25 | -0.25 | -0.27 |
 | core_gain (V/V, the core alone, col to aout, signoff/core.toml) | 1.95 to 2.02 | 1.993 | 1.994 | 1.988 |
-
-The injrow_gate figure is zero to the simulator's resolution: the
-transmission gate drives only the follower's gate, so the gate reaches tp
-exactly well before the signal sample.
 
 The planted faults are each caught: a v_ref cascode gate on the rail (netlist
 and layout) by pd_current, the SF at a tenth of its area (schematic and
-layout) by sf_flicker, a Cf plate joined to col by LVS of the core, and a
-level wait on the first synchroniser flop by logic_bench.
+layout) by sf_flicker and by read_noise_cut, a Cf plate joined to col by LVS
+of the core, and a level wait on the first synchroniser flop by
+logic_bench.
 
 `signoff run signoff/column.toml` ends with SIGNOFF OPEN, its only open items
-the three rows in signoff/pending (vcn_kick_az, vcn_kick and vbn_kick, each
-after three recorded attempts), and `signoff run` of signoff/core.toml,
-signoff/pixel3t.toml and signoff/injrow.toml each end with SIGNOFF PASS. Only
-a last line of SIGNOFF PASS is signed off, so the column is not signed off
-while those rows are open. The whole `.ci/run` took 1737 s of wall time on a
-clean clone with 8 cores and an empty HOME (1342 s of it the column's rows
-and 329 s its planted faults), within the 30 minutes of CI.
+the four rows in signoff/pending (wake_ss_hot, vcn_kick_az, vcn_kick and
+vbn_kick), and `signoff run` of signoff/core.toml, pixel3t.toml, injrow.toml,
+csink.toml and clamp.toml each end with SIGNOFF PASS. Only a last line of
+SIGNOFF PASS is signed off, so the column is not signed off while those rows
+are open. The whole `.ci/run` took 1671 s of wall time on a clean clone with
+8 cores and an empty HOME (1331 s of it the column's rows and 240 s its
+planted faults), within the 30 minutes of CI.
 
 ## 2 Use
 
 The tests, as CI runs them (the unit tests, the layouts and their rule
-figures, then the four sign-off configurations):
+figures, then the six sign-off configurations):
 
 ```
 make test
@@ -194,15 +201,15 @@ in the datasheet (section 6).
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the core, the pixel and the injection row into build/gds/ (layout/core.py, layout/pixel3t.py and layout/injrow.py in KLayout), and makes the offset bench's read rows from the pixel's extraction |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, on a 3 x 3 array of pixels and on three injection rows side by side |
-| `make plot` | writes doc/core_layout.png, doc/pixel3t_layout.png and doc/injrow_layout.png |
+| `make layout` | draws the core, the pixel, the injection row, the sink and the clamp into build/gds/ (layout/core.py, pixel3t.py, injrow.py, csink.py and clamp.py in KLayout), and makes the offset bench's read row from the pixel's extraction |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, sink and clamp, on a 3 x 3 array of pixels and on three injection rows side by side |
+| `make plot` | writes doc/core_layout.png, pixel3t_layout.png, injrow_layout.png, csink_layout.png and clamp_layout.png |
 | `make logic` | runs the sequencer's Icarus testbench and reset test |
 | `make flow` | places and routes the sequencer with the kit's stock OpenROAD flow (build/flow) |
 | `make testmode` | draws a test-mode record from the model at tt (eight levels, 1000 reads each, seed 1) into build/testmode/record.csv and reduces it |
 | `make model-params` | runs the model bench at tt and copies its fitted parameters to model/params_tt.json |
-| `make datasheet` | runs the model, wake and frame benches at tt and writes the datasheet's plots into doc/ |
-| `make crossings` | runs the short benches at every crossing, the frame bench at three of them and the mismatch run, and writes doc/corners.rst (70 min on 8 cores at commit beca2e7, with other runs beside it part of the time) |
+| `make datasheet` | runs the model, wake and frame benches at tt and writes the datasheet's plots into doc/, and runs the power branches on the schematics |
+| `make crossings` | runs the short benches at every crossing, the frame bench at three of them and the mismatch run, and writes doc/corners.rst (70 min on 8 cores at commit beca2e7, with other runs beside it part of the time; with the sink and the clamp drawn it would take over three hours) |
 | `make mismatch` | 10 fixed-seed mismatch samples of the transfer bench at tt, and 30 of the dark-read bench (two dark rows whose pixels keep their draws) |
 
 The project needs these tools on the path: `signoff` (the sign-off command,
@@ -275,10 +282,13 @@ common-source expressions of the reference lecture (Noise Part 2, Example 3):
 
 v²_in = 4kTγ/gm1 · (1 + gm4/gm1) + K_p/(C_ox (WL)_1 f) + (gm4/gm1)² · K_n/(C_ox (WL)_4 f)
 
-M1 is a 256/0.5 um PMOS at 24 uA in weak inversion, and the load M4 is a
-24/8 um NMOS at a gate overdrive near 0.43 V, so gm4/gm1 stays near 0.23.
-v_ref (vdda - 0.6 V), the M1 drain level and the vcn offset are rppd drops,
-which hold within 11 % over process and temperature.
+M1 is a 256/0.5 um PMOS at 14 uA in weak inversion, and the load M4 is a
+14/8 um NMOS at a gate overdrive near 0.43 V, so gm4/gm1 stays near 0.21.
+The cascodes M2 and M3 run at the sink's 0.25 uA/um. v_ref (vdda - 0.6 V,
+3 uA through 200 kohm), the M1 drain level (2 uA through 150 kohm) and the
+vcn offset are rppd drops, which hold within 11 % over process and
+temperature. The stage ran at 24 uA before active power was cut to 160 uW;
+the read noise rose by about 2.5 uV at each CI corner.
 
 The table gives the figures of the CI run of section 1. gm and the thermal and
 1/f terms at x come from a schematic replica of the amplifier at the core's
@@ -288,17 +298,17 @@ the amplify state at mid-swing.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gm1 (mS) | 0.482 | 0.532 | 0.426 |
-| gm4 (mS) | 0.112 | 0.119 | 0.103 |
-| gm4/gm1 | 0.233 | 0.223 | 0.243 |
-| β = Cf/(Cin + Cf + Cx) | 0.306 | 0.309 | 0.303 |
-| A at 100 Hz | 25390 | 31679 | 14637 |
-| thermal term at x, formula with γ = 2/3 (nV/√Hz) | 5.32 | 4.63 | 6.20 |
-| thermal term at x, M1 and M4 from .noise (nV/√Hz) | 5.16 | 4.51 | 6.05 |
-| 1/f term at x at 1 kHz, M1 and M4 from .noise (nV/√Hz) | 44.1 | 41.8 | 46.7 |
+| gm1 (mS) | 0.311 | 0.348 | 0.271 |
+| gm4 (mS) | 0.066 | 0.069 | 0.060 |
+| gm4/gm1 | 0.212 | 0.200 | 0.223 |
+| β = Cf/(Cin + Cf + Cx) | 0.308 | 0.311 | 0.305 |
+| A at 100 Hz | 27793 | 34369 | 16238 |
+| thermal term at x, formula with γ = 2/3 (nV/√Hz) | 6.57 | 5.67 | 7.72 |
+| thermal term at x, M1 and M4 from .noise (nV/√Hz) | 6.24 | 5.41 | 7.37 |
+| 1/f term at x at 1 kHz, M1 and M4 from .noise (nV/√Hz) | 43.8 | 41.3 | 46.5 |
 | sampled kT/C of Cs and Cr, at the SF gate (uV) | 54.8 | 50.8 | 59.4 |
-| injection-path read noise (uV) | 115.6 | 103.7 | 130.4 |
-| loop gain at 1 kHz, amplify phase, Tian probe (dB) | 67.8 | 69.0 | 65.3 |
+| injection-path read noise (uV) | 117.8 | 105.7 | 132.5 |
+| loop gain at low frequency, amplify phase, Tian probe (dB) | 67.8 | 69.0 | 65.6 |
 
 The read noise is dominated by the SF's own thermal and 1/f noise and by the
 sampled kT/C of Cs and Cr.
@@ -307,9 +317,10 @@ sampled kT/C of Cs and Cr.
 
 The core (colamp, cds and the ten level shifters) is drawn by layout/core.py,
 one klayout.db script that places the kit's PCells and draws every wire itself.
-The pixel and the injection row are drawn the same way by layout/pixel3t.py
-and layout/injrow.py. The three scripts share one small module of rule
-constants and drawing primitives (layout/kit.py).
+The pixel, the injection row, the sink and the clamp are drawn the same way by
+layout/pixel3t.py, layout/injrow.py, layout/csink.py and layout/clamp.py. The
+scripts share one small module of rule constants and drawing primitives
+(layout/kit.py).
 Cin (two units) and Cf (one unit) form one row of a 5 x 3 cap_cmim array in
 common centroid (Cin Cf Cin) with a ring of dummies. Cs and Cr are each two
 half units, cross-coupled in a 2 x 2 centroid inside a 4 x 4 array with a
@@ -342,9 +353,36 @@ tester).
 
 ![pixel layout](doc/pixel3t_layout.png) ![injection row layout](doc/injrow_layout.png)
 
+The sink and the clamp are each drawn in a strip two pixel pitches wide
+(17.8 um), below the array, with col, vbn, vcn and the power-down lines
+leaving at an edge. In the sink, every finger is its own PCell turned on its
+side, so that the 8 um gates stack along the strip. The reference diode units
+and the sink units interleave in three stacks whose centroids meet in the
+middle one, the input diode and its copy form an abba stack, and the PMOS
+diode sits in the middle of its ten-unit mirror, each with dummies at both
+ends. The 1 pF hold capacitor (15.6 by 42.65 um) lies over the stacks. In the
+clamp, the clamp device's 10 um fingers and the replica clamp's two share
+three rows with dummies at both ends, the detector pair interleaves as
+B B A B B around its tail, and the three sink units on vbn stand in one line
+between dummies. The replica's 62.5 kohm is eight rppd segments in series.
+
+| Cell | Size (um) | Area (um²) |
+|---|---|---|
+| core | about 245 x 173 | 42253 |
+| csink | 17.8 x 126.86 | 2258.1 |
+| clamp | 17.8 x 94.74 | 1686.4 |
+| pixel3t | 8.9 x 8.9 (pitch) | 79.2 at its pitch |
+| injrow | 8.9 x 8.9 (pitch) | 79.2 at its pitch |
+
+The column's drawn cells (the core, the sink, the clamp, sixteen pixels and
+the injection row at their pitch) take 47544 um².
+
+![sink layout](doc/csink_layout.png) ![clamp layout](doc/clamp_layout.png)
+
 In the column, col is loaded by the extracted segments of the sixteen pixels
-and the injection row (3.27 fF a pixel), and the row lines keep estimates of
-100 fF (select, reset) and 50 fF (tg, tg_n) for the array's width.
+and the injection row (3.27 fF a pixel) and by the wiring inside the sink and
+the clamp, and the row lines keep estimates of 100 fF (select, reset) and
+50 fF (tg, tg_n) for the array's width.
 
 The pictures are drawn by layout/plot.py (`make plot`).
 `signoff run signoff/core.toml` (kind analog) checks the kit's DRC, LVS and a
@@ -357,8 +395,8 @@ CI run of section 1.
 |---|---|
 | DRC (kit deck) | no violation |
 | LVS | 139 devices and 31 ports match |
-| Extraction | capacitance only, 1044 fF of wiring |
-| Area | 43039 um² (about 249 x 172 um) |
+| Extraction | capacitance only, 967 fF of wiring |
+| Area | 42253 um² (about 245 x 173 um) |
 | core_gain (V/V, limits 1.95 to 2.02) | 1.988 to 1.994 over tt, ss_cold and ff_hot |
 | Planted fault (Cf plate on col) | caught by LVS |
 
@@ -368,7 +406,7 @@ with no qualifying pair of shapes prints so, and has no figure.
 
 | Rule | Least margin (um) |
 |---|---|
-| LU.b, N+ area outside a well to the nearest substrate tie (20 um) | 2.400 |
+| LU.b, N+ area outside a well to the nearest substrate tie (20 um) | 2.010 |
 | M1.e, Metal1 beside a line wider than 0.3 um (0.22 um) | 0.070 |
 | M1.f, Metal1 beside a line wider than 10 um (0.6 um) | no qualifying pair |
 | Mn.e, Metal2 to Metal4 beside a line wider than 0.39 um (0.24 um) | no qualifying pair |
@@ -378,7 +416,9 @@ with no qualifying pair of shapes prints so, and has no figure.
 
 On a 3 x 3 array of abutted pixels and on three injection rows side by side,
 the same script finds LU.b's least margin at 16.350 um and M1.e's at 0.450 um
-in both, and no qualifying pair for the other rules. The Metal5 margin of the
+in both, and no qualifying pair for the other rules. On the sink it finds
+LU.b at 8.031 um, M1.e at 0.480 um and Mn.e on Metal5 at 1.810 um, and on the
+clamp LU.b at 12.125 um and M1.e at 4.490 um. The Metal5 margin of the
 core is the vss Metal5 over the Cs drop in the sample array.
 
 The sequencer core goes through the kit's stock OpenROAD flow (flow/run.py,
@@ -408,33 +448,45 @@ bench/measure.sp.
 The table lists each bench with what it runs, its main figures and the time
 of its runs in the CI run of section 1, taken from the times of the files in
 each run's folder. Each ngspice run takes one thread, and signoff ran eight
-at once, so a run's time is close to its CPU time. The runs of the column's
-rows took 10686 s in all, of which the offset samples took
-5247 s. The CI budget is set from these times: the column's runs
-over eight cores, its planted faults, which run the power, model and logic
-benches again, and the three drawn cells.
+at once, so a run's time is its CPU time stretched by the shared memory
+bandwidth. The runs of the column's rows took 11874 s in all, of which the
+offset samples took 4234 s and the pixel_fpn samples 1174 s. The drawn sink
+and clamp, which every bench now simulates extracted, made the offset and
+pixel_fpn samples 20 to 150 % slower than with their schematics.
 
 | Bench | What it runs | Figures | Time of a run (s): tt, ss_cold, ff_hot |
 |---|---|---|---|
-| noise | .noise in the amplify state, pixel and injection paths, CDS weighting | vn_sfg_uv, vn_inj_uv, gm1, gm4, β, saturation margins | 34, 78, 31 |
-| loop | Tian probe between aout and afb, auto-zero and amplify phases | pm_az_deg, pm_amp_deg, amp_gain_100hz, β | 10, 21, 9 |
-| transfer | nine reads over the 0.8 V swing, and the same swings with the clamp scaled to nothing | gain, inl_pct, inl_clamp_shift_pct, sat_margin_min_v | 344, 576, 338 (331 at ff, 3.0 V, 85 C) |
-| frame | whole column with the sequencer in d_cosim, one cold frame | gain, x_above_vdda_v, aout_above_vdda_v, aout_rest_margin_v, vcn_kick_mv, vcn_kick_az_mv, vbn_kick_mv, col_rest_v | 114, 119, 113 |
-| wake | release after 10 ms and 1 s of power-down, cold start | settle_ns, settle_1s_ns, startup_ns | 124, 196, 135 (130 at ss, 3.0 V, 85 C) |
-| offset | two dark rows read as in operation on pixel copies without draws, the other 128 columns in four merged groups | cds_offset_mv, swing_dark_a_mv, swing_dark_b_mv, vbn_mv | 46, 82, 47 a sample |
-| pixel_fpn | two drawn pixels on one column line with the sink and the clamp, read dark through level shifters | fpn_gate_mv, dark_a_mv, dark_b_mv, gain_sf | 5, 5, 5 a sample |
-| dark_hold | an unselected pixel's fd over 10 us in the dark after its reset opens | fd_fall_mv, junction_fa, fd_cap_ff, junction_fall_mv | -, -, 1 |
-| overexpose | an overexposed read, then an injection read, against the same after a dark and a full-swing read; the brightest pixel; the sink's edge | col_lowest_v, x_above_vdda_v, overexposed_ratio, next_read_diff_mv, bright_col_lowest_v, bright_ratio, clamp_margin_v | 103, 171, 98 (91 at ss, 3.0 V, 85 C) |
-| inject | two pixel and two injection reads | gain_match_pct | 83, 143, 86 |
-| power | one read, then power-down, and the read again with the clamp scaled to nothing | active_uw, rest_uw, rest_cost_uw, pd_na, pd_column_na | 19, -, 18 |
-| pixelsweep | DC sweep of a pixel with the sink | slope_ratio | 1, 1, 1 |
+| noise | .noise in the amplify state, pixel and injection paths, CDS weighting | vn_sfg_uv, vn_inj_uv, gm1, gm4, β, saturation margins | 48, 106, 34 |
+| loop | Tian probe between aout and afb, auto-zero and amplify phases | pm_az_deg, pm_amp_deg, amp_gain_100hz, β | 13, 34, 10 |
+| transfer | nine reads over the 0.8 V swing, and the same swings with the clamp's gate pulled to vss | gain, inl_pct, inl_clamp_shift_pct, sat_margin_min_v | 407, 900, 402 (449 at ff, 3.0 V, 85 C) |
+| frame | whole column with the sequencer in d_cosim, one cold frame | gain, x_above_vdda_v, aout_above_vdda_v, aout_rest_margin_v, vcn_kick_mv, vcn_kick_az_mv, vbn_kick_mv, col_rest_v | 144, 144, 147 |
+| wake | release after 10 ms and 1 s of power-down, cold start | settle_ns, settle_1s_ns, startup_ns | 150, 296, 162 (178 at ss, 3.0 V, 85 C) |
+| offset | one dark row read as in operation on a pixel copy without draws, the other 128 columns in four merged groups | cds_offset_mv, swing_dark_a_mv, vbn_mv | 32, 75, 35 a sample |
+| pixel_fpn | two drawn pixels on one column line with the sink and the clamp, read dark through level shifters | fpn_gate_mv, dark_a_mv, dark_b_mv, gain_sf | 12, 14, 13 a sample |
+| dark_hold | an unselected pixel's fd over 10 us in the dark after its reset opens | fd_fall_mv, junction_fa, fd_cap_ff, junction_fall_mv | -, -, 2 |
+| overexpose | an overexposed read, then an injection read, against the same after a dark and a full-swing read; the brightest pixel; the drawn sink's edge | col_lowest_v, x_above_vdda_v, overexposed_ratio, next_read_diff_mv, bright_col_lowest_v, bright_ratio, clamp_margin_v | 153, 297, 156 (149 at ss, 3.0 V, 85 C) |
+| inject | two pixel and two injection reads | gain_match_pct | 99, 231, 110 |
+| power | one read, then power-down | active_uw, rest_uw, pd_na, pd_column_na | 16, -, 15 |
+| pixelsweep | DC sweep of a pixel with the sink | slope_ratio | 1, 2, 1 |
 | lvlshift | both shifter variants: flips, idle current, contention | pull_ratio, flip delays | 7 at ss, 3.6 V |
-| powerup | ten shifters, vdda ramped in 1 us and 1 ms without vddl | bad_states, idle_na | 2, 2, 1 |
-| sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 33, 32, 33 |
-| testmode | whole column in test mode against a tester whose source settles with 10 us, in seven parts | max_dev_mv, source_error_mv | 122 a part, at tt |
-| model (command) | block runs (pixel sweep, follower resistance, core reads, noise, capacitances) beside the nine-level chain run, fit | max_err_mv, gain, a2, a3, flicker_uv, vn_sfg_uv | 360, -, - |
-| logic (command) | sequencer testbench and reset test in Icarus | failures | 4 |
-| flow (command) | stock OpenROAD flow of the sequencer core and timing at both corners | violations, setup_slack_ns, hold_slack_ns | 125 |
+| powerup | ten shifters, vdda ramped in 1 us and 1 ms without vddl | bad_states, idle_na | 2, 3, 2 |
+| sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 40, 35, 36 |
+| testmode | whole column in test mode against a tester whose source settles with 10 us, in seven parts | max_dev_mv, source_error_mv | 159 a part, at tt |
+| model (command) | block runs (pixel sweep, pixel reads on the core, noise, capacitances) beside the nine-level chain run, fit | max_err_mv, gain, a2, a3, flicker_uv, vn_sfg_uv | 242, -, - |
+| logic (command) | sequencer testbench and reset test in Icarus | failures | 5 |
+| flow (command) | stock OpenROAD flow of the sequencer core and timing at both corners | violations, setup_slack_ns, hold_slack_ns | 137 |
+
+Each drawn cell has its own configuration with one bench on that block alone,
+and `make datasheet` runs one more bench on the schematics.
+
+| Bench | Configuration | What it runs | Figures |
+|---|---|---|---|
+| pixel_gain | signoff/pixel3t.toml | the extracted pixel on the drawn sink, fed from the bench bias source, AC at 10 kHz | gain, col_v, sink_ua |
+| injrow_gain | signoff/injrow.toml | the extracted injection row, tp through the closed gate to col, on the drawn sink | gain, col_v, sink_ua |
+| csink_out | signoff/csink.toml | the extracted sink's current at col = 1.0 V and 2.0 V | change_pct, iout_ua |
+| clamp_level | signoff/clamp.toml | the extracted clamp alone carrying an 8 uA sink, against its replica's nr | col_minus_nr_mv, col_v, nr_v, rcl_v |
+| core_gain | signoff/core.toml | the extracted core alone, col to aout in the amplify state | gain |
+| power_branches | scripts/branches.toml | one read as the power bench takes it, each branch's current at its device on vss (schematics) | sink_ua, bias_chain_ua, clamp_ua, stage_ua, vref_ua, cascode_bias_ua |
 
 The wake bench steps the power-down hold at 1 us (100 us for the 1 s hold)
 with a breakpoint at the release. Every configuration sets gmin to 1e-15 S,
@@ -461,65 +513,83 @@ from the CI run of section 1.
 
 | Figure | Value |
 |---|---|
-| Largest model error against the chain (mV) | 0.99 |
-| G, a2, a3 | 1.6483, 0.0235 /V, -0.0189 /V² |
-| Offset at zero swing (mV) | 0.65 |
-| Read noise: thermal, 1/f, kT/C, total (uV) | 76.5, 55.3, 55.2, 109.3 |
-| Read noise of the noise bench for the same column (uV) | 112.1 |
+| Largest model error against the chain (mV) | 0.34 |
+| G, a2, a3 | 1.6488, 0.0238 /V, -0.0189 /V² |
+| Offset at zero swing (mV) | -3.10 |
+| Read noise: thermal, 1/f, kT/C, total (uV) | 79.7, 53.0, 55.1, 110.4 |
+| Read noise of the noise bench for the same column (uV) | 114.7 |
 | Photodiode reset noise, 14.7 fF at fd (uV) | 532 |
 
 The model draws the test-mode records that the transistors cannot run in CI:
 eight levels of 1000 reads, seeded, with the tester's 10 us source and the
 sequencer's wait. model/reduce.py is the product code that reduces a record.
 The reduction of the model's own record at tt (`make testmode`) gives a gain
-of 1.6612 and a read noise of 110.3 uV, within 1.8 % of the model's 108.4 uV,
+of 1.6623 and a read noise of 112.2 uV, within 1.6 % of the model's 110.4 uV,
 and tests/test_model.py holds the two within 10 %. model/params_tt.json is a
-copy of the parameters that `make model-params` fits, for the tests and
-`make testmode`; the copy in the repository was made at commit beca2e7.
+copy of the parameters that the model bench fitted at tt at commit 289e8fb,
+for the tests and `make testmode` (`make model-params` makes it).
+
+The model's offset at zero swing is about -3.1 mV at tt. In a chain read at
+tt col rises 1.3 mV between auto-zero opening and the end of shs while the
+sink current recovers from the select, which the amplifier doubles, and the
+model's core reads carry it because they read a pixel as the chain does
+(failure note "Model at its limit after the amplifier current cut").
 
 ## 8 Known limits
 
-- The sink and the clamp are not drawn, so the rows of the column are "met on
-  the schematic" with the core, the pixels and the injection row extracted.
-- vcn moves 73.3 mV at ff_hot in the 10 ns after a select opens, when az
+- The wake after 10 ms of power-down takes 729 to 805 ns at the CI corners,
+  over the 500 ns stretch row, and 1084 ns at ss, 3.0 V, 85 C, over its own
+  1000 ns row (signoff/pending). The first power-up takes 9.7 to 9.8 us
+  against the 10 us row. The cause is the wiring of the drawn sink's fast and
+  pd lines, shown by a run without their capacitance (266 ns), and four
+  layout changes did not mend it (failure note "Wake delayed by the drawn
+  sink's switched lines").
+- vcn moves 54.8 mV at ff_hot in the 10 ns after a select opens, when az
   closes with it and every aout steps back to its auto-zero level, against
-  the 30 mV budget, and up to 32.2 mV (ss_cold) as a select closes
+  the 30 mV budget, and up to 31.1 mV (ss_cold) as a select closes
   (rows vcn_kick_az and vcn_kick, signoff/pending). The first comes after
   both samples and settles 1.4 us before the next read. Three holds on vcn
   met the budget and each broke a wake row (failure note "vcn kicked as aout
   returns to auto-zero").
-- Active power at tt is 198.3 uW against 200 uW. The rest level costs
-  4.9 uW of it (power bench, rest_cost_uw) and the clamp's detector
-  and replica clamp 2 uA. At 3.6 V it reaches 219.2 uW, which the
-  specification does not bound.
+- vbn moves 1.90 mV at ss_cold as a select closes (row vbn_kick,
+  signoff/pending). A run with the clamp detector's tail as an ideal source
+  gave 0.52 mV, so the kick enters through that device's gate.
+- offset_sigma_corners is 0.892 mV at ff_hot, under its 1 mV row but over
+  the 0.8 mV that the plan budgeted, and clamp_margin is 0.053 V against
+  0.05 V at ss, 3.0 V, 85 C.
+- The power table of the datasheet comes from the schematics, because the
+  branches are read at named devices. The schematic total is 148.6 uW,
+  against 150.7 uW extracted.
 - The powerup bench simulates the level-shifter netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.
 - az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
   samples move by about 1 mV when az rises as the select opens, inside the
   hold window. The shift is the same in every read.
-- The testmode bench runs at tt only, in seven parts. The transfer and inject
-  benches hold linearity and injection gain at every corner.
+- The testmode bench runs at tt only, in seven parts, and testmode_line is
+  1.67 mV against 2 mV. The transfer and inject benches hold linearity and
+  injection gain at every corner.
 - With a pixel held at its photodiode's forward limit the SF gate stands up
   to about 4.2 V below its drain at 3.6 V in the cold, which has not been
   checked against the kit's limits.
-- `make crossings` was not run again after this release's changes, so the
-  table of corner crossings is the run at commit beca2e7. The overexposure
-  and transfer benches were run at the 85 C crossings (overexposed_memory
-  at most 0.115 mV, clamp_inl at most 0.0054 %), and the other blocks' short
-  benches still have to be run at every crossing.
+- `make crossings` was not run again after the changes of the last two
+  releases, so the table of corner crossings is the run at commit beca2e7.
+  A run of it with the drawn sink and clamp was stopped after about
+  20 minutes with 2 of its 19 points done, because at that pace it would
+  have taken over three hours on 8 cores; its figures are not used.
 - The offset bench stands for the other 128 columns with four merged groups
   of 32 columns. A device's draw scales with its area, so the shared lines
   take the spread of 128 columns, but the groups' dynamics are those of four
   equal column lines.
+- The datasheet's plots and the dark-read spread were not made again for
+  this release.
 
 ## 9 Open items
 
-signoff/pending, which CI prints, holds the two vcn rows (vcn_kick_az and
-vcn_kick), each with its best figure, its three recorded attempts and its
-cause; they are the column's only open items. Every other row of the
-specification and of the project is met. The sink and the clamp drawn and the
-active power cut are the next stage. Design failures met so far and their
-fixes are in doc/notes/, and the review findings with the runs that cover
-them are in the design review (Design review of the column readout,
-sections 1 to 7).
+signoff/pending, which CI prints, holds the wake at ss, 3.0 V, 85 C and the
+three select-kick rows (vcn_kick_az, vcn_kick and vbn_kick), each with its
+best figure, its recorded attempts and its cause; they are the column's only
+open items. Every other row of the specification and of the project is met.
+Design failures met so far and their fixes are in doc/notes/, and the review
+findings with the runs that cover them are in the design review (Design
+review of the column readout, sections 1 to 7).
