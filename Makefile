@@ -2,7 +2,7 @@
 # Makefile  build and test of the column readout
 # ==============================================================================
 BUILD := build
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+KLAYOUT := scripts/klayout_run.sh
 
 .PHONY: all rtl layout plot test check frame signoff rules crossings mismatch clean
 

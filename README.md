@@ -583,6 +583,13 @@ model's core reads carry it because they read a pixel as the chain does
   equal column lines.
 - The datasheet's plots and the dark-read spread were not made again for
   this release.
+- In a second clean-clone run of `.ci/run` (commit 9e03479, the same code as
+  f43f057 with new documents) the planted fault vref_cascode_to_rail was not
+  caught, because KLayout failed to load the kit's PCell library while the
+  faults' builds ran at once and still exited 0 (failure note "Planted fault
+  missed when the kit's PCells failed to load"). The layout scripts now run
+  through scripts/klayout_run.sh, which fails on such an error after one
+  more run; that change has not been through a whole CI run.
 
 ## 9 Open items
 
