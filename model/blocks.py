@@ -53,22 +53,24 @@ def flatten_probes(line):
     return re.sub(r"xcore\.(\w+(?:\.\w+)+)", lambda match: "xcore." + match.group(1).replace(".", "_"), line)
 
 
-def run_deck(deck, params=None, replace=None):
+def run_deck(deck, params=None, replace=None, name=None):
     """Run a project deck on the configuration's models and cells.
 
     The header, the cell netlist and any parameters go in right below the
     title line; replace sets the value of a .param line of the deck itself,
     which a later line would otherwise override. ngspice finds the deck's
-    relative includes through the project root on its source path."""
-    lines = (ROOT / deck).read_text().splitlines()
-    for name, value in (replace or {}).items():
-        pattern = re.compile(r"^\.param\s+%s\s*=.*$" % re.escape(name))
+    relative includes through the project root on its source path, and $ROOT
+    in a d_cosim image path is the project root. name keeps the files of two
+    runs of one deck apart."""
+    lines = [line.replace("$ROOT", str(ROOT)) for line in (ROOT / deck).read_text().splitlines()]
+    for parameter, value in (replace or {}).items():
+        pattern = re.compile(r"^\.param\s+%s\s*=.*$" % re.escape(parameter))
         found = [index for index, line in enumerate(lines) if pattern.match(line)]
         if len(found) != 1:
-            raise SimulationError("%s has %d lines .param %s" % (deck, len(found), name))
-        lines[found[0]] = ".param %s = %.9g" % (name, value)
-    extra = [".param %s = %.9g" % (name, value) for name, value in (params or {}).items()]
-    return run_text("\n".join(lines[:1] + extra + lines[1:]), Path(deck).stem)
+            raise SimulationError("%s has %d lines .param %s" % (deck, len(found), parameter))
+        lines[found[0]] = ".param %s = %.9g" % (parameter, value)
+    extra = [".param %s = %.9g" % (parameter, value) for parameter, value in (params or {}).items()]
+    return run_text("\n".join(lines[:1] + extra + lines[1:]), name or Path(deck).stem)
 
 
 def printed(log):
