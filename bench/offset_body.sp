@@ -12,7 +12,8 @@
 * Timing
 * ------------------------------------------------------------------------------
 * The rows are released at trel and integrate 2 us, as in the sequencer's
-* frame. Reads start at ra and rb, 5.1 us apart, with its phases: az
+* frame, with shs and shr closed together from +0.2 to +0.7 us to precharge
+* Cs and Cr. Reads start at ra and rb, 5.1 us apart, with its phases: az
 * opens at +1.0 us, shs +1.1 to +1.4 us, reset closed at +1.6 us, shr +2.2 to
 * +3.4 us, select off and az closed at +3.5 us.
 .param trel  = 0.5u
@@ -35,9 +36,11 @@ vlaz   l_az   0 pwl(0 {vl}
 + {ra+1u} {vl} {ra+1u+tedge} 0 {ra+3.5u} 0 {ra+3.5u+tedge} {vl}
 + {rb+1u} {vl} {rb+1u+tedge} 0 {rb+3.5u} 0 {rb+3.5u+tedge} {vl})
 vlshs  l_shs  0 pwl(0 0
++ {trel+0.2u} 0 {trel+0.2u+tedge} {vl} {trel+0.7u} {vl} {trel+0.7u+tedge} 0
 + {ra+1.1u} 0 {ra+1.1u+tedge} {vl} {ra+1.4u} {vl} {ra+1.4u+tedge} 0
 + {rb+1.1u} 0 {rb+1.1u+tedge} {vl} {rb+1.4u} {vl} {rb+1.4u+tedge} 0)
 vlshr  l_shr  0 pwl(0 0
++ {trel+0.2u} 0 {trel+0.2u+tedge} {vl} {trel+0.7u} {vl} {trel+0.7u+tedge} 0
 + {ra+2.2u} 0 {ra+2.2u+tedge} {vl} {ra+3.4u} {vl} {ra+3.4u+tedge} 0
 + {rb+2.2u} 0 {rb+2.2u+tedge} {vl} {rb+3.4u} {vl} {rb+3.4u+tedge} 0)
 vlsel  l_sel  0 0

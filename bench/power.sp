@@ -24,11 +24,12 @@ vddl  vddl 0 {vdd_logic}
 * ------------------------------------------------------------------------------
 * One pixel read from tpix, az closed again as select opens, then pd asserted
 * at tpd with every other input at its reset value (az and rst asserted, the
-* rest released).
+* rest released). shs and shr are closed until 0.2 us before the read, so Cs
+* and Cr start at aout in auto-zero, as after the sequencer's precharge.
 vlpd   l_pd   0 pwl(0 0 {tpd} 0 {tpd+tedge} {vl})
 vlaz   l_az   0 pwl(0 {vl} {tpix+1u} {vl} {tpix+1u+tedge} 0 {tpix+3.5u} 0 {tpix+3.5u+tedge} {vl})
-vlshs  l_shs  0 pwl(0 0 {tpix+1.1u} 0 {tpix+1.1u+tedge} {vl} {tpix+1.4u} {vl} {tpix+1.4u+tedge} 0)
-vlshr  l_shr  0 pwl(0 0 {tpix+2.2u} 0 {tpix+2.2u+tedge} {vl} {tpix+3.4u} {vl} {tpix+3.4u+tedge} 0)
+vlshs  l_shs  0 pwl(0 {vl} {tpix-0.2u} {vl} {tpix-0.2u+tedge} 0 {tpix+1.1u} 0 {tpix+1.1u+tedge} {vl} {tpix+1.4u} {vl} {tpix+1.4u+tedge} 0)
+vlshr  l_shr  0 pwl(0 {vl} {tpix-0.2u} {vl} {tpix-0.2u+tedge} 0 {tpix+2.2u} 0 {tpix+2.2u+tedge} {vl} {tpix+3.4u} {vl} {tpix+3.4u+tedge} 0)
 vlsel  l_sel  0 pwl(0 0 {tpix} 0 {tpix+tedge} {vl} {tpix+3.5u} {vl} {tpix+3.5u+tedge} 0)
 vlrst  l_rst  0 pwl(0 0 {tpix+1.6u} 0 {tpix+1.6u+tedge} {vl})
 vlfast l_fast 0 0

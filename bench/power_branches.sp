@@ -4,9 +4,9 @@ power_branches: supply current of each branch over one read
 * ==============================================================================
 * Each branch is read at its device on vss, through which all of its current
 * returns, so the schematic must be simulated (--schematic): the extracted
-* core has no device names. The rest is charge, mostly what the read leaves on
-* the sample capacitors, which start empty as in the power bench. M1 against
-* M4 gives the amplifier's share of it.
+* core has no device names. The rest is charge, mostly what the read moves on
+* the sample capacitors, which start at aout in auto-zero as in the power
+* bench. M1 against M4 gives the amplifier's share of it.
 .option method=gear
 
 * ------------------------------------------------------------------------------
@@ -22,8 +22,8 @@ vddl  vddl 0 {vdd_logic}
 
 vlpd   l_pd   0 0
 vlaz   l_az   0 pwl(0 {vl} {tpix+1u} {vl} {tpix+1u+tedge} 0 {tpix+3.5u} 0 {tpix+3.5u+tedge} {vl})
-vlshs  l_shs  0 pwl(0 0 {tpix+1.1u} 0 {tpix+1.1u+tedge} {vl} {tpix+1.4u} {vl} {tpix+1.4u+tedge} 0)
-vlshr  l_shr  0 pwl(0 0 {tpix+2.2u} 0 {tpix+2.2u+tedge} {vl} {tpix+3.4u} {vl} {tpix+3.4u+tedge} 0)
+vlshs  l_shs  0 pwl(0 {vl} {tpix-0.2u} {vl} {tpix-0.2u+tedge} 0 {tpix+1.1u} 0 {tpix+1.1u+tedge} {vl} {tpix+1.4u} {vl} {tpix+1.4u+tedge} 0)
+vlshr  l_shr  0 pwl(0 {vl} {tpix-0.2u} {vl} {tpix-0.2u+tedge} 0 {tpix+2.2u} 0 {tpix+2.2u+tedge} {vl} {tpix+3.4u} {vl} {tpix+3.4u+tedge} 0)
 vlsel  l_sel  0 pwl(0 0 {tpix} 0 {tpix+tedge} {vl} {tpix+3.5u} {vl} {tpix+3.5u+tedge} 0)
 vlrst  l_rst  0 pwl(0 0 {tpix+1.6u} 0 {tpix+1.6u+tedge} {vl})
 vlfast l_fast 0 0

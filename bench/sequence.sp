@@ -143,11 +143,12 @@ if gap_inj_ns < gap_shr_az_ns
 end
 
 * samples midway between clock edges
-* idle, wake, integ, r7, r12, r31, r40, j0, j16, j40, power-down
-compose ts  values 0.40u 5.00u 11.50u 13.30u 13.80u 15.70u 16.60u 17.60u 19.20u 21.60u 23.00u
+* idle, wake, precharge, integ, r7, r12, r31, r40, j0, j16, j40, power-down
+compose ts  values 0.40u 5.00u 11.00u 11.50u 13.30u 13.80u 15.70u 16.60u 17.60u 19.20u 21.60u 23.00u
 * pd fast az shs shr sel rst inj_sel inj_rst inj_tg
 compose ex  values 1 0 1 0 0 0 1 0 0 0
 +                  0 1 1 0 0 0 1 0 1 0
++                  0 0 1 1 1 0 0 0 1 0
 +                  0 0 1 0 0 0 0 0 1 0
 +                  0 0 1 0 0 1 0 0 1 0
 +                  0 0 0 1 0 1 0 0 1 0

@@ -266,6 +266,9 @@ below, in microseconds from the start of the read (5 us a row).
    * - Time (us)
      - Pixel read
      - Injection read
+   * - -1.8 to -1.3
+     - shs and shr closed together, az high
+     -
    * - -0.1
      -
      - inj_rst opens
@@ -291,8 +294,11 @@ below, in microseconds from the start of the read (5 us a row).
      - sel falls and az rises, CDS output held until 5.0
      - inj_sel falls and az rises
 
-Every pair of dependent switch edges (shs and inj_tg, inj_tg and inj_rst, rst
-and shr, shr and az) is at least one clock apart. Between reads the clamp holds
+During the integration shs and shr close together while az holds aout at its
+auto-zero level, so every pixel read starts with Cs and Cr at that level,
+whatever the read or the power-down before left on them. Every pair of
+dependent switch edges (shs and inj_tg, inj_tg and inj_rst, rst and shr, shr
+and az) is at least one clock apart. Between reads the clamp holds
 col at its rest level and the amplifier stays in auto-zero, so aout rests at
 its auto-zero level. The reset sample window of 1.2 us lets Cr forget the
 level of the previous read, and az rising one clock after it moves the held

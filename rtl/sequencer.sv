@@ -61,6 +61,13 @@ module sequencer_core #(
   localparam int AZ_ON      = SEL_OFF;      // az closes until the next AZ_OFF
   localparam int INJRST_OFF = READ - 1;     // inj_rst opens, cycle j-1
 
+  // Integration timing, cycles from the global reset release. shs and shr
+  // close together while az holds aout at its auto-zero level, so Cs and Cr
+  // start the row read from that level whatever the read or power-down
+  // before left on them. They open 1.3 us before the row read.
+  localparam int PRE_ON     = 2;            // Cs and Cr precharge closes
+  localparam int PRE_OFF    = 7;            // and opens
+
   // bias_fast opens 3 cycles before the wake ends, so the kick of the bypass
   // switch on vbn has settled before the wake window closes
   localparam int FAST_TAIL  = 3;
@@ -220,6 +227,8 @@ module sequencer_core #(
         pd_d    = 1'b0;
         rst_d   = 1'b0;
         irst_d  = 1'b1;
+        shs_d   = (cnt_d >= CW'(PRE_ON)) && (cnt_d < CW'(PRE_OFF));
+        shr_d   = shs_d;
       end
       S_ROW: begin
         pd_d    = 1'b0;

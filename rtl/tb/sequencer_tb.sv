@@ -24,6 +24,10 @@ package sequencer_tb_pkg;
   localparam int SEL_OFF   = 35;
   localparam int AZ_ON     = 35;
 
+  // Cs and Cr precharge, cycles from the global reset release
+  localparam int PRE_ON    = 2;
+  localparam int PRE_OFF   = 7;
+
   // wake and test mode
   localparam int FAST_TAIL = 3;
   localparam int GUARD     = 4;
@@ -147,11 +151,13 @@ module sequencer_model
     return v;
   endfunction
 
-  function automatic outputs_t integration_value();
+  function automatic outputs_t integration_value(int c);
     outputs_t v;
     v         = '0;
     v.az      = 1'b1;
     v.inj_rst = 1'b1;
+    v.shs     = c >= PRE_ON && c < PRE_OFF;
+    v.shr     = v.shs;
     return v;
   endfunction
 
@@ -242,7 +248,7 @@ module sequencer_model
       for (int i = 0; i < INTEG; i++) begin
         next_edge();
         step     = i;
-        expected = integration_value();
+        expected = integration_value(i);
       end
       phase = P_ROW;
       for (int c = 0; c < READ; c++) begin
@@ -410,6 +416,7 @@ module sequencer_monitor
   int       strobes     = 0;
   int       row_reads   = 0;
   int       inj_reads   = 0;
+  int       precharges  = 0;
   int       read_start  = 0;
   int       shs_rise    = 0;
   int       shs_fall    = 0;
@@ -504,8 +511,10 @@ module sequencer_monitor
     input outputs_t p, o;
     int   n;
     logic deselect;
+    logic in_read;
     begin
-    n = cycle;
+    n       = cycle;
+    in_read = o.sel || o.inj_sel || p.sel || p.inj_sel;
     held(o);
 
     // run start and end
@@ -519,6 +528,7 @@ module sequencer_monitor
       strobes     = 0;
       row_reads   = 0;
       inj_reads   = 0;
+      precharges  = 0;
       if (o.done) fail("done", "0 from the start of a run", "1");
       if (!o.bias_fast) fail("bias_fast", "closed with the pd release", "open");
     end
@@ -532,6 +542,8 @@ module sequencer_monitor
       if (in_run && !run_test && (row_reads != 1 || inj_reads != 1))
         fail("sel, inj_sel", "one row read, then one injection read",
              $sformatf("%0d row reads, %0d injection reads", row_reads, inj_reads));
+      if (in_run && !run_test && precharges != 1)
+        fail("shs, shr", "one precharge in a frame", $sformatf("%0d", precharges));
       in_run = 1'b0;
     end
     if (o.done && !p.done && !(o.pd && !p.pd)) fail("done", "rising only as pd is asserted", "rising");
@@ -586,24 +598,39 @@ module sequencer_monitor
       fail("inj_rst", "closing a clock after inj_tg opens", "closing with inj_tg");
     if (!p.inj_tg && o.inj_tg && (p.inj_rst || o.inj_rst))
       fail("inj_tg", "closing a clock after inj_rst opens", "closing with inj_rst");
-    if (!p.shs && o.shs && (p.az || o.az)) fail("shs", "closing a clock after az opens", "closing with az");
+    if (!p.shs && o.shs && in_read && (p.az || o.az)) fail("shs", "closing a clock after az opens", "closing with az");
     if (!p.az && o.az && (p.shs || o.shs || p.shr || o.shr))
       fail("az", "closing a clock after shs and shr open", "closing with a sample switch");
-    if (!p.shr && o.shr) begin
+    if (!p.shr && o.shr && in_read) begin
       if (o.sel && !(p.rst && o.rst)) fail("shr", "closing a clock after rst closes", "closing with rst");
       if (o.inj_sel && !(p.inj_rst && o.inj_rst)) fail("shr", "closing a clock after inj_rst closes", "closing with inj_rst");
-      if (!o.sel && !o.inj_sel) fail("shr", "closing only within a read", "closing with sel and inj_sel open");
+    end
+
+    // precharge, the only sample switch edges outside a read
+    if (!in_read && (o.shs != p.shs || o.shr != p.shr)) begin
+      if (!in_run || run_test || o.pd)
+        fail("shs, shr", "moving outside a read only in a frame's integration", $sformatf("outputs %b", o));
+      else if (o.shs != o.shr)
+        fail("shs, shr", "closing and opening together outside a read", $sformatf("shs %b, shr %b", o.shs, o.shr));
+      else if (o.shs && n != pd_fall + wake_length + PRE_ON)
+        fail("shs, shr", $sformatf("closing %0d cycles after the reset release", PRE_ON),
+             $sformatf("closing after %0d", n - pd_fall - wake_length));
+      else if (!o.shs && n != pd_fall + wake_length + PRE_OFF)
+        fail("shs, shr", $sformatf("opening %0d cycles after the reset release", PRE_OFF),
+             $sformatf("opening after %0d", n - pd_fall - wake_length));
+      if (!(p.az && o.az)) fail("az", "closed through the precharge", "open");
+      if (o.shs) precharges++;
     end
 
     // sample windows
     if (!p.shs && o.shs) shs_rise = n;
-    if (p.shs && !o.shs) begin
+    if (p.shs && !o.shs && in_read) begin
       if (n - shs_rise != SHS_OFF - SHS_ON)
         fail("shs", $sformatf("closed for %0d cycles", SHS_OFF - SHS_ON), $sformatf("closed for %0d", n - shs_rise));
       shs_fall = n;
     end
     if (!p.shr && o.shr) shr_rise = n;
-    if (p.shr && !o.shr) begin
+    if (p.shr && !o.shr && in_read) begin
       if (n - shr_rise != SHR_OFF - SHR_ON)
         fail("shr", $sformatf("closed for %0d cycles", SHR_OFF - SHR_ON), $sformatf("closed for %0d", n - shr_rise));
       if (n - shs_fall != SHR_OFF - SHS_OFF)

@@ -267,7 +267,9 @@ switch controls, inj_level[2:0], strobe and done out. The wrapper sequencer
 packs them into one input and one output vector for d_cosim, and its
 parameter N_READS (1000) sets the reads a level. az closes again on the clock
 where the select opens, one clock after the reset sample, so the amplifier
-rests in auto-zero between reads instead of railing.
+rests in auto-zero between reads instead of railing. From 0.2 to 0.7 us after
+each global reset release shs and shr close together, so Cs and Cr start every
+frame's pixel read at the auto-zero level of aout.
 
 The bias line vbn is held on 1 pF through power-down. A ready line in csink
 keeps it apart from the reference until the reference mirror conducts again
