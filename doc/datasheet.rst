@@ -20,10 +20,11 @@ level shifters, and the column powers down between frames.
 
 Its headline figure is a read noise of 115 uV rms at the SF gate after
 CDS at typical conditions, against a limit of 600 uV. The gain from the SF
-gate to the CDS output is 1.662 and stays within 1.1 % of that
-value over the CI corners. Active power is 150.7 uW at typical, and the
-column draws 0.04 nA of its own in power-down. The column offset, the part of
-the dark level that a column's pixels share, is 0.778 mV sigma at typical
+gate to the CDS output is 1.661 and stays within 1.1 % of that
+value over the CI corners. Active power is 146.3 uW at typical, and the
+column draws 0.09 nA of its own in power-down at typical. The column offset,
+the part of the dark level that a column's pixels share, is 0.700 mV sigma
+at typical
 against 1 mV, and the pixels' own spread is 0.538 mV sigma at the SF gate.
 Between reads a clamp holds the column line at a rest level and the amplifier
 stays in auto-zero, and the same clamp holds the column line of an
@@ -36,9 +37,9 @@ the sink and the clamp), and every figure comes from their extracted
 netlists.
 
 The figures of this datasheet are from one run of ``.ci/run`` on a clean
-clone at commit f43f057, unless a figure names another run. The crossings
-of process, supply and temperature were not run again after the changes of
-the last two releases. The table of corner crossings (Corner crossings,
+clone at commit cfd22fd, unless a figure names another run. The crossings
+of process, supply and temperature were not run again after the sink and the
+clamp were drawn. The table of corner crossings (Corner crossings,
 section 1) gives the earlier run at commit beca2e7. The plots are drawn by
 ``make datasheet`` (scripts/datasheet_plots.py) from runs of the model, wake
 and frame benches at tt at commit beca2e7, before the column rested on the
@@ -409,7 +410,7 @@ A tester source that settles with a 10 us time constant is still 83 mV off a
 test-mode bench (bench/testmode.sp, at tt, extracted core) runs the sequencer
 in d_cosim against such a tester, which answers ready once its source is within
 0.5 mV. The bench runs in seven parts, part p reading levels 0, 7, p - 1
-and p. In the CI run no level lies more than 0.888 mV from the line through
+and p. In the CI run no level lies more than 1.673 mV from the line through
 the end levels (row testmode_line, at most 2 mV), and the tester's source is
 at most 0.421 mV from its level at each first signal sample (row
 testmode_wait, at most 1 mV). The table gives the CDS output at each level,
@@ -466,8 +467,9 @@ Level 0 is set before the test starts, so its first read waits only the
 guard.
 
 The model's own record at tt (``make testmode``: eight levels, 1000 reads
-each, seed 1) reduces to a gain of 1.6612 and a read noise of 110.3 uV, against
-the model's read noise of 108.4 uV. The worst level reads 113.0 uV.
+each, seed 1, with the parameters fitted at commit cfd22fd) reduces to a gain
+of 1.6619 and a read noise of 112.2 uV, against the model's read noise of
+110.4 uV. The worst level reads 115.4 uV.
 
 7 Electrical characteristics
 ----------------------------
@@ -483,7 +485,7 @@ ss, 3.0 V, 85 C).
 
 Unless marked, a figure comes from transistors with every block extracted
 from its layout. The figures are from ``.ci/run`` on a clean clone at commit
-f43f057. Figures marked model come from the model bench of the same CI
+cfd22fd. Figures marked model come from the model bench of the same CI
 run.
 
 .. list-table::
@@ -504,14 +506,14 @@ run.
      - ss_cold, ff_hot. Estimate from .noise with the CDS transfer applied,
        plus the sampled kT/C of Cs and Cr. Stretch limit 400, own row 150.
    * - Gain, SF gate to CDS output (V/V)
-     - 1.6436
-     - 1.6618
-     - 1.6773
+     - 1.6433
+     - 1.6614
+     - 1.6768
      - within 3 % of typical
      - ss_cold, ff_hot. Slope over nine reads.
    * - INL over the 0.8 V swing (% of full scale)
-     - 0.040
-     - 0.068
+     - 0.039
+     - 0.067
      - 0.075
      - 1
      - ff_hot, ss_cold.
@@ -530,21 +532,21 @@ run.
      - ss_cold, ff_hot.
    * - Column offset sigma at the CDS output, read row without draws, no trim
        (mV)
-     - 0.701
-     - 0.778
-     - 0.892
+     - 0.657
+     - 0.700
+     - 0.780
      - 1
      - ss_cold, ff_hot. 30 fixed-seed samples at each CI corner. See Offset
        and dark level below.
    * - Gain through injection against pixel-path gain (%)
-     - 0.015
-     - 0.018
-     - 0.024
+     - 0.0036
+     - 0.0036
+     - 0.0068
      - 1
-     - ss_cold, ff_hot.
+     - tt, ff_hot.
    * - Active power from vdda, bias included (uW)
      -
-     - 150.7
+     - 146.3
      -
      - 200 at typical
      - The limit holds at typical only. Own row 160 at typical.
@@ -567,17 +569,30 @@ run.
      - 45
      - ss_cold, ff_hot.
    * - Frame gain, whole column under the sequencer (V/V)
-     - 1.617
-     - 1.633
-     - 1.645
+     - 1.621
+     - 1.638
+     - 1.652
      - 1.3 to 2.1 (1.4 to 2.0 at typical)
      - ss_cold, ff_hot. frame bench at the CI corners
    * - Model against transistors, CDS output across the swing (mV)
      -
-     - 0.34
+     - 0.25
      -
      - 2 at typical
      - model, compared with the nine-level chain run; section 9
+   * - Model against the pixel reads of frames under the sequencer, each
+       one clock after the last (mV)
+     -
+     - 0.31
+     -
+     - 2 at typical
+     - model, six frames from a logic reset; section 9
+   * - The same with frames 10 ms apart (mV)
+     -
+     - 0.28
+     -
+     - 2 at typical
+     - model, six frames from a logic reset; section 9
    * - Sequencer testbench and reset test (failures)
      -
      - 0
@@ -592,7 +607,7 @@ run.
      - stock OpenROAD flow
    * - Worst setup slack, slow and fast corners, 5 % derate (ns)
      -
-     - 4.717
+     - 4.714
      -
      - 0
      - set by the 5 ns limit on ready into its synchroniser
@@ -606,16 +621,16 @@ run.
 Power
 ~~~~~
 
-Active power at typical is 150.7 uW from vdda over a read, bias included,
+Active power at typical is 146.3 uW from vdda over a read, bias included,
 under the project's own row of 160 uW, which leaves the column ADC of the
 next stage its share under the specification's 200 uW. The amplifier stage
 runs at 14 uA, the v_ref string at 3 uA and the PMOS cascode bias at 2 uA,
 and the bias reference keeps its x10 gain for the wake. The table gives the
 current of each branch over one read at tt, read at the branch's device on
 vss in a run of the schematics (``signoff sim scripts/branches.toml
-power_branches --corner tt --schematic`` at commit f43f057), because the
-extracted cells keep no device names. The schematics draw 149.0 uW in all,
-1.7 uW under the extracted column.
+power_branches --corner tt --schematic`` at commit cfd22fd), because the
+extracted cells keep no device names. The schematics draw 144.8 uW in all,
+1.5 uW under the extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -643,12 +658,12 @@ extracted cells keep no device names. The schematics draw 149.0 uW in all,
    * - PMOS cascode bias
      - 2.08
      - 6.9
-   * - Charge, mostly the sample capacitors' first fill by the amplifier
-     - 1.37
-     - 4.5
+   * - Rest, charge moved on the sample capacitors and the wiring
+     - 0.07
+     - 0.2
    * - Total
-     - 45.16
-     - 149.0
+     - 43.86
+     - 144.8
 
 Offset and dark level
 ~~~~~~~~~~~~~~~~~~~~~
@@ -681,13 +696,13 @@ each corner over 30 fixed-seed samples.
      - ff_hot
    * - Column offset, sigma at the CDS output, read row without draws
        (mV); limit 1
-     - 0.778
-     - 0.701
-     - 0.892
+     - 0.700
+     - 0.657
+     - 0.780
    * - Dark level at the CDS output, mean (mV)
-     - 170.3
-     - 148.6
-     - 200.8
+     - 174.9
+     - 152.1
+     - 207.7
    * - Pixel fixed-pattern noise at the SF gate, sigma (mV); limit 1
      - 0.538
      - 0.506
@@ -697,13 +712,13 @@ each corner over 30 fixed-seed samples.
      - 0.83
      - 1.00
    * - Dark swing at the SF gate, mean (mV)
-     - 105.0
-     - 92.2
-     - 123.4
+     - 105.5
+     - 92.6
+     - 124.3
    * - Swing left for light at the SF gate, 0.8 V less the dark swing (mV)
      - 695
-     - 708
-     - 677
+     - 707
+     - 676
    * - vbn sigma over the samples (mV)
      - 0.88
      - 0.85
@@ -759,47 +774,50 @@ table gives the CI run's figures.
    * - Clamp level, col at the signal sample of the overexposed read (V)
      - 1.000
      - 0.692
-     - 1.349
+     - 1.350
    * - Lowest col in the overexposed read (V); at least 0
-     - 0.922
-     - 0.632
-     - 1.233
+     - 0.988
+     - 0.676
+     - 1.340
    * - x above vdda in that read (V); at most 0.4
-     - 0.016
+     - 0.167
      - 0.000
-     - 0.085
+     - 0.345
    * - Overexposed CDS output over the full-swing output; at least 1
-     - 1.441
-     - 1.461
-     - 1.373
+     - 1.438
+     - 1.458
+     - 1.367
    * - Next read after the overexposed read against after a dark read
        (mV); at most 0.2
-     - 0.073
-     - 0.099
-     - 0.065
+     - 0.058
+     - 0.093
+     - 0.075
    * - Brightest pixel: fd at the signal sample (V), and past the 0.8 V
        swing (V)
      - -0.450, 2.95
      - -0.571, 2.77
      - -0.294, 3.09
    * - Brightest pixel: lowest col (V); at least 0
-     - 0.922
-     - 0.632
-     - 1.233
+     - 0.988
+     - 0.676
+     - 1.340
    * - Brightest pixel: CDS output over the full-swing output; at least 1
-     - 1.441
-     - 1.461
-     - 1.373
+     - 1.438
+     - 1.458
+     - 1.367
    * - INL with the clamp against without (% of full scale); at most 0.01
-     - 0.0009
-     - 0.0067
-     - 0.0011
+     - 0.0012
+     - 0.0065
+     - 0.0003
 
-At ss, 3.0 V, 85 C the clamp level stands 0.053 V above the col level
+At ss, 3.0 V, 85 C the clamp level stands 0.054 V above the col level
 where the drawn sink leaves saturation (row clamp_margin, at least 50 mV)
-and the next read after an overexposed one differs by 0.135 mV from the same
+and the next read after an overexposed one differs by 0.093 mV from the same
 after a dark read (row overexposed_memory_hot). At ff, 3.0 V, 85 C the clamp
-moves INL by 0.0053 % of full scale (row clamp_inl_hot). The sink's edge is
+moves INL by 0.0054 % of full scale (row clamp_inl_hot). x rises above vdda
+in an overexposed read because Cr starts every pixel read at the auto-zero
+level of aout, and the amplifier slews it down when the reset sample
+follows the full step of col. The sink's edge is
 the higher of the col level where a copy of the drawn sink loses 1 % of its
 current and the level below which its cascode's source follows col by more
 than 4 %. For the clamp-off reads a bench switch pulls the clamp's gate line
@@ -883,7 +901,7 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
    * - vcn excursion after a select closes (mV)
      - 10.5
      - 19.6
-     - 31.1
+     - 31.2
      - at most 30
      - ff_hot, ss_cold. open, signoff/pending
    * - vcn excursion after a select opens and az closes (mV)
@@ -899,11 +917,11 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
      - at most 1
      - tt, ss_cold. open, signoff/pending
    * - shs opening to inj_tg opening at the hv outputs (ns)
-     - 99.93
-     - 99.97
-     - 99.98
+     - 99.94
+     - 99.94
+     - 100.10
      - at least 99
-     - ff_hot, ss_cold.
+     - tt, ff_hot.
    * - Level shifter pull-down over latch current, 3.6 V
      -
      -
@@ -911,53 +929,53 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
      - at least 2
      -
    * - Lowest col in an overexposed read (V)
-     - 0.632
-     - 0.922
-     - 1.233
+     - 0.676
+     - 0.988
+     - 1.340
      - at least 0
      - ss_cold, ff_hot.
    * - x above vdda in an overexposed read (V)
      - 0.000
-     - 0.016
-     - 0.085
+     - 0.167
+     - 0.345
      - at most 0.4
      - ss_cold, ff_hot.
    * - Overexposed CDS output over the full-swing output
-     - 1.373
-     - 1.441
-     - 1.461
+     - 1.367
+     - 1.438
+     - 1.458
      - at least 1
      - ff_hot, ss_cold.
    * - Next read after an overexposed read against after a dark read (mV)
-     - 0.065
-     - 0.073
-     - 0.135
+     - 0.058
+     - 0.058
+     - 0.093
      - at most 0.2
-     - ff_hot, ss, 3.0 V, 85 C.
+     - tt, ss_cold and ss, 3.0 V, 85 C.
    * - Lowest col in a read of the brightest pixel (V)
-     - 0.632
-     - 0.922
-     - 1.233
+     - 0.676
+     - 0.988
+     - 1.340
      - at least 0
      - ss_cold, ff_hot.
    * - Brightest pixel's CDS output over the full-swing output
-     - 1.373
-     - 1.441
-     - 1.461
+     - 1.367
+     - 1.438
+     - 1.458
      - at least 1
      - ff_hot, ss_cold.
    * - Clamp level over the sink edge (V)
-     - 0.053
+     - 0.054
      -
      -
      - at least 0.05
      - ss, 3.0 V, 85 C.
    * - INL shift by the clamp (% of full scale)
-     - 0.0009
-     - 0.0009
-     - 0.0067
+     - 0.0003
+     - 0.0012
+     - 0.0065
      - at most 0.01
-     - tt, ss_cold.
+     - ff_hot, ss_cold.
    * - Pixel fixed-pattern noise at the SF gate, 30 samples a corner (mV)
      - 0.506
      - 0.538
@@ -1054,7 +1072,7 @@ netlists as every other bench:
      - five reads of one pixel on a column line with the sink, the clamp
        and the extracted core, against the gate swing mapped through the
        follower's sweep (model/decks/coreread.sp)
-     - 1.9981, -0.0007 /V, -3.10 mV
+     - 1.9976, -0.0007 /V, 0.54 mV
    * - Cin, Cf, Cs, Cr
      - the MIM instances of the extracted core, each size on an AC source
      - 2.005, 1.003, 1.003, 1.003 pF
@@ -1066,20 +1084,29 @@ netlists as every other bench:
        from 100 Hz to 1 GHz at 20 points a decade
      - 30.7 nV/rtHz, 19.1 uV/rtHz at 1 Hz, 2.14 MHz
 
-From these the model derives G = 1.6488, a gain error of the core against its
-capacitor ratio of -0.09 %, a2 = 0.0238 /V and a3 = -0.0189 /V2. Its read
+From these the model derives G = 1.6484, a gain error of the core against its
+capacitor ratio of -0.12 %, a2 = 0.0238 /V and a3 = -0.0189 /V2. Its read
 noise at tt is 110.4 uV: 79.7 uV of thermal noise, 53.0 uV of 1/f noise
 and 55.1 uV of sampled kT/C. The noise bench gives 114.7 uV for the same
 column. The figures are those of the model bench in the CI run. Its core
 reads come from a pixel on the column line, so that col's settling after the
 select lands in the core's offset as it does in a read (failure note "Model
-at its limit after the amplifier current cut"), and the noise fit weighs
+at its limit after the amplifier current cut"), and start with Cs and Cr
+precharged to the auto-zero level of aout as every pixel read of a frame
+does (failure note "Model off the frames by the level that Cs and Cr start
+from"). The noise fit weighs
 every decade the same (failure note "Noise fit trading the white floor for
 flicker").
 
 The model is compared with a run of the whole chain (the nine reads of the
 transfer bench, without its clamp-off reads), which it was not fitted to. It
-agrees within 0.34 mV of CDS output at tt against the 2 mV row. The figure
+agrees within 0.25 mV of CDS output at tt against the 2 mV row. The frames
+bench makes the same fit and compares the model with the pixel reads of six
+frames under the sequencer, a dark frame after the logic reset and five
+frames whose swing steps from the dark level to 0.8 V. With each frame
+started one clock after done of the one before, the model agrees within
+0.31 mV, and with frames 10 ms apart within 0.28 mV. In the first frame
+after the logic reset it reads 0.26 mV above the column. The figure
 shows both, with the chain's INL and the model's error, from the model bench
 at commit beca2e7.
 
@@ -1218,7 +1245,7 @@ extraction) with one row on that block, in the table below.
      - 1.988
 
 The sequencer core, placed and routed by the kit's stock OpenROAD flow at
-10 MHz, holds 336 standard cells (43 flip-flops) in 4851.7 um2 of cell
+10 MHz, holds 324 standard cells (43 flip-flops) in 4724.7 um2 of cell
 area, on a 150 by 150 um die (flow bench of the CI run).
 
 11 Known limits and open items
@@ -1235,15 +1262,16 @@ area, on a 150 by 150 um die (flow bench of the CI run).
   select opens, when az closes with it and every aout steps back to its
   auto-zero level, against the budget of 30 mV, and settles within about
   50 ns. It comes after both samples of the read and 1.4 us before the next
-  one. At the select's closing vcn moves up to 31.1 mV (ss_cold).
+  one. At the select's closing vcn moves up to 31.2 mV (ss_cold).
   A capacitor on vcn of 0.5 or 1 pF, or 1 pF held through power-down, met
   the budget but broke a wake row each time, so none is built and both rows
   stand in signoff/pending.
 - vbn moves 1.90 mV at ss_cold as a select closes, against 1 mV, through the
   gate of the clamp detector's tail device, and the row stands in
   signoff/pending.
-- The column offset is 0.892 mV at ff_hot, under its 1 mV row, and the clamp
-  stands 0.053 V over the sink's edge at ss, 3.0 V, 85 C, against 0.05 V.
+- The clamp stands 0.054 V over the sink's edge at ss, 3.0 V, 85 C, against
+  0.05 V, and in an overexposed read x rises 0.345 V above vdda at ff_hot,
+  against 0.4 V.
 - The powerup bench simulates the level shifters' netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.

@@ -357,6 +357,12 @@ are from the CI run named in the README (Results).
      - ``make frame`` on a fresh clone of commit beca2e7 built the logic
        images and the layouts and ran the frame at tt in 114 s (function
        1.644); ``.ci/run``, which runs ``make test`` on a clean clone
+   * - W9
+     - The model missed the frames after the first by 3.5 mV.
+     - major
+     - Cs and Cr precharged in each integration (failure note "Model off
+       the frames by the level that Cs and Cr start from").
+     - rows model_frames, model_frames_10ms
 
 5 Review of the next-stage plan
 -------------------------------

@@ -40,45 +40,45 @@ V(cds_s) - V(cds_r) is the SF gate swing times A_sf x 2, about 1.66.
 
 The table below gives each row of the specification with its limit and the
 figure at each CI corner. The figures are from one run of `.ci/run` on a
-clean clone at commit f43f057 (`signoff run signoff/column.toml`). Every
+clean clone at commit cfd22fd (`signoff run signoff/column.toml`). Every
 bench simulates the core, the pixels, the injection row, the sink and the
 clamp from their extracted layouts. The frame, sequence and test-mode rows
 also simulate the kit's buffer sg13g2_buf_1 from its SPICE netlist, so
 signoff labels them "on the schematic". The model, logic and flow rows are
 judged at one corner, as the specification states them. The crossings of
-process, supply and temperature were not run again after the changes of the
-last two releases; the table of corner crossings (Corner crossings,
-section 1) is the earlier run at commit beca2e7.
+process, supply and temperature were not run again after the sink and the
+clamp were drawn; the table of corner crossings (Corner crossings, section 1)
+is the earlier run at commit beca2e7.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | read_noise (uV) | at most 600 | 114.7 | 100.9 | 129.7 | met |
 | read_noise_stretch (uV) | at most 400 | 114.7 | 100.9 | 129.7 | met, stretch |
-| gain_typ (V/V) | at least 1 | 1.662 | - | - | met |
-| gain_highest (V/V) | at most 3 | 1.662 | 1.644 | 1.677 | met |
-| gain_lowest (V/V) | at least 1 | 1.662 | 1.644 | 1.677 | met |
-| inl (% FS) | at most 1 | 0.0675 | 0.0752 | 0.0399 | met |
+| gain_typ (V/V) | at least 1 | 1.661 | - | - | met |
+| gain_highest (V/V) | at most 3 | 1.661 | 1.643 | 1.677 | met |
+| gain_lowest (V/V) | at least 1 | 1.661 | 1.643 | 1.677 | met |
+| inl (% FS) | at most 1 | 0.0673 | 0.0751 | 0.0391 | met |
 | wake (ns) | at most 1000 | 729.0 | 727.3 | 805.2 | met |
 | wake_stretch (ns) | at most 500 | 729.0 | 727.3 | 805.2 | missed, stretch |
 | startup (ns) | at most 10000 | 9729 | 9705 | 9824 | met |
-| offset_sigma (mV) | at most 1 | 0.778 | - | - | met |
-| inject_match (%) | at most 1 | 0.0183 | 0.0145 | 0.0239 | met |
-| active_power (uW) | at most 200 | 150.7 | - | - | met |
+| offset_sigma (mV) | at most 1 | 0.700 | - | - | met |
+| inject_match (%) | at most 1 | 0.0036 | 0.0043 | 0.0068 | met |
+| active_power (uW) | at most 200 | 146.3 | - | - | met |
 | pd_current (nA) | at most 100 | - | - | 32.66 | met |
 | stability_amp (deg) | at least 60 | 121.0 | 117.1 | 118.3 | met |
 | stability_az (deg) | at least 45 | 105.0 | 99.97 | 105.2 | met |
-| function_typ (V/V) | at least 1.4, at most 2 | 1.633 | - | - | met |
-| function (V/V) | at least 1.3, at most 2.1 | 1.633 | 1.617 | 1.645 | met |
-| model_agreement (mV) | at most 2 | 0.337 | - | - | met |
+| function_typ (V/V) | at least 1.4, at most 2 | 1.638 | - | - | met |
+| function (V/V) | at least 1.3, at most 2.1 | 1.638 | 1.621 | 1.652 | met |
+| model_agreement (mV) | at most 2 | 0.247 | - | - | met |
 | logic_bench (count) | at most 0 | 0 | - | - | met |
 | flow_violations (count) | at most 0 | 0 | - | - | met |
-| slack_setup (ns) | at least 0 | 4.717 | - | - | met |
+| slack_setup (ns) | at least 0 | 4.714 | - | - | met |
 | slack_hold (ns) | at least 0 | 0.135 | - | - | met |
 
 The gain stays within +0.93 % and -1.09 % of its typical value over the CI
 corners (goals gain_spread_up_pct and gain_spread_down_pct, at most 3 %).
-Active power at tt is 150.7 uW, under the project's own row of 160 uW, with
-the amplifier stage at 14 uA. At a select's closing vcn moves 19.6, 31.1 and
+Active power at tt is 146.3 uW, under the project's own row of 160 uW, with
+the amplifier stage at 14 uA. At a select's closing vcn moves 19.6, 31.2 and
 10.5 mV and vbn 0.52, 1.90 and 0.57 mV (tt, ss_cold, ff_hot), and at its
 opening, where az closes, vcn moves 39.6, 39.1 and 54.8 mV.
 
@@ -106,38 +106,40 @@ The project adds rows of its own for findings of the design review.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
+| model_frames (mV) | at most 2 | 0.315 | - | - | met |
+| model_frames_10ms (mV) | at most 2 | 0.282 | - | - | met |
 | cf_plate_hot (V) | at least 0.1 | - | - | 0.133 (ff, 3.0 V, 85 C) | met |
 | testmode_line (mV) | at most 2 | 1.673 (worst of seven parts) | - | - | met |
 | testmode_wait (mV) | at most 1 | 0.421 (worst of seven parts) | - | - | met |
 | wake_ss_hot (ns) | at most 1000 | - | 1084 (ss, 3.0 V, 85 C) | - | open, signoff/pending |
-| clamp_margin (V) | at least 0.05 | - | 0.0533 (ss, 3.0 V, 85 C) | - | met |
-| overexposed_col (V) | at least 0 | 0.922 | 0.632 | 1.233 | met |
-| overexposed_x (V) | at most 0.4 | 0.0162 | 0 | 0.0853 | met |
-| overexposed_output (ratio) | at least 1 | 1.441 | 1.461 | 1.373 | met |
-| overexposed_memory (mV) | at most 0.2 | 0.0730 | 0.0990 | 0.0650 | met |
-| clamp_inl (% FS) | at most 0.01 | 0.0009 | 0.0067 | 0.0011 | met |
-| bright_col (V) | at least 0 | 0.922 | 0.632 | 1.233 | met |
-| bright_output (ratio) | at least 1 | 1.441 | 1.461 | 1.373 | met |
-| overexposed_memory_hot (mV) | at most 0.2 | - | 0.135 (ss, 3.0 V, 85 C) | - | met |
-| clamp_inl_hot (% FS) | at most 0.01 | - | - | 0.0053 (ff, 3.0 V, 85 C) | met |
+| clamp_margin (V) | at least 0.05 | - | 0.0541 (ss, 3.0 V, 85 C) | - | met |
+| overexposed_col (V) | at least 0 | 0.988 | 0.676 | 1.340 | met |
+| overexposed_x (V) | at most 0.4 | 0.167 | 0 | 0.345 | met |
+| overexposed_output (ratio) | at least 1 | 1.438 | 1.458 | 1.367 | met |
+| overexposed_memory (mV) | at most 0.2 | 0.058 | 0.093 | 0.075 | met |
+| clamp_inl (% FS) | at most 0.01 | 0.0012 | 0.0065 | 0.0003 | met |
+| bright_col (V) | at least 0 | 0.988 | 0.676 | 1.340 | met |
+| bright_output (ratio) | at least 1 | 1.438 | 1.458 | 1.367 | met |
+| overexposed_memory_hot (mV) | at most 0.2 | - | 0.093 (ss, 3.0 V, 85 C) | - | met |
+| clamp_inl_hot (% FS) | at most 0.01 | - | - | 0.0054 (ff, 3.0 V, 85 C) | met |
 | select_triode (ratio) | at least 0.9 | 0.992 | 0.995 | 0.990 | met |
 | wake_after_1s (ns) | at most 1000 | 729.2 | 728.3 | 941.7 | met |
 | sequence_states (count) | at most 0 | 0 | 0 | 0 | met |
-| break_before_make (ns) | at least 99 | 99.97 | 99.98 | 99.93 | met |
+| break_before_make (ns) | at least 99 | 99.94 | 100.08 | 100.10 | met |
 | amp_saturation (V) | at least 0.1 | 0.162 | 0.183 | 0.140 | met |
 | dark_hold (mV) | at most 4 | - | - | 2.616 | met |
-| vcn_kick (mV) | at most 30 | 19.59 | 31.12 | 10.49 | open, signoff/pending |
+| vcn_kick (mV) | at most 30 | 19.59 | 31.15 | 10.50 | open, signoff/pending |
 | vcn_kick_az (mV) | at most 30 | 39.59 | 39.11 | 54.81 | open, signoff/pending |
-| vbn_kick (mV) | at most 1 | 0.523 | 1.904 | 0.570 | open, signoff/pending |
+| vbn_kick (mV) | at most 1 | 0.522 | 1.903 | 0.570 | open, signoff/pending |
 | aout_over (V) | at most 0.1 | 0.0026 | 0.0002 | 0.0046 | met |
 | aout_rest (V) | at least 0.3 | 0.576 | 0.694 | 0.436 | met |
 | x_kick (V) | at most 0.4 | 0.0029 | 0.0003 | 0.0051 | met |
 | level_shift_hard (ratio) | at least 2 | - | 4.956 (ss, 3.6 V, -20 C) | - | met |
 | sf_flicker (uV) | at most 100 | 52.98 | - | - | met |
 | powerup_safe (count) | at most 0 | 0 | 0 | 0 | met |
-| offset_sigma_corners (mV) | at most 1 | - | 0.701 | 0.892 | met |
+| offset_sigma_corners (mV) | at most 1 | - | 0.657 | 0.780 | met |
 | pixel_fpn (mV) | at most 1 | 0.538 | 0.506 | 0.594 | met |
-| active_power_cut (uW) | at most 160 | 150.7 | - | - | met |
+| active_power_cut (uW) | at most 160 | 146.3 | - | - | met |
 | read_noise_cut (uV) | at most 150 | 114.7 | 100.9 | 129.7 | met |
 
 The drawn cells are signed off alone as well, each with DRC, LVS and a
@@ -165,8 +167,8 @@ the four rows in signoff/pending (wake_ss_hot, vcn_kick_az, vcn_kick and
 vbn_kick), and `signoff run` of signoff/core.toml, pixel3t.toml, injrow.toml,
 csink.toml and clamp.toml each end with SIGNOFF PASS. Only a last line of
 SIGNOFF PASS is signed off, so the column is not signed off while those rows
-are open. The whole `.ci/run` took 1671 s of wall time on a clean clone with
-8 cores and an empty HOME (1331 s of it the column's rows and 240 s its
+are open. The whole `.ci/run` took 1617 s of wall time on a clean clone with
+8 cores and an empty HOME (1347 s of it the column's rows and 195 s its
 planted faults), within the 30 minutes of CI.
 
 ## 2 Use
@@ -432,12 +434,12 @@ section 1.
 
 | Quantity | Value |
 |---|---|
-| Standard cells, fill left out | 336 (43 flip-flops) |
-| Standard cells with fill | 2509 |
-| Cell area | 4851.7 um² |
+| Standard cells, fill left out | 324 (43 flip-flops) |
+| Standard cells with fill | 2443 |
+| Cell area | 4724.7 um² |
 | Die | 150 x 150 um |
 | Routing and DRC violations | 0 |
-| Worst setup and hold slack | 4.717 ns and 0.135 ns |
+| Worst setup and hold slack | 4.714 ns and 0.135 ns |
 
 ## 6 Benches
 
@@ -451,32 +453,33 @@ The table lists each bench with what it runs, its main figures and the time
 of its runs in the CI run of section 1, taken from the times of the files in
 each run's folder. Each ngspice run takes one thread, and signoff ran eight
 at once, so a run's time is its CPU time stretched by the shared memory
-bandwidth. The runs of the column's rows took 11874 s in all, of which the
-offset samples took 4234 s and the pixel_fpn samples 1174 s. The drawn sink
+bandwidth. The runs of the column's rows took 10726 s in all, of which the
+offset samples took 3767 s and the pixel_fpn samples 847 s. The drawn sink
 and clamp, which every bench now simulates extracted, made the offset and
 pixel_fpn samples 20 to 150 % slower than with their schematics.
 
 | Bench | What it runs | Figures | Time of a run (s): tt, ss_cold, ff_hot |
 |---|---|---|---|
-| noise | .noise in the amplify state, pixel and injection paths, CDS weighting | vn_sfg_uv, vn_inj_uv, gm1, gm4, β, saturation margins | 48, 106, 34 |
-| loop | Tian probe between aout and afb, auto-zero and amplify phases | pm_az_deg, pm_amp_deg, amp_gain_100hz, β | 13, 34, 10 |
-| transfer | nine reads over the 0.8 V swing, and the same swings with the clamp's gate pulled to vss | gain, inl_pct, inl_clamp_shift_pct, sat_margin_min_v | 407, 900, 402 (449 at ff, 3.0 V, 85 C) |
-| frame | whole column with the sequencer in d_cosim, one cold frame | gain, x_above_vdda_v, aout_above_vdda_v, aout_rest_margin_v, vcn_kick_mv, vcn_kick_az_mv, vbn_kick_mv, col_rest_v | 144, 144, 147 |
-| wake | release after 10 ms and 1 s of power-down, cold start | settle_ns, settle_1s_ns, startup_ns | 150, 296, 162 (178 at ss, 3.0 V, 85 C) |
-| offset | one dark row read as in operation on a pixel copy without draws, the other 128 columns in four merged groups | cds_offset_mv, swing_dark_a_mv, vbn_mv | 32, 75, 35 a sample |
-| pixel_fpn | two drawn pixels on one column line with the sink and the clamp, read dark through level shifters | fpn_gate_mv, dark_a_mv, dark_b_mv, gain_sf | 12, 14, 13 a sample |
-| dark_hold | an unselected pixel's fd over 10 us in the dark after its reset opens | fd_fall_mv, junction_fa, fd_cap_ff, junction_fall_mv | -, -, 2 |
-| overexpose | an overexposed read, then an injection read, against the same after a dark and a full-swing read; the brightest pixel; the drawn sink's edge | col_lowest_v, x_above_vdda_v, overexposed_ratio, next_read_diff_mv, bright_col_lowest_v, bright_ratio, clamp_margin_v | 153, 297, 156 (149 at ss, 3.0 V, 85 C) |
-| inject | two pixel and two injection reads | gain_match_pct | 99, 231, 110 |
-| power | one read, then power-down | active_uw, rest_uw, pd_na, pd_column_na | 16, -, 15 |
-| pixelsweep | DC sweep of a pixel with the sink | slope_ratio | 1, 2, 1 |
-| lvlshift | both shifter variants: flips, idle current, contention | pull_ratio, flip delays | 7 at ss, 3.6 V |
-| powerup | ten shifters, vdda ramped in 1 us and 1 ms without vddl | bad_states, idle_na | 2, 3, 2 |
-| sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 40, 35, 36 |
-| testmode | whole column in test mode against a tester whose source settles with 10 us, in seven parts | max_dev_mv, source_error_mv | 159 a part, at tt |
-| model (command) | block runs (pixel sweep, pixel reads on the core, noise, capacitances) beside the nine-level chain run, fit | max_err_mv, gain, a2, a3, flicker_uv, vn_sfg_uv | 242, -, - |
-| logic (command) | sequencer testbench and reset test in Icarus | failures | 5 |
-| flow (command) | stock OpenROAD flow of the sequencer core and timing at both corners | violations, setup_slack_ns, hold_slack_ns | 137 |
+| noise | .noise in the amplify state, pixel and injection paths, CDS weighting | vn_sfg_uv, vn_inj_uv, gm1, gm4, β, saturation margins | 34, 86, 26 |
+| loop | Tian probe between aout and afb, auto-zero and amplify phases | pm_az_deg, pm_amp_deg, amp_gain_100hz, β | 11, 24, 8 |
+| transfer | nine reads over the 0.8 V swing, and the same swings with the clamp's gate pulled to vss | gain, inl_pct, inl_clamp_shift_pct, sat_margin_min_v | 334, 821, 327 (414 at ff, 3.0 V, 85 C) |
+| frame | whole column with the sequencer in d_cosim, one cold frame | gain, x_above_vdda_v, aout_above_vdda_v, aout_rest_margin_v, vcn_kick_mv, vcn_kick_az_mv, vbn_kick_mv, col_rest_v | 126, 141, 133 |
+| wake | release after 10 ms and 1 s of power-down, cold start | settle_ns, settle_1s_ns, startup_ns | 130, 259, 137 (160 at ss, 3.0 V, 85 C) |
+| offset | one dark row read as in operation on a pixel copy without draws, the other 128 columns in four merged groups | cds_offset_mv, swing_dark_a_mv, vbn_mv | 28, 67, 31 a sample |
+| pixel_fpn | two drawn pixels on one column line with the sink and the clamp, read dark through level shifters | fpn_gate_mv, dark_a_mv, dark_b_mv, gain_sf | 9, 10, 9 a sample |
+| dark_hold | an unselected pixel's fd over 10 us in the dark after its reset opens | fd_fall_mv, junction_fa, fd_cap_ff, junction_fall_mv | -, -, 1 |
+| overexpose | an overexposed read, then an injection read, against the same after a dark and a full-swing read; the brightest pixel; the drawn sink's edge | col_lowest_v, x_above_vdda_v, overexposed_ratio, next_read_diff_mv, bright_col_lowest_v, bright_ratio, clamp_margin_v | 130, 247, 133 (133 at ss, 3.0 V, 85 C) |
+| inject | two pixel and two injection reads | gain_match_pct | 72, 223, 74 |
+| power | one read, then power-down | active_uw, rest_uw, pd_na, pd_column_na | 10, -, 12 |
+| pixelsweep | DC sweep of a pixel with the sink | slope_ratio | 1, 1, 1 |
+| lvlshift | both shifter variants: flips, idle current, contention | pull_ratio, flip delays | 6 at ss, 3.6 V |
+| powerup | ten shifters, vdda ramped in 1 us and 1 ms without vddl | bad_states, idle_na | 2, 2, 1 |
+| sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 27, 33, 30 |
+| testmode | whole column in test mode against a tester whose source settles with 10 us, in seven parts | max_dev_mv, source_error_mv | 134 to 150 a part, at tt |
+| model (command) | block runs (pixel sweep, pixel reads on the core, noise, capacitances) beside the nine-level chain run, fit | max_err_mv, gain, a2, a3, flicker_uv, vn_sfg_uv | 227, -, - |
+| frames (command) | six frames under the sequencer from a logic reset, one clock and 10 ms apart, beside the fit of the model bench | max_err_mv, max_err_10ms_mv, first_err_mv | 437 (three runs at once), -, - |
+| logic (command) | sequencer testbench and reset test in Icarus | failures | 4 |
+| flow (command) | stock OpenROAD flow of the sequencer core and timing at both corners | violations, setup_slack_ns, hold_slack_ns | 139 |
 
 Each drawn cell has its own configuration with one bench on that block alone,
 and `make datasheet` runs one more bench on the schematics.
@@ -510,14 +513,23 @@ gain, curvature and offset (against the gate swing mapped through the sweep),
 the MIM capacitors of the extracted core, and the noise bench's spectrum at the
 SF gate, resampled at 20 points a decade. It then compares the model with the
 nine reads of the transfer bench through the whole column, which it was not
-fitted to. The chain run leaves out the transfer bench's clamp-off reads. The table gives its figures at tt
-from the CI run of section 1.
+fitted to. The chain run leaves out the transfer bench's clamp-off reads. The
+frames bench (model/frames.py) makes the same fit and compares the model with
+the pixel reads of six frames under the sequencer (bench/frames.sp): a dark
+frame after the logic reset, then five frames whose swing steps from the dark
+level to 0.8 V, each started one clock after done of the frame before, and in
+a second run 10 ms after it. The core reads of the fit start, as every pixel
+read of a frame does, with Cs and Cr precharged to the auto-zero level of aout
+(failure note "Model off the frames by the level that Cs and Cr start from").
+The table gives the figures at tt from the CI run of section 1.
 
 | Figure | Value |
 |---|---|
-| Largest model error against the chain (mV) | 0.34 |
-| G, a2, a3 | 1.6488, 0.0238 /V, -0.0189 /V² |
-| Offset at zero swing (mV) | -3.10 |
+| Largest model error against the chain (mV) | 0.25 |
+| Largest model error against the frames, one clock and 10 ms apart (mV) | 0.31, 0.28 |
+| Model error in the first frame after the logic reset (mV) | 0.26 |
+| G, a2, a3 | 1.6484, 0.0238 /V, -0.0189 /V² |
+| Offset at zero swing (mV) | 0.54 |
 | Read noise: thermal, 1/f, kT/C, total (uV) | 79.7, 53.0, 55.1, 110.4 |
 | Read noise of the noise bench for the same column (uV) | 114.7 |
 | Photodiode reset noise, 14.7 fF at fd (uV) | 532 |
@@ -526,16 +538,10 @@ The model draws the test-mode records that the transistors cannot run in CI:
 eight levels of 1000 reads, seeded, with the tester's 10 us source and the
 sequencer's wait. model/reduce.py is the product code that reduces a record.
 The reduction of the model's own record at tt (`make testmode`) gives a gain
-of 1.6623 and a read noise of 112.2 uV, within 1.6 % of the model's 110.4 uV,
+of 1.6619 and a read noise of 112.2 uV, within 1.6 % of the model's 110.4 uV,
 and tests/test_model.py holds the two within 10 %. model/params_tt.json is a
-copy of the parameters that the model bench fitted at tt at commit 289e8fb,
+copy of the parameters that the model bench fitted at tt at commit cfd22fd,
 for the tests and `make testmode` (`make model-params` makes it).
-
-The model's offset at zero swing is about -3.1 mV at tt. In a chain read at
-tt col rises 1.3 mV between auto-zero opening and the end of shs while the
-sink current recovers from the select, which the amplifier doubles, and the
-model's core reads carry it because they read a pixel as the chain does
-(failure note "Model at its limit after the amplifier current cut").
 
 ## 8 Known limits
 
@@ -548,7 +554,7 @@ model's core reads carry it because they read a pixel as the chain does
   sink's switched lines").
 - vcn moves 54.8 mV at ff_hot in the 10 ns after a select opens, when az
   closes with it and every aout steps back to its auto-zero level, against
-  the 30 mV budget, and up to 31.1 mV (ss_cold) as a select closes
+  the 30 mV budget, and up to 31.2 mV (ss_cold) as a select closes
   (rows vcn_kick_az and vcn_kick, signoff/pending). The first comes after
   both samples and settles 1.4 us before the next read. Three holds on vcn
   met the budget and each broke a wake row (failure note "vcn kicked as aout
@@ -556,12 +562,15 @@ model's core reads carry it because they read a pixel as the chain does
 - vbn moves 1.90 mV at ss_cold as a select closes (row vbn_kick,
   signoff/pending). A run with the clamp detector's tail as an ideal source
   gave 0.52 mV, so the kick enters through that device's gate.
-- offset_sigma_corners is 0.892 mV at ff_hot, under its 1 mV row but over
-  the 0.8 mV that the plan budgeted, and clamp_margin is 0.053 V against
-  0.05 V at ss, 3.0 V, 85 C.
+- clamp_margin is 0.054 V against 0.05 V at ss, 3.0 V, 85 C.
+- In an overexposed read x rises 0.345 V above vdda at ff_hot, against the
+  0.4 V of row overexposed_x, because Cr starts every pixel read at the
+  auto-zero level of aout and the amplifier slews it down. Single runs of the
+  overexposure bench at ff, 3.0 V, 85 C and ff, 3.6 V, -20 C gave 0.179 and
+  0.250 V (signoff sim at commit cfd22fd).
 - The power table of the datasheet comes from the schematics, because the
-  branches are read at named devices. The schematic total is 148.6 uW,
-  against 150.7 uW extracted.
+  branches are read at named devices. The schematic total is 144.8 uW,
+  against 146.3 uW extracted.
 - The powerup bench simulates the level-shifter netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.
@@ -574,8 +583,8 @@ model's core reads carry it because they read a pixel as the chain does
 - With a pixel held at its photodiode's forward limit the SF gate stands up
   to about 4.2 V below its drain at 3.6 V in the cold, which has not been
   checked against the kit's limits.
-- `make crossings` was not run again after the changes of the last two
-  releases, so the table of corner crossings is the run at commit beca2e7.
+- `make crossings` was not run again after the sink and the clamp were
+  drawn, so the table of corner crossings is the run at commit beca2e7.
   A run of it with the drawn sink and clamp was stopped after about
   20 minutes with 2 of its 19 points done, because at that pace it would
   have taken over three hours on 8 cores; its figures are not used.
@@ -591,7 +600,7 @@ model's core reads carry it because they read a pixel as the chain does
   faults' builds ran at once and still exited 0 (failure note "Planted fault
   missed when the kit's PCells failed to load"). The layout scripts now run
   through scripts/klayout_run.sh, which fails on such an error after one
-  more run; that change has not been through a whole CI run.
+  more run, and the CI run of section 1 caught all four faults with it.
 
 ## 9 Open items
 
