@@ -15,10 +15,21 @@ FRAMES = 6
 GAPS = {"": 100e-9, "_10ms": 10e-3}
 
 
-def reads(log):
+def reads(log, gap):
+    """Swing and CDS output of each frame. The deck reads at fixed times, so
+    the last done must fall where the sequencer's frame lengths put it and
+    the swing must step up to the top of the range, or the reads missed
+    their frames."""
     found = [(float(swing), cds) for swing, cds in bench.points(log)]
     if len(found) != FRAMES:
         raise blocks.SimulationError("the frames run gave %d reads, not %d" % (len(found), FRAMES))
+    done = blocks.printed(log).get("done_us")
+    expected = 22.55 + (FRAMES - 1)*(13 + 1e6*gap)
+    if done is None or abs(done - expected) > 0.1:
+        raise blocks.SimulationError("the last frame was done at %s us, not %.2f us" % (done, expected))
+    swing = np.array(found)[:, 0]
+    if np.any(np.diff(swing[1:]) <= 0) or not 0.7 < swing[-1] < 0.9:
+        raise blocks.SimulationError("the frames' swings do not step up to 0.8 V: %s" % swing.round(4).tolist())
     return np.array(found)
 
 
@@ -39,7 +50,7 @@ def main():
         results, failures = {}, []
         for suffix, run in runs.items():
             try:
-                results[suffix] = reads(run.result())
+                results[suffix] = reads(run.result(), GAPS[suffix])
             except blocks.SimulationError as error:
                 failures.append(str(error))
 
