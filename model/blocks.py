@@ -36,7 +36,9 @@ def run_text(text, name):
                             capture_output=True, text=True, timeout=1800)
     log = result.stdout + result.stderr
     (env["SIGNOFF_DIR"] / (name + ".log")).write_text(log)
-    if result.returncode != 0 or re.search(r"^Error|error:|Transient solution failed", log, re.M):
+    # d_cosim only warns when its image cannot be loaded, and the logic then
+    # stands still for the whole run.
+    if result.returncode != 0 or re.search(r"^Error|error:|Transient solution failed|mismatched XSPICE", log, re.M):
         raise SimulationError("deck %s failed, see %s.log" % (name, name))
     return log
 
@@ -53,16 +55,31 @@ def flatten_probes(line):
     return re.sub(r"xcore\.(\w+(?:\.\w+)+)", lambda match: "xcore." + match.group(1).replace(".", "_"), line)
 
 
+def link_root_paths(line):
+    """$ROOT/path in a deck line as a link in the run folder. ngspice lowers
+    the case of a netlist line, quoted strings too, so the d_cosim image is
+    reached through a link of a lower-case name."""
+    def link(match):
+        target = ROOT / match.group(1)
+        path = environment()["SIGNOFF_DIR"] / ("root_" + match.group(1).replace("/", "_").lower())
+        try:
+            path.symlink_to(target)
+        except FileExistsError:
+            pass
+        return "./" + path.name
+    return re.sub(r"\$ROOT/([\w./-]+)", link, line)
+
+
 def run_deck(deck, params=None, replace=None, name=None):
     """Run a project deck on the configuration's models and cells.
 
     The header, the cell netlist and any parameters go in right below the
     title line; replace sets the value of a .param line of the deck itself,
     which a later line would otherwise override. ngspice finds the deck's
-    relative includes through the project root on its source path, and $ROOT
-    in a d_cosim image path is the project root. name keeps the files of two
-    runs of one deck apart."""
-    lines = [line.replace("$ROOT", str(ROOT)) for line in (ROOT / deck).read_text().splitlines()]
+    relative includes through the project root on its source path, and a
+    $ROOT path goes through link_root_paths. name keeps the files of two runs
+    of one deck apart."""
+    lines = [link_root_paths(line) for line in (ROOT / deck).read_text().splitlines()]
     for parameter, value in (replace or {}).items():
         pattern = re.compile(r"^\.param\s+%s\s*=.*$" % re.escape(parameter))
         found = [index for index, line in enumerate(lines) if pattern.match(line)]
