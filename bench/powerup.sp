@@ -10,11 +10,12 @@ powerup: level shifters from a vdda ramp without vddl
 .include ip/lvlshift.sp
 
 * ------------------------------------------------------------------------------
-* Shifter bank as in core, with its loads
+* Shifter bank as in core, with gate loads
 * ------------------------------------------------------------------------------
 * 20 fF of gate load on every output, and the column's wire estimates on
-* the lines that run across the array. The heavy out_n of rst and inj_rst
-* lags the ramp, which is the hard case for an out-low default.
+* the lines that run across the array. In the column rst_hv and inj_rst_hv
+* drive nothing, and without their 20 fF those two shifters come up with out
+* high, so this bank holds them to a load that the column does not have.
 .subckt bank vdda vddl vss
 xlpd   vss  pd_hv      pd_hv_n      vddl vdda vss lvlshift_set
 xlfast vss  fast_hv    fast_hv_n    vddl vdda vss lvlshift

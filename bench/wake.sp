@@ -123,8 +123,8 @@ echo "vbn_pd_step_mv = $&step"
 * ------------------------------------------------------------------------------
 * Warm wake after 1 s
 * ------------------------------------------------------------------------------
-* The time between frames is not bounded, so vbn is also held for 1 s. The
-* hold is stepped at 100 us at most.
+* The wake figures are stated for a power-down of at most 1 s, so vbn is also
+* held for 1 s. The hold is stepped at 100 us at most.
 
 alterparam trel = 1.000001
 reset

@@ -95,8 +95,7 @@ The blocks are listed below with their function.
      - Cs and Cr of 1 pF each, cross-coupled in common centroid, with their
        transmission gates
    * - lvlshift
-     - ten 1.2 V to vdda level shifters with no static current, which power
-       up in their safe state without vddl
+     - ten 1.2 V to vdda level shifters with no static current
    * - sequencer
      - frame mode and the eight-level test mode, synthesisable
        SystemVerilog on sg13g2_stdcell
@@ -190,15 +189,21 @@ the shared lines in parallel with the others, so the array's reference
 carries the column count times 10 uA, its refresh after power-down scales
 with the column count, and every column keeps its own ready line. Only each
 sink's own threshold differs from column to column. A column used alone, as
-in the benches of one column, behaves as one column of such an array: the
-wake and power figures of this datasheet are a column's share. The array
-edge needs nothing more, and the lines need no buffer, since they carry no
-DC current beyond the gates and the hold capacitor of each column.
+in the benches of one column, draws and wakes as one column of such an
+array, so the wake and power figures are a column's share. Its dark level
+also carries its own bias chain's spread, which only the array's shared lines
+average, so the offset figures hold in the array alone. The offset bench with
+the other columns left out gave 4.70 mV sigma at the CDS output at tt, 4.59
+at ss_cold and 4.93 at ff_hot (30 fixed-seed samples at each corner, signoff
+sim at commit 6fd6e54), against 0.700, 0.657 and 0.780 mV in the array. The
+array edge needs nothing more, and the lines need no buffer, since they carry
+no DC current beyond the gates and the hold capacitor of each column.
 
 4 Operating conditions
 ----------------------
 
-The column meets every characteristic of section 7 over the conditions below.
+The column meets the characteristics of section 7 over the conditions below,
+apart from the misses that section 7 marks and section 11 lists.
 
 .. list-table::
    :header-rows: 1
@@ -244,9 +249,14 @@ The column meets every characteristic of section 7 over the conditions below.
      -
      - 0.8
      - V
+   * - Power-down between frames, for the wake figures
+     -
+     -
+     - 1
+     - s
 
-The supplies must come up in the order vddl, vdda, tester pin. If vdda rises
-first, every level shifter still comes up in its safe state.
+The supplies must come up in the order vddl, vdda, tester pin. Section 8
+gives the state that the column comes up in if vdda rises first.
 
 5 Read sequence
 ---------------
@@ -556,18 +566,20 @@ run.
      - 32.7
      - 100
      -
-   * - Phase margin, amplify phase (deg)
+   * - Phase margin, amplify phase, shs closed (deg)
      - 117.1
      - 121.0
      - 121.0
      - 60
-     - ss_cold, tt.
-   * - Phase margin, auto-zero phase (deg)
+     - ss_cold, tt. Lower with both sample switches open (Loop stability
+       below).
+   * - Phase margin, auto-zero phase, shs closed (deg)
      - 100.0
      - 105.0
      - 105.2
      - 45
-     - ss_cold, ff_hot.
+     - ss_cold, ff_hot. Lower with shs open, as the read sequence runs
+       auto-zero (Loop stability below).
    * - Frame gain, whole column under the sequencer (V/V)
      - 1.621
      - 1.638
@@ -617,6 +629,40 @@ run.
      -
      - 0
      -
+
+Loop stability
+~~~~~~~~~~~~~~
+
+The loop bench breaks the amplifier loop between aout and afb with a Tian
+probe, with row 0 selected at mid-swing and shs closed, so Cs loads aout in
+both phases. The read sequence runs auto-zero with shs open, and between the
+signal and the reset sample both sample switches are open. aout then carries
+less load and the loop's unity-gain frequency rises, so the margin is lower.
+In the auto-zero phase at tt it rises from 29.8 MHz (CI run) to 52.6 MHz.
+The table gives the loop bench with shs held open at the CI corners (signoff
+sim at commit 6fd6e54), against the limits of 45 deg in auto-zero and 60 deg
+in amplify.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Phase margin with shs open (deg)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Auto-zero phase, row selected, as in a read
+     - 77.3
+     - 75.6
+     - 79.7
+   * - Auto-zero phase, row deselected, as between reads
+     - 91.1
+     - 89.8
+     - 93.1
+   * - Amplify phase, shs and shr open, as between the samples
+     - 77.9
+     - 76.6
+     - 79.1
 
 Power
 ~~~~~
@@ -867,7 +913,8 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
      - 729
      - 942
      - at most 1000
-     - ss_cold, ff_hot.
+     - ss_cold, ff_hot. Misses 1000 ns at ss and 85 C, at both supply
+       limits (section 11).
    * - Wake at ss, 3.0 V, 85 C (ns)
      -
      -
@@ -1039,10 +1086,15 @@ and bias_fast for 10 us after a logic reset. aout settles 9.73 us after
 the release at tt and within 9.82 us at the CI corners, against the 10 us
 row, for the same reason.
 
-Without vddl every level shifter comes up in its safe state: pd asserted and
-every switch open, so the column draws no current and the tester pin is not
-tied to vdda. The powerup bench checks this on vdda ramps of 1 us and 1 ms at
-every corner, on the shifters' schematics.
+Without vddl a shifter's latch is decided by its detector and by the load on
+its two outputs. In the column rst_hv and inj_rst_hv drive nothing while
+rst_n_hv and inj_rst_n_hv carry the 100 fF row lines, so those two shifters
+come up with out high: the pixel reset and the injection row's gate reset
+close and tie fd and that gate to vdda. Both switches only tie a gate node to
+vdda. The other eight come up in their safe state, pd asserted and their
+switches open, so the tester gate is open and the column draws no current.
+The powerup bench checks the shifters on vdda ramps of 1 us and 1 ms at every
+corner, on their schematics with 20 fF on every output (section 11).
 
 9 Model
 -------
@@ -1258,6 +1310,13 @@ area, on a 150 by 150 um die (flow bench of the CI run).
   through the wiring of the drawn sink's fast and pd lines: the extracted
   sink without the wiring capacitance of those four lines gave 266 ns, and
   four layout changes did not bring the wake under 500 ns.
+- The wake figures hold for a power-down of at most 1 s. After 1 s the wake
+  takes 1206 ns at ss, 3.6 V, 85 C (signoff sim of the wake bench at that
+  crossing, commit 6fd6e54) and 2141 ns at ss, 3.0 V, 85 C (the wake bench's 1
+  s case in the CI run), against 1000 ns. At ff_hot a power-down of 3 s or 10
+  s leaves vbn drooped 0.95 V, at its floor, and the wake takes 1050 ns (the
+  wake bench with its 1 s hold made 3 s and 10 s, signoff sim at commit
+  6fd6e54), against 942 ns after 1 s.
 - vcn moves 54.8 mV at ff_hot (39.6 mV at tt) in the 10 ns after a
   select opens, when az closes with it and every aout steps back to its
   auto-zero level, against the budget of 30 mV, and settles within about
@@ -1275,6 +1334,13 @@ area, on a 150 by 150 um die (flow bench of the CI run).
 - The powerup bench simulates the level shifters' netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.
+- The powerup bench loads every shifter output with 20 fF. In the column
+  rst_hv and inj_rst_hv carry no load, and those two shifters fail the safe
+  state. With the 20 fF taken off those two outputs, the bench counts 8
+  outputs of its two banks off their safe state at tt and ss_cold (both ramps)
+  and 4 at ff_hot (the 1 us ramp), with rst_n_hv and inj_rst_n_hv at 0.01 to
+  0.08 V where they fail (signoff sim of the powerup bench so changed, at
+  commit 6fd6e54).
 - az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
   samples move by about 1 mV when az rises as the select opens, inside the
   hold window. The shift is the same in every read.

@@ -115,7 +115,9 @@ covers it. A bench named here prints its figure at every corner of
      - Supply order vddl, vdda, tester pin. Each shifter has a power-up
        detector that cuts one latch pull-up while both outputs are low, and
        a keeper, so it comes up with out low (lvlshift) or, for pd, with
-       out high (lvlshift_set), and draws no current in either state.
+       out high (lvlshift_set), and draws no current in either state. In
+       the column the rst and inj_rst shifters, whose out drives nothing,
+       come up with out high; pd and inj_tg come up safe.
      - own row powerup_safe (powerup bench, vdda ramped in 1 us and 1 ms
        with vddl at 0 V) at every corner; own row level_shift_hard
    * - R13
@@ -363,6 +365,13 @@ are from the CI run named in the README (Results).
      - Cs and Cr precharged in each integration (failure note "Model off
        the frames by the level that Cs and Cr start from").
      - rows model_frames, model_frames_10ms
+   * - W10
+     - The documents claimed every shifter safe without vddl, wake figures
+       for any power-down, the array's offset for a column alone, and the
+       auto-zero margin of the read sequence.
+     - minor
+     - Corrected in the documents.
+     - runs named in datasheet sections 3, 4, 7, 8 and 11
 
 5 Review of the next-stage plan
 -------------------------------

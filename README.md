@@ -82,13 +82,21 @@ the amplifier stage at 14 uA. At a select's closing vcn moves 19.6, 31.2 and
 10.5 mV and vbn 0.52, 1.90 and 0.57 mV (tt, ss_cold, ff_hot), and at its
 opening, where az closes, vcn moves 39.6, 39.1 and 54.8 mV.
 
+stability_az and stability_amp come from the loop bench with shs closed, so
+Cs loads aout. The read sequence runs auto-zero with shs open, and there the
+auto-zero margin is 75.6 to 79.7 deg with the row selected and 89.8 to
+93.1 deg between reads. With both sample switches open, as between the two
+samples, the amplify margin is 76.6 to 79.1 deg (loop bench with shs held
+open at the CI corners, signoff sim at commit 6fd6e54).
+
 The wake rows are slower than with the sink's schematic (263 ns at tt): the
 end of bias_fast at 700 ns kicks the sink's mirror through the wiring of the
 drawn sink's fast and pd lines, so the wake takes 729 to 805 ns at the CI
 corners, within the 1000 ns row but over the 500 ns stretch, and 1084 ns at
 ss, 3.0 V, 85 C, over its own 1000 ns row (signoff/pending, failure note
 "Wake delayed by the drawn sink's switched lines"). The first power-up takes
-9.7 to 9.8 us against the 10 us row for the same reason.
+9.7 to 9.8 us against the 10 us row for the same reason. The wake figures
+hold for a power-down of at most 1 s (known limits).
 
 The column offset is the part of the dark level that every pixel of a column
 shares. The offset bench reads a dark row as the sequencer runs it, with a
@@ -252,7 +260,11 @@ own 1 uA, so the chains act as one reference with the column count's current,
 refresh and ready drive, and only the sink's own threshold differs from
 column to column. The offset bench stands in for the rest of the array with
 four merged groups of 32 columns (bench/array_group.sp), each carrying every
-device of a column that sits on vbn or vcn.
+device of a column that sits on vbn or vcn. A column used alone draws and
+wakes as one column of the array, but its dark level carries its own bias
+chain's spread: the offset bench without those groups gave 4.59 to 4.93 mV
+sigma over the CI corners (30 fixed-seed samples at each, signoff sim at
+commit 6fd6e54), so the offset rows hold in the array alone.
 
 The clamp (ip/clamp.sp) holds col at a level taken from a replica pixel (fd
 0.1 V under vdda) on a replica sink, through a wide device in weak inversion.
@@ -275,9 +287,12 @@ frame's pixel read at the auto-zero level of aout.
 
 The bias line vbn is held on 1 pF through power-down. A ready line in csink
 keeps it apart from the reference until the reference mirror conducts again
-after the release, and bias_fast then bypasses the filter for 700 ns. Every
-level shifter comes up in its safe state when vdda rises without vddl (pd
-asserted, every switch open), and draws no current in either state.
+after the release, and bias_fast then bypasses the filter for 700 ns. No
+level shifter draws current in either state. If vdda rises first, the rst and
+inj_rst shifters come up with the pixel reset and the injection row's gate
+reset closed, which ties fd and that gate to vdda. Every other shifter comes
+up in its safe state, the column draws no current and the tester pin is not
+tied to vdda.
 
 ## 4 Amplifier sizing
 
@@ -461,7 +476,7 @@ pixel_fpn samples 20 to 150 % slower than with their schematics.
 | Bench | What it runs | Figures | Time of a run (s): tt, ss_cold, ff_hot |
 |---|---|---|---|
 | noise | .noise in the amplify state, pixel and injection paths, CDS weighting | vn_sfg_uv, vn_inj_uv, gm1, gm4, β, saturation margins | 34, 86, 26 |
-| loop | Tian probe between aout and afb, auto-zero and amplify phases | pm_az_deg, pm_amp_deg, amp_gain_100hz, β | 11, 24, 8 |
+| loop | Tian probe between aout and afb, auto-zero and amplify phases, row 0 selected and shs closed | pm_az_deg, pm_amp_deg, amp_gain_100hz, β | 11, 24, 8 |
 | transfer | nine reads over the 0.8 V swing, and the same swings with the clamp's gate pulled to vss | gain, inl_pct, inl_clamp_shift_pct, sat_margin_min_v | 334, 821, 327 (414 at ff, 3.0 V, 85 C) |
 | frame | whole column with the sequencer in d_cosim, one cold frame | gain, x_above_vdda_v, aout_above_vdda_v, aout_rest_margin_v, vcn_kick_mv, vcn_kick_az_mv, vbn_kick_mv, col_rest_v | 126, 141, 133 |
 | wake | release after 10 ms and 1 s of power-down, cold start | settle_ns, settle_1s_ns, startup_ns | 130, 259, 137 (160 at ss, 3.0 V, 85 C) |
@@ -552,6 +567,13 @@ for the tests and `make testmode` (`make model-params` makes it).
   pd lines, shown by a run without their capacitance (266 ns), and four
   layout changes did not mend it (failure note "Wake delayed by the drawn
   sink's switched lines").
+- The wake figures hold for a power-down of at most 1 s. After 1 s the wake
+  misses 1000 ns at ss and 85 C, at both supply limits: 1206 ns at 3.6 V
+  (signoff sim of the wake bench at that crossing, commit 6fd6e54) and
+  2141 ns at 3.0 V (the wake bench's 1 s case in the CI run at cfd22fd). At
+  ff_hot a power-down of 3 s or 10 s leaves vbn drooped 0.95 V, at its floor,
+  and the wake takes 1050 ns, against 942 ns after 1 s (the wake bench with
+  its 1 s hold made 3 s and 10 s, signoff sim at commit 6fd6e54).
 - vcn moves 54.8 mV at ff_hot in the 10 ns after a select opens, when az
   closes with it and every aout steps back to its auto-zero level, against
   the 30 mV budget, and up to 31.2 mV (ss_cold) as a select closes
@@ -574,6 +596,13 @@ for the tests and `make testmode` (`make model-params` makes it).
 - The powerup bench simulates the level-shifter netlists, not the extracted
   core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
   safe state with 10 fF added on det.
+- The powerup bench loads every shifter output with 20 fF. In the column
+  rst_hv and inj_rst_hv carry no load, and those two shifters fail the safe
+  state. With the 20 fF taken off those two outputs, the bench counts 8
+  outputs of its two banks off their safe state at tt and ss_cold (both ramps)
+  and 4 at ff_hot (the 1 us ramp), with rst_n_hv and inj_rst_n_hv at 0.01 to
+  0.08 V where they fail (signoff sim of the powerup bench so changed, at
+  commit 6fd6e54).
 - az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
   samples move by about 1 mV when az rises as the select opens, inside the
   hold window. The shift is the same in every read.
