@@ -27,4 +27,12 @@ xlisel inj_sel   inj_sel_hv inj_sel_hv_b vddl vdda vss lvlshift
 xlirst inj_rst   inj_rst_hv inj_rst_n_hv vddl vdda vss lvlshift
 xlitg  inj_tg    inj_tg_hv  inj_tg_hv_n  vddl vdda vss lvlshift
 
+* Gate loads on the two outputs that drive nothing. Without vddl a shifter
+* whose out is bare and whose out_n carries a 100 fF row line comes up with
+* out high, which closes the pixel reset or the injection row's gate reset.
+* 5 fF on out held the safe state at the CI corners; a 2/2 um gate at vss
+* held it at every corner and crossing of the powerup bench.
+xclrst  vss rst_hv     vss vss sg13_hv_nmos w=2u l=2u       $ rst_hv's load, out low at power-up
+xclirst vss inj_rst_hv vss vss sg13_hv_nmos w=2u l=2u       $ inj_rst_hv's load, as xclrst
+
 .ends core

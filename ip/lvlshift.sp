@@ -9,10 +9,10 @@
 * output that must stay low. The other output rises and the keeper xmk then
 * holds the low one. lvlshift comes up with out low, lvlshift_set with out
 * high, while both outputs carry gate load. A lvlshift whose out drives
-* nothing and whose out_n carries a 100 fF line, as rst and inj_rst in the
-* column, comes up with out high. With vddl present xnv holds det at vss, so
-* xps stays on. In either settled state one device of the stack is off, so
-* det draws no current.
+* nothing and whose out_n carries a 100 fF line comes up with out high, so
+* core.sp gives the bare outputs a gate load. With vddl present xnv holds det
+* at vss, so xps stays on. In either settled state one device of the stack is
+* off, so det draws no current.
 
 .subckt lvlshift in out out_n vddl vdda vss
 

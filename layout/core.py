@@ -7,8 +7,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import (CNT_POLY, DRAIN_TOP, MX_SPACE, MX_WIDTH, NW_NACT, NW_SPACE, SAL_POLY, SAL_SPACE, SD_COLUMN, TGO_ACT,
-                 TGO_SPACE, TM1_SPACE, TM1_WIDTH, TRACK_PITCH, Channel, center, label, layout, middle, mos,
+from kit import (CNT_POLY, DRAIN_TOP, MX_SPACE, MX_WIDTH, NW_NACT, NW_SPACE, SAL_POLY, SAL_SPACE, SD_COLUMN, STRAP_GAP,
+                 TGO_ACT, TGO_SPACE, TM1_SPACE, TM1_WIDTH, TRACK_PITCH, Channel, center, label, layout, middle, mos,
                  pcell, rect, region, shapes_of, tap, via)
 
 # ------------------------------------------------------------------------------
@@ -45,6 +45,7 @@ LS_PS_W, LS_PS_L           = 0.6,   0.45
 LS_MK_W, LS_MK_L           = 0.3,   2
 LS_PA_W, LS_PA_L           = 0.3,   0.7
 LS_NV_W, LS_NV_L           = 2,     0.45
+LOAD_W,  LOAD_L            = 2,     2
 
 M4_ROW = 5          # M4 is a stack of rows of at most M4_ROW fingers
 
@@ -494,6 +495,28 @@ def draw_core():
     for x0, x1 in ((ls_x - 1.0, ls_x), (ls_end, ls_end + 1.0)):
         rect(core, "nwell", x0, ls_y + ls_rail - 1.0, x1, ls_y + ls_rail + 1.7)
         rect(core, "tgo", x0, ls_y + ls_rail - 1.0, x1, ls_y + ls_rail + 1.7)
+
+    # Gate loads of rst_hv and inj_rst_hv (ip/core.sp), past the row's end on
+    # its vss rail, each reached by Metal4 from its shifter's out pin under
+    # the cells' tracks.
+    loads = [("xlrst", 2.3, ls_end + 3.0), ("xlirst", 4.8, ls_end + 7.0)]
+    rect(core, "m1", ls_end, ls_y, loads[-1][2] + LOAD_L + 2.5, ls_y + 1.0)
+    tap(core, ls_end + TGO_ACT + 0.03, ls_y + 0.32, loads[-1][2] + LOAD_L + 2.2, ls_y + 0.68, substrate=True)
+    rect(core, "tgo", ls_end, ls_y - 0.3, loads[-1][2] + LOAD_L + 2.5, ls_y + ls_rail + 1.7)
+    half = MX_WIDTH / 2
+    for name, track, x in loads:
+        index = [shifter[0] for shifter in SHIFTERS].index(name)
+        px, py = ls_x + index * LS_WIDTH + LS_PINS["out"], ls_y + pins["out"]
+        load = upright(core, "nmosHV", LOAD_W, LOAD_L, 1, x, top=ls_y + 0.5 + MX_WIDTH + STRAP_GAP + LOAD_W + DRAIN_TOP)
+        s_box, d_box = load["s"], load["d"]
+        rect(core, "m1", s_box.left, s_box.bottom, s_box.left + MX_WIDTH, d_box.top)
+        rect(core, "m1", s_box.left, d_box.bottom, d_box.right, d_box.top)
+        gx, gy = center(load["g"]), middle(load["g"])
+        via(core, gx, gy, 1, 4)
+        y = ls_y + track
+        rect(core, "m4", px - half, y - half, px + half, py + half)
+        rect(core, "m4", px - half, y - half, gx + half, y + half)
+        rect(core, "m4", gx - half, min(y, gy) - half, gx + half, max(y, gy) + half)
 
     # shifter rails joined to the core's at the left
     rect(core, "m1", ls_x - 3.0, ls_y, ls_x, ls_y + 1.0)
