@@ -21,9 +21,9 @@ level shifters, and the column powers down between frames.
 Its headline figure is a read noise of 115 uV rms at the SF gate after
 CDS at typical conditions, against a limit of 600 uV. The gain from the SF
 gate to the CDS output is 1.661 and stays within 1.1 % of that
-value over the CI corners. Active power is 146.3 uW at typical, and the
+value over the CI corners. Active power is 146.4 uW at typical, and the
 column draws 0.09 nA of its own in power-down at typical. The column offset,
-the part of the dark level that a column's pixels share, is 0.700 mV sigma
+the part of the dark level that a column's pixels share, is 0.693 mV sigma
 at typical
 against 1 mV, and the pixels' own spread is 0.538 mV sigma at the SF gate.
 Between reads a clamp holds the column line at a rest level and the amplifier
@@ -37,7 +37,7 @@ the sink and the clamp), and every figure comes from their extracted
 netlists.
 
 The figures of this datasheet are from one run of ``.ci/run`` on a clean
-clone at commit cfd22fd, unless a figure names another run. The crossings
+clone at commit 411adfb, unless a figure names another run. The crossings
 of process, supply and temperature were not run again after the sink and the
 clamp were drawn. The table of corner crossings (Corner crossings,
 section 1) gives the earlier run at commit beca2e7. The plots are drawn by
@@ -95,7 +95,8 @@ The blocks are listed below with their function.
      - Cs and Cr of 1 pF each, cross-coupled in common centroid, with their
        transmission gates
    * - lvlshift
-     - ten 1.2 V to vdda level shifters with no static current
+     - ten 1.2 V to vdda level shifters with no static current, which power
+       up in their safe state without vddl
    * - sequencer
      - frame mode and the eight-level test mode, synthesisable
        SystemVerilog on sg13g2_stdcell
@@ -195,7 +196,7 @@ also carries its own bias chain's spread, which only the array's shared lines
 average, so the offset figures hold in the array alone. The offset bench with
 the other columns left out gave 4.70 mV sigma at the CDS output at tt, 4.59
 at ss_cold and 4.93 at ff_hot (30 fixed-seed samples at each corner, signoff
-sim at commit 6fd6e54), against 0.700, 0.657 and 0.780 mV in the array. The
+sim at commit 6fd6e54), against 0.693, 0.660 and 0.747 mV in the array. The
 array edge needs nothing more, and the lines need no buffer, since they carry
 no DC current beyond the gates and the hold capacitor of each column.
 
@@ -255,8 +256,8 @@ apart from the misses that section 7 marks and section 11 lists.
      - 1
      - s
 
-The supplies must come up in the order vddl, vdda, tester pin. Section 8
-gives the state that the column comes up in if vdda rises first.
+The supplies must come up in the order vddl, vdda, tester pin. If vdda rises
+first, every level shifter still comes up in its safe state (section 8).
 
 5 Read sequence
 ---------------
@@ -420,7 +421,7 @@ A tester source that settles with a 10 us time constant is still 83 mV off a
 test-mode bench (bench/testmode.sp, at tt, extracted core) runs the sequencer
 in d_cosim against such a tester, which answers ready once its source is within
 0.5 mV. The bench runs in seven parts, part p reading levels 0, 7, p - 1
-and p. In the CI run no level lies more than 1.673 mV from the line through
+and p. In the CI run no level lies more than 1.675 mV from the line through
 the end levels (row testmode_line, at most 2 mV), and the tester's source is
 at most 0.421 mV from its level at each first signal sample (row
 testmode_wait, at most 1 mV). The table gives the CDS output at each level,
@@ -495,7 +496,7 @@ ss, 3.0 V, 85 C).
 
 Unless marked, a figure comes from transistors with every block extracted
 from its layout. The figures are from ``.ci/run`` on a clean clone at commit
-cfd22fd. Figures marked model come from the model bench of the same CI
+411adfb. Figures marked model come from the model bench of the same CI
 run.
 
 .. list-table::
@@ -542,21 +543,21 @@ run.
      - ss_cold, ff_hot.
    * - Column offset sigma at the CDS output, read row without draws, no trim
        (mV)
-     - 0.657
-     - 0.700
-     - 0.780
+     - 0.660
+     - 0.693
+     - 0.747
      - 1
      - ss_cold, ff_hot. 30 fixed-seed samples at each CI corner. See Offset
        and dark level below.
    * - Gain through injection against pixel-path gain (%)
-     - 0.0036
-     - 0.0036
-     - 0.0068
+     - 0.0028
+     - 0.0041
+     - 0.0067
      - 1
-     - tt, ff_hot.
+     - ss_cold, ff_hot.
    * - Active power from vdda, bias included (uW)
      -
-     - 146.3
+     - 146.4
      -
      - 200 at typical
      - The limit holds at typical only. Own row 160 at typical.
@@ -588,14 +589,14 @@ run.
      - ss_cold, ff_hot. frame bench at the CI corners
    * - Model against transistors, CDS output across the swing (mV)
      -
-     - 0.25
+     - 0.24
      -
      - 2 at typical
      - model, compared with the nine-level chain run; section 9
    * - Model against the pixel reads of frames under the sequencer, each
        one clock after the last (mV)
      -
-     - 0.31
+     - 0.32
      -
      - 2 at typical
      - model, six frames from a logic reset; section 9
@@ -667,7 +668,7 @@ in amplify.
 Power
 ~~~~~
 
-Active power at typical is 146.3 uW from vdda over a read, bias included,
+Active power at typical is 146.4 uW from vdda over a read, bias included,
 under the project's own row of 160 uW, which leaves the column ADC of the
 next stage its share under the specification's 200 uW. The amplifier stage
 runs at 14 uA, the v_ref string at 3 uA and the PMOS cascode bias at 2 uA,
@@ -676,7 +677,7 @@ current of each branch over one read at tt, read at the branch's device on
 vss in a run of the schematics (``signoff sim scripts/branches.toml
 power_branches --corner tt --schematic`` at commit cfd22fd), because the
 extracted cells keep no device names. The schematics draw 144.8 uW in all,
-1.5 uW under the extracted column.
+1.6 uW under the extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -742,13 +743,13 @@ each corner over 30 fixed-seed samples.
      - ff_hot
    * - Column offset, sigma at the CDS output, read row without draws
        (mV); limit 1
-     - 0.700
-     - 0.657
-     - 0.780
+     - 0.693
+     - 0.660
+     - 0.747
    * - Dark level at the CDS output, mean (mV)
-     - 174.9
-     - 152.1
-     - 207.7
+     - 175.0
+     - 152.3
+     - 207.8
    * - Pixel fixed-pattern noise at the SF gate, sigma (mV); limit 1
      - 0.538
      - 0.506
@@ -758,17 +759,17 @@ each corner over 30 fixed-seed samples.
      - 0.83
      - 1.00
    * - Dark swing at the SF gate, mean (mV)
-     - 105.5
-     - 92.6
+     - 105.6
+     - 92.7
      - 124.3
    * - Swing left for light at the SF gate, 0.8 V less the dark swing (mV)
-     - 695
+     - 694
      - 707
      - 676
    * - vbn sigma over the samples (mV)
-     - 0.88
-     - 0.85
-     - 0.94
+     - 0.96
+     - 0.93
+     - 1.01
 
 A user who reads a dark image of two rows sees the column's offset and half
 the pixels' own spread together. The mean of two dark rows whose pixels keep
@@ -826,18 +827,18 @@ table gives the CI run's figures.
      - 0.676
      - 1.340
    * - x above vdda in that read (V); at most 0.4
-     - 0.167
+     - 0.168
      - 0.000
-     - 0.345
+     - 0.346
    * - Overexposed CDS output over the full-swing output; at least 1
      - 1.438
      - 1.458
      - 1.367
    * - Next read after the overexposed read against after a dark read
        (mV); at most 0.2
-     - 0.058
-     - 0.093
-     - 0.075
+     - 0.069
+     - 0.094
+     - 0.069
    * - Brightest pixel: fd at the signal sample (V), and past the 0.8 V
        swing (V)
      - -0.450, 2.95
@@ -853,12 +854,12 @@ table gives the CI run's figures.
      - 1.367
    * - INL with the clamp against without (% of full scale); at most 0.01
      - 0.0012
-     - 0.0065
-     - 0.0003
+     - 0.0067
+     - 0.0004
 
 At ss, 3.0 V, 85 C the clamp level stands 0.054 V above the col level
 where the drawn sink leaves saturation (row clamp_margin, at least 50 mV)
-and the next read after an overexposed one differs by 0.093 mV from the same
+and the next read after an overexposed one differs by 0.096 mV from the same
 after a dark read (row overexposed_memory_hot). At ff, 3.0 V, 85 C the clamp
 moves INL by 0.0054 % of full scale (row clamp_inl_hot). x rises above vdda
 in an overexposed read because Cr starts every pixel read at the auto-zero
@@ -983,8 +984,8 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
      - ss_cold, ff_hot.
    * - x above vdda in an overexposed read (V)
      - 0.000
-     - 0.167
-     - 0.345
+     - 0.168
+     - 0.346
      - at most 0.4
      - ss_cold, ff_hot.
    * - Overexposed CDS output over the full-swing output
@@ -994,11 +995,11 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
      - at least 1
      - ff_hot, ss_cold.
    * - Next read after an overexposed read against after a dark read (mV)
-     - 0.058
-     - 0.058
-     - 0.093
+     - 0.069
+     - 0.069
+     - 0.096
      - at most 0.2
-     - tt, ss_cold and ss, 3.0 V, 85 C.
+     - tt and ff_hot, ss, 3.0 V, 85 C.
    * - Lowest col in a read of the brightest pixel (V)
      - 0.676
      - 0.988
@@ -1018,9 +1019,9 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
      - at least 0.05
      - ss, 3.0 V, 85 C.
    * - INL shift by the clamp (% of full scale)
-     - 0.0003
+     - 0.0004
      - 0.0012
-     - 0.0065
+     - 0.0067
      - at most 0.01
      - ff_hot, ss_cold.
    * - Pixel fixed-pattern noise at the SF gate, 30 samples a corner (mV)
@@ -1043,9 +1044,9 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
      - model, tt
    * - Test mode, CDS outputs off the line through the end levels, worst of
        seven parts (mV)
-     - 0.962
+     - 0.976
      -
-     - 1.673
+     - 1.675
      - at most 2
      - tt part=7, tt part=1. tt
    * - Test mode, tester source off its level at each counted signal sample
@@ -1062,8 +1063,8 @@ margin at ss, 3.0 V, 85 C) are included in the minimum and maximum.
 While pd is asserted every branch of the column is cut, every switch gate sits
 at a rail, no level shifter is in contention, and the bias current is
 switched off at its source. The bias line vbn keeps its level on 1 pF, apart
-from the reference diode, and droops by 0.11 mV over 10 ms at tt and by
-9.4 mV over 1 s. The clamp's gate is held at vss and its replica is
+from the reference diode, and droops by 0.12 mV over 10 ms at tt and by
+12.0 mV over 1 s. The clamp's gate is held at vss and its replica is
 opened, so the clamp draws nothing either.
 
 At the release the reference mirror conducts again before a ready line joins
@@ -1086,15 +1087,17 @@ and bias_fast for 10 us after a logic reset. aout settles 9.73 us after
 the release at tt and within 9.82 us at the CI corners, against the 10 us
 row, for the same reason.
 
-Without vddl a shifter's latch is decided by its detector and by the load on
-its two outputs. In the column rst_hv and inj_rst_hv drive nothing while
-rst_n_hv and inj_rst_n_hv carry the 100 fF row lines, so those two shifters
-come up with out high: the pixel reset and the injection row's gate reset
-close and tie fd and that gate to vdda. Both switches only tie a gate node to
-vdda. The other eight come up in their safe state, pd asserted and their
-switches open, so the tester gate is open and the column draws no current.
-The powerup bench checks the shifters on vdda ramps of 1 us and 1 ms at every
-corner, on their schematics with 20 fF on every output (section 11).
+Without vddl every level shifter comes up in its safe state: pd asserted and
+every switch open, so the column draws no current of its own and the tester
+pin is not tied to vdda. A shifter's latch is then decided by its detector
+and by the load on its two outputs. rst_hv and inj_rst_hv drive nothing
+while rst_n_hv and inj_rst_n_hv carry the 100 fF row lines, and without a
+load of their own those two shifters came up with out high, closing the
+pixel reset and the injection row's gate reset; each now carries the gate of
+a 2/2 um NMOS. The powerup bench checks this on the whole extracted column,
+on vdda ramps of 1 us and 1 ms with vddl, every logic input and the tester
+pin at 0 V, at every corner, and held it at the 18 crossings of process,
+supply and temperature (signoff sim at commit 411adfb).
 
 9 Model
 -------
@@ -1124,7 +1127,7 @@ netlists as every other bench:
      - five reads of one pixel on a column line with the sink, the clamp
        and the extracted core, against the gate swing mapped through the
        follower's sweep (model/decks/coreread.sp)
-     - 1.9976, -0.0007 /V, 0.54 mV
+     - 1.9976, -0.0007 /V, 0.55 mV
    * - Cin, Cf, Cs, Cr
      - the MIM instances of the extracted core, each size on an AC source
      - 2.005, 1.003, 1.003, 1.003 pF
@@ -1152,12 +1155,12 @@ flicker").
 
 The model is compared with a run of the whole chain (the nine reads of the
 transfer bench, without its clamp-off reads), which it was not fitted to. It
-agrees within 0.25 mV of CDS output at tt against the 2 mV row. The frames
+agrees within 0.24 mV of CDS output at tt against the 2 mV row. The frames
 bench makes the same fit and compares the model with the pixel reads of six
 frames under the sequencer, a dark frame after the logic reset and five
 frames whose swing steps from the dark level to 0.8 V. With each frame
 started one clock after done of the one before, the model agrees within
-0.31 mV, and with frames 10 ms apart within 0.28 mV. In the first frame
+0.32 mV, and with frames 10 ms apart within 0.28 mV. In the first frame
 after the logic reset it reads 0.26 mV above the column. The figure
 shows both, with the chain's INL and the model's error, from the model bench
 at commit beca2e7.
@@ -1216,7 +1219,7 @@ The drawn cells of one column (the core, the sink, the clamp, sixteen pixels
 and the injection row at their pitch) take 47544 um2. The areas are those
 that signoff prints for each cell in the CI run.
 
-The core holds 139 devices. Cin
+The core holds 141 devices. Cin
 and Cf form one row of a 5 by 3 cap_cmim array in common centroid (Cin Cf Cin)
 with a ring of dummies, and Cs and Cr are each two half units cross-coupled in
 a 2 by 2 centroid inside a 4 by 4 array. The sampled lines are shielded from
@@ -1312,7 +1315,7 @@ area, on a 150 by 150 um die (flow bench of the CI run).
   four layout changes did not bring the wake under 500 ns.
 - The wake figures hold for a power-down of at most 1 s. After 1 s the wake
   takes 1206 ns at ss, 3.6 V, 85 C (signoff sim of the wake bench at that
-  crossing, commit 6fd6e54) and 2141 ns at ss, 3.0 V, 85 C (the wake bench's 1
+  crossing, commit 6fd6e54) and 2142 ns at ss, 3.0 V, 85 C (the wake bench's 1
   s case in the CI run), against 1000 ns. At ff_hot a power-down of 3 s or 10
   s leaves vbn drooped 0.95 V, at its floor, and the wake takes 1050 ns (the
   wake bench with its 1 s hold made 3 s and 10 s, signoff sim at commit
@@ -1329,18 +1332,8 @@ area, on a 150 by 150 um die (flow bench of the CI run).
   gate of the clamp detector's tail device, and the row stands in
   signoff/pending.
 - The clamp stands 0.054 V over the sink's edge at ss, 3.0 V, 85 C, against
-  0.05 V, and in an overexposed read x rises 0.345 V above vdda at ff_hot,
+  0.05 V, and in an overexposed read x rises 0.346 V above vdda at ff_hot,
   against 0.4 V.
-- The powerup bench simulates the level shifters' netlists, not the extracted
-  core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
-  safe state with 10 fF added on det.
-- The powerup bench loads every shifter output with 20 fF. In the column
-  rst_hv and inj_rst_hv carry no load, and those two shifters fail the safe
-  state. With the 20 fF taken off those two outputs, the bench counts 8
-  outputs of its two banks off their safe state at tt and ss_cold (both ramps)
-  and 4 at ff_hot (the 1 us ramp), with rst_n_hv and inj_rst_n_hv at 0.01 to
-  0.08 V where they fail (signoff sim of the powerup bench so changed, at
-  commit 6fd6e54).
 - az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
   samples move by about 1 mV when az rises as the select opens, inside the
   hold window. The shift is the same in every read.

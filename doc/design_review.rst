@@ -115,11 +115,11 @@ covers it. A bench named here prints its figure at every corner of
      - Supply order vddl, vdda, tester pin. Each shifter has a power-up
        detector that cuts one latch pull-up while both outputs are low, and
        a keeper, so it comes up with out low (lvlshift) or, for pd, with
-       out high (lvlshift_set), and draws no current in either state. In
-       the column the rst and inj_rst shifters, whose out drives nothing,
-       come up with out high; pd and inj_tg come up safe.
-     - own row powerup_safe (powerup bench, vdda ramped in 1 us and 1 ms
-       with vddl at 0 V) at every corner; own row level_shift_hard
+       out high (lvlshift_set), and draws no current in either state.
+       rst_hv and inj_rst_hv, which drive nothing, carry a gate load (W11).
+     - own row powerup_safe (powerup bench on the whole column, vdda ramped
+       in 1 us and 1 ms with vddl at 0 V) at every corner; own row
+       level_shift_hard
    * - R13
      - The noise-gain rule was stated wrongly.
      - minor
@@ -366,12 +366,22 @@ are from the CI run named in the README (Results).
        the frames by the level that Cs and Cr start from").
      - rows model_frames, model_frames_10ms
    * - W10
-     - The documents claimed every shifter safe without vddl, wake figures
-       for any power-down, the array's offset for a column alone, and the
-       auto-zero margin of the read sequence.
+     - The documents claimed wake figures for any power-down, the array's
+       offset for a column alone, and the auto-zero margin of the read
+       sequence.
      - minor
      - Corrected in the documents.
-     - runs named in datasheet sections 3, 4, 7, 8 and 11
+     - runs named in datasheet sections 3, 4, 7 and 11
+   * - W11
+     - Without vddl the rst and inj_rst shifters came up with out high,
+       closing the pixel reset; the powerup bench's 20 fF on every output
+       hid it.
+     - minor
+     - A 2/2 um NMOS gate on rst_hv and inj_rst_hv; the powerup bench runs
+       the whole column (failure note "Pixel reset and injection reset
+       closed when vdda rises without vddl").
+     - own row powerup_safe at every corner; the 18 crossings at commit
+       411adfb
 
 5 Review of the next-stage plan
 -------------------------------

@@ -40,7 +40,7 @@ V(cds_s) - V(cds_r) is the SF gate swing times A_sf x 2, about 1.66.
 
 The table below gives each row of the specification with its limit and the
 figure at each CI corner. The figures are from one run of `.ci/run` on a
-clean clone at commit cfd22fd (`signoff run signoff/column.toml`). Every
+clean clone at commit 411adfb (`signoff run signoff/column.toml`). Every
 bench simulates the core, the pixels, the injection row, the sink and the
 clamp from their extracted layouts. The frame, sequence and test-mode rows
 also simulate the kit's buffer sg13g2_buf_1 from its SPICE netlist, so
@@ -57,19 +57,19 @@ is the earlier run at commit beca2e7.
 | gain_typ (V/V) | at least 1 | 1.661 | - | - | met |
 | gain_highest (V/V) | at most 3 | 1.661 | 1.643 | 1.677 | met |
 | gain_lowest (V/V) | at least 1 | 1.661 | 1.643 | 1.677 | met |
-| inl (% FS) | at most 1 | 0.0673 | 0.0751 | 0.0391 | met |
+| inl (% FS) | at most 1 | 0.0673 | 0.0754 | 0.0390 | met |
 | wake (ns) | at most 1000 | 729.0 | 727.3 | 805.2 | met |
 | wake_stretch (ns) | at most 500 | 729.0 | 727.3 | 805.2 | missed, stretch |
 | startup (ns) | at most 10000 | 9729 | 9705 | 9824 | met |
-| offset_sigma (mV) | at most 1 | 0.700 | - | - | met |
-| inject_match (%) | at most 1 | 0.0036 | 0.0043 | 0.0068 | met |
-| active_power (uW) | at most 200 | 146.3 | - | - | met |
+| offset_sigma (mV) | at most 1 | 0.693 | - | - | met |
+| inject_match (%) | at most 1 | 0.0041 | 0.0028 | 0.0067 | met |
+| active_power (uW) | at most 200 | 146.4 | - | - | met |
 | pd_current (nA) | at most 100 | - | - | 32.66 | met |
 | stability_amp (deg) | at least 60 | 121.0 | 117.1 | 118.3 | met |
 | stability_az (deg) | at least 45 | 105.0 | 99.97 | 105.2 | met |
 | function_typ (V/V) | at least 1.4, at most 2 | 1.638 | - | - | met |
 | function (V/V) | at least 1.3, at most 2.1 | 1.638 | 1.621 | 1.652 | met |
-| model_agreement (mV) | at most 2 | 0.247 | - | - | met |
+| model_agreement (mV) | at most 2 | 0.236 | - | - | met |
 | logic_bench (count) | at most 0 | 0 | - | - | met |
 | flow_violations (count) | at most 0 | 0 | - | - | met |
 | slack_setup (ns) | at least 0 | 4.714 | - | - | met |
@@ -77,7 +77,7 @@ is the earlier run at commit beca2e7.
 
 The gain stays within +0.93 % and -1.09 % of its typical value over the CI
 corners (goals gain_spread_up_pct and gain_spread_down_pct, at most 3 %).
-Active power at tt is 146.3 uW, under the project's own row of 160 uW, with
+Active power at tt is 146.4 uW, under the project's own row of 160 uW, with
 the amplifier stage at 14 uA. At a select's closing vcn moves 19.6, 31.2 and
 10.5 mV and vbn 0.52, 1.90 and 0.57 mV (tt, ss_cold, ff_hot), and at its
 opening, where az closes, vcn moves 39.6, 39.1 and 54.8 mV.
@@ -114,21 +114,21 @@ The project adds rows of its own for findings of the design review.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| model_frames (mV) | at most 2 | 0.315 | - | - | met |
+| model_frames (mV) | at most 2 | 0.318 | - | - | met |
 | model_frames_10ms (mV) | at most 2 | 0.282 | - | - | met |
 | cf_plate_hot (V) | at least 0.1 | - | - | 0.133 (ff, 3.0 V, 85 C) | met |
-| testmode_line (mV) | at most 2 | 1.673 (worst of seven parts) | - | - | met |
+| testmode_line (mV) | at most 2 | 1.675 (worst of seven parts) | - | - | met |
 | testmode_wait (mV) | at most 1 | 0.421 (worst of seven parts) | - | - | met |
 | wake_ss_hot (ns) | at most 1000 | - | 1084 (ss, 3.0 V, 85 C) | - | open, signoff/pending |
 | clamp_margin (V) | at least 0.05 | - | 0.0541 (ss, 3.0 V, 85 C) | - | met |
 | overexposed_col (V) | at least 0 | 0.988 | 0.676 | 1.340 | met |
-| overexposed_x (V) | at most 0.4 | 0.167 | 0 | 0.345 | met |
+| overexposed_x (V) | at most 0.4 | 0.168 | 0 | 0.346 | met |
 | overexposed_output (ratio) | at least 1 | 1.438 | 1.458 | 1.367 | met |
-| overexposed_memory (mV) | at most 0.2 | 0.058 | 0.093 | 0.075 | met |
-| clamp_inl (% FS) | at most 0.01 | 0.0012 | 0.0065 | 0.0003 | met |
+| overexposed_memory (mV) | at most 0.2 | 0.069 | 0.094 | 0.069 | met |
+| clamp_inl (% FS) | at most 0.01 | 0.0012 | 0.0067 | 0.0004 | met |
 | bright_col (V) | at least 0 | 0.988 | 0.676 | 1.340 | met |
 | bright_output (ratio) | at least 1 | 1.438 | 1.458 | 1.367 | met |
-| overexposed_memory_hot (mV) | at most 0.2 | - | 0.093 (ss, 3.0 V, 85 C) | - | met |
+| overexposed_memory_hot (mV) | at most 0.2 | - | 0.096 (ss, 3.0 V, 85 C) | - | met |
 | clamp_inl_hot (% FS) | at most 0.01 | - | - | 0.0054 (ff, 3.0 V, 85 C) | met |
 | select_triode (ratio) | at least 0.9 | 0.992 | 0.995 | 0.990 | met |
 | wake_after_1s (ns) | at most 1000 | 729.2 | 728.3 | 941.7 | met |
@@ -136,8 +136,8 @@ The project adds rows of its own for findings of the design review.
 | break_before_make (ns) | at least 99 | 99.94 | 100.08 | 100.10 | met |
 | amp_saturation (V) | at least 0.1 | 0.162 | 0.183 | 0.140 | met |
 | dark_hold (mV) | at most 4 | - | - | 2.616 | met |
-| vcn_kick (mV) | at most 30 | 19.59 | 31.15 | 10.50 | open, signoff/pending |
-| vcn_kick_az (mV) | at most 30 | 39.59 | 39.11 | 54.81 | open, signoff/pending |
+| vcn_kick (mV) | at most 30 | 19.59 | 31.14 | 10.51 | open, signoff/pending |
+| vcn_kick_az (mV) | at most 30 | 39.58 | 39.10 | 54.79 | open, signoff/pending |
 | vbn_kick (mV) | at most 1 | 0.522 | 1.903 | 0.570 | open, signoff/pending |
 | aout_over (V) | at most 0.1 | 0.0026 | 0.0002 | 0.0046 | met |
 | aout_rest (V) | at least 0.3 | 0.576 | 0.694 | 0.436 | met |
@@ -145,9 +145,9 @@ The project adds rows of its own for findings of the design review.
 | level_shift_hard (ratio) | at least 2 | - | 4.956 (ss, 3.6 V, -20 C) | - | met |
 | sf_flicker (uV) | at most 100 | 52.98 | - | - | met |
 | powerup_safe (count) | at most 0 | 0 | 0 | 0 | met |
-| offset_sigma_corners (mV) | at most 1 | - | 0.657 | 0.780 | met |
+| offset_sigma_corners (mV) | at most 1 | - | 0.660 | 0.747 | met |
 | pixel_fpn (mV) | at most 1 | 0.538 | 0.506 | 0.594 | met |
-| active_power_cut (uW) | at most 160 | 146.3 | - | - | met |
+| active_power_cut (uW) | at most 160 | 146.4 | - | - | met |
 | read_noise_cut (uV) | at most 150 | 114.7 | 100.9 | 129.7 | met |
 
 The drawn cells are signed off alone as well, each with DRC, LVS and a
@@ -175,8 +175,8 @@ the four rows in signoff/pending (wake_ss_hot, vcn_kick_az, vcn_kick and
 vbn_kick), and `signoff run` of signoff/core.toml, pixel3t.toml, injrow.toml,
 csink.toml and clamp.toml each end with SIGNOFF PASS. Only a last line of
 SIGNOFF PASS is signed off, so the column is not signed off while those rows
-are open. The whole `.ci/run` took 1617 s of wall time on a clean clone with
-8 cores and an empty HOME (1347 s of it the column's rows and 195 s its
+are open. The whole `.ci/run` took 1527 s of wall time on a clean clone with
+8 cores and an empty HOME (1273 s of it the column's rows and 172 s its
 planted faults), within the 30 minutes of CI.
 
 ## 2 Use
@@ -287,12 +287,13 @@ frame's pixel read at the auto-zero level of aout.
 
 The bias line vbn is held on 1 pF through power-down. A ready line in csink
 keeps it apart from the reference until the reference mirror conducts again
-after the release, and bias_fast then bypasses the filter for 700 ns. No
-level shifter draws current in either state. If vdda rises first, the rst and
-inj_rst shifters come up with the pixel reset and the injection row's gate
-reset closed, which ties fd and that gate to vdda. Every other shifter comes
-up in its safe state, the column draws no current and the tester pin is not
-tied to vdda.
+after the release, and bias_fast then bypasses the filter for 700 ns. Every
+level shifter comes up in its safe state when vdda rises without vddl (pd
+asserted, every switch open), and draws no current in either state. rst_hv
+and inj_rst_hv drive nothing while their complements carry the 100 fF row
+lines, so each carries the gate of a 2/2 um NMOS; without it those two
+shifters came up with out high (failure note "Pixel reset and injection
+reset closed when vdda rises without vddl").
 
 ## 4 Amplifier sizing
 
@@ -349,7 +350,9 @@ runs between the two sample switches' drops, and the drop of the upper Cs
 unit runs down the gap under the vss cross with Metal5 on vss over it, never
 under a Cr unit. The extracted coupling from cds_r to cds_s is 0.049 fF
 (failure note "Memory of the last read through cds_r to cds_s"). The level
-shifters stand in one row of subcells.
+shifters stand in one row of subcells, and the gate loads of rst_hv and
+inj_rst_hv sit past its end on its vss rail, reached by Metal4 from the two
+shifters' out pins.
 
 ![core layout](doc/core_layout.png)
 
@@ -413,8 +416,8 @@ CI run of section 1.
 | Check | Result |
 |---|---|
 | DRC (kit deck) | no violation |
-| LVS | 139 devices and 31 ports match |
-| Extraction | capacitance only, 967 fF of wiring |
+| LVS | 141 devices and 31 ports match |
+| Extraction | capacitance only, 978 fF of wiring |
 | Area | 42253 um² (about 245 x 173 um) |
 | core_gain (V/V, limits 1.95 to 2.02) | 1.988 to 1.994 over tt, ss_cold and ff_hot |
 | Planted fault (Cf plate on col) | caught by LVS |
@@ -464,14 +467,16 @@ bench/dut.sp, the bench models (photodiode, tester pin, bias source, ADC load)
 are in bench/models.sp, and the shared measurement functions in
 bench/measure.sp.
 
-The table lists each bench with what it runs, its main figures and the time
-of its runs in the CI run of section 1, taken from the times of the files in
-each run's folder. Each ngspice run takes one thread, and signoff ran eight
-at once, so a run's time is its CPU time stretched by the shared memory
-bandwidth. The runs of the column's rows took 10726 s in all, of which the
-offset samples took 3767 s and the pixel_fpn samples 847 s. The drawn sink
-and clamp, which every bench now simulates extracted, made the offset and
-pixel_fpn samples 20 to 150 % slower than with their schematics.
+The table lists each bench with what it runs, its main figures and the time of
+its runs in the clean-clone CI run at commit cfd22fd, taken from the times of
+the files in each run's folder; the powerup row, whose bench now runs the
+whole column, is from the CI run of section 1. Each ngspice run takes one
+thread, and signoff ran eight at once, so a run's time is its CPU time
+stretched by the shared memory bandwidth. The runs of the column's rows took
+10726 s in all, of which the offset samples took 3767 s and the pixel_fpn
+samples 847 s. The drawn sink and clamp, which every bench now simulates
+extracted, made the offset and pixel_fpn samples 20 to 150 % slower than with
+their schematics.
 
 | Bench | What it runs | Figures | Time of a run (s): tt, ss_cold, ff_hot |
 |---|---|---|---|
@@ -488,7 +493,7 @@ pixel_fpn samples 20 to 150 % slower than with their schematics.
 | power | one read, then power-down | active_uw, rest_uw, pd_na, pd_column_na | 10, -, 12 |
 | pixelsweep | DC sweep of a pixel with the sink | slope_ratio | 1, 1, 1 |
 | lvlshift | both shifter variants: flips, idle current, contention | pull_ratio, flip delays | 6 at ss, 3.6 V |
-| powerup | ten shifters, vdda ramped in 1 us and 1 ms without vddl | bad_states, idle_na | 2, 2, 1 |
+| powerup | whole column, vdda ramped in 1 us and 1 ms without vddl, logic inputs and tester pin at 0 V | bad_states, idle_na, rst_n_min_v | 13, 29, 11 |
 | sequence | sequencer through kit buffers and level shifters | bad_values, edge gaps | 27, 33, 30 |
 | testmode | whole column in test mode against a tester whose source settles with 10 us, in seven parts | max_dev_mv, source_error_mv | 134 to 150 a part, at tt |
 | model (command) | block runs (pixel sweep, pixel reads on the core, noise, capacitances) beside the nine-level chain run, fit | max_err_mv, gain, a2, a3, flicker_uv, vn_sfg_uv | 227, -, - |
@@ -540,11 +545,11 @@ The table gives the figures at tt from the CI run of section 1.
 
 | Figure | Value |
 |---|---|
-| Largest model error against the chain (mV) | 0.25 |
-| Largest model error against the frames, one clock and 10 ms apart (mV) | 0.31, 0.28 |
+| Largest model error against the chain (mV) | 0.24 |
+| Largest model error against the frames, one clock and 10 ms apart (mV) | 0.32, 0.28 |
 | Model error in the first frame after the logic reset (mV) | 0.26 |
 | G, a2, a3 | 1.6484, 0.0238 /V, -0.0189 /V² |
-| Offset at zero swing (mV) | 0.54 |
+| Offset at zero swing (mV) | 0.55 |
 | Read noise: thermal, 1/f, kT/C, total (uV) | 79.7, 53.0, 55.1, 110.4 |
 | Read noise of the noise bench for the same column (uV) | 114.7 |
 | Photodiode reset noise, 14.7 fF at fd (uV) | 532 |
@@ -570,7 +575,7 @@ for the tests and `make testmode` (`make model-params` makes it).
 - The wake figures hold for a power-down of at most 1 s. After 1 s the wake
   misses 1000 ns at ss and 85 C, at both supply limits: 1206 ns at 3.6 V
   (signoff sim of the wake bench at that crossing, commit 6fd6e54) and
-  2141 ns at 3.0 V (the wake bench's 1 s case in the CI run at cfd22fd). At
+  2142 ns at 3.0 V (the wake bench's 1 s case in the CI run of section 1). At
   ff_hot a power-down of 3 s or 10 s leaves vbn drooped 0.95 V, at its floor,
   and the wake takes 1050 ns, against 942 ns after 1 s (the wake bench with
   its 1 s hold made 3 s and 10 s, signoff sim at commit 6fd6e54).
@@ -585,24 +590,14 @@ for the tests and `make testmode` (`make model-params` makes it).
   signoff/pending). A run with the clamp detector's tail as an ideal source
   gave 0.52 mV, so the kick enters through that device's gate.
 - clamp_margin is 0.054 V against 0.05 V at ss, 3.0 V, 85 C.
-- In an overexposed read x rises 0.345 V above vdda at ff_hot, against the
+- In an overexposed read x rises 0.346 V above vdda at ff_hot, against the
   0.4 V of row overexposed_x, because Cr starts every pixel read at the
   auto-zero level of aout and the amplifier slews it down. Single runs of the
   overexposure bench at ff, 3.0 V, 85 C and ff, 3.6 V, -20 C gave 0.179 and
   0.250 V (signoff sim at commit cfd22fd).
 - The power table of the datasheet comes from the schematics, because the
   branches are read at named devices. The schematic total is 144.8 uW,
-  against 146.3 uW extracted.
-- The powerup bench simulates the level-shifter netlists, not the extracted
-  core. The drawn det nodes carry 4.3 fF of wiring, and the bench held the
-  safe state with 10 fF added on det.
-- The powerup bench loads every shifter output with 20 fF. In the column
-  rst_hv and inj_rst_hv carry no load, and those two shifters fail the safe
-  state. With the 20 fF taken off those two outputs, the bench counts 8
-  outputs of its two banks off their safe state at tt and ss_cold (both ramps)
-  and 4 at ff_hot (the 1 us ramp), with rst_n_hv and inj_rst_n_hv at 0.01 to
-  0.08 V where they fail (signoff sim of the powerup bench so changed, at
-  commit 6fd6e54).
+  against 146.4 uW extracted.
 - az_hv_n and azl cross the held sample lines with 0.1 to 0.4 fF, so the held
   samples move by about 1 mV when az rises as the select opens, inside the
   hold window. The shift is the same in every read.
